@@ -2,17 +2,24 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 BENCH ?= sparam
 CONFIG := signoff/pyrstag.toml
+BENCHES := sparam stability loop idle startup drive sweep
 
-CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+CELLS := $(basename $(notdir $(wildcard xschem/pa_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist mcr bench signoff tests results clean
+.PHONY: all setup netlist stage-y mcr bench results signoff tests check clean
 
 all: netlist
+
+# install the tools and Python packages that the flow uses
+setup:
+	bash scripts/setup.sh
 
 netlist: $(NETLISTS)
 
@@ -25,8 +32,29 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	    build/netlist/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# stage Y parameters at tt, then the MCR values from them
+stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/netlist/pa_stage3.spice
+	bash scripts/stage_y.sh
+
+mcr: stage-y
+	$(PYTHON) -m mcr.size build/mcr/stage_y.csv design/mcr_values.spice
+
 bench: netlist
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# every bench at tt, with its results table
+results: netlist
+	@mkdir -p build/results
+	@for bench in $(BENCHES); do \
+	    echo "running $$bench at $(CORNER)"; \
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 > build/results/$$bench.log 2>&1; \
+	    cat build/results/$$bench.log; \
+	done
+	@for bench in $(BENCHES); do \
+	    echo "## $$bench at $(CORNER), schematic"; echo; \
+	    cat build/signoff/pyrstag.sim.$$bench/spec/table.md; echo; \
+	done > build/results/table.md
+	cat build/results/table.md
 
 signoff: netlist
 	signoff run $(CONFIG)
@@ -34,5 +62,9 @@ signoff: netlist
 tests:
 	$(PYTHON) -m pytest -q tests
 
+# the tests, then the whole sign-off on every configuration
+check: netlist tests
+	bash scripts/signoff_all.sh
+
 clean:
-	rm -rf build
+	rm -rf build/netlist build/signoff build/mcr build/results

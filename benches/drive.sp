@@ -1,0 +1,48 @@
+pyrstag single-drive transient at 28 GHz
+.include design/pyrstag.spice
+.include benches/fixture.spice
+
+* enable from a vddb CMOS driver
+ven en_drive 0 {vddb}
+ren en_drive en 1k
+
+* 50 ohm source and load
+vin source 0 dc 0 ac 1 sin(0 0.01 28e9)
+rsource source rfin 50
+rload rfout 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* small-signal gain at 28 GHz
+save v(source) v(rfout)
+ac lin 3 27.9e9 28.1e9
+let s21db = db(2 * v(rfout) / v(source))
+meas ac gss find s21db at=28e9
+wrdata drive_ac.txt s21db
+
+* available input 6 dBm - G_ss + 1 dB into 50 ohm
+let pav = 1e-3 * 10 ^ ((6 - gss + 1) / 10)
+let amplitude = sqrt(8 * 50 * pav)
+alter @vin[sin] = [ 0 $&amplitude 28e9 ]
+
+* start from the operating point and record whole cycles
+save v(source) v(rfout) v(xdut.c1p) v(xdut.c1n) v(xdut.rep1) v(xdut.xstage1.tail) v(xdut.xstage1.rtail) v(xdut.c2p) v(xdut.c2n) v(xdut.rep2) v(xdut.xstage2.tail) v(xdut.xstage2.rtail) v(xdut.c3p) v(xdut.c3n) v(xdut.rep3) v(xdut.xstage3.tail) v(xdut.xstage3.rtail)
+tran 0.5p 2.5n 0 0.5p
+* collector-emitter voltage of every HBT group
+let vce_s1p = v(xdut.c1p) - v(xdut.xstage1.tail)
+let vce_s1n = v(xdut.c1n) - v(xdut.xstage1.tail)
+let vce_s1r = v(xdut.rep1) - v(xdut.xstage1.rtail)
+let vce_s2p = v(xdut.c2p) - v(xdut.xstage2.tail)
+let vce_s2n = v(xdut.c2n) - v(xdut.xstage2.tail)
+let vce_s2r = v(xdut.rep2) - v(xdut.xstage2.rtail)
+let vce_s3p = v(xdut.c3p) - v(xdut.xstage3.tail)
+let vce_s3n = v(xdut.c3n) - v(xdut.xstage3.tail)
+let vce_s3r = v(xdut.rep3) - v(xdut.xstage3.rtail)
+let vsrc = v(source)
+let vout = v(rfout)
+wrdata drive.txt vsrc vout vce_s1p vce_s1n vce_s1r vce_s2p vce_s2n vce_s2r vce_s3p vce_s3n vce_s3r
+.endc
+.end

@@ -1,0 +1,1 @@
+"""MCR sizing for pyrstag."""

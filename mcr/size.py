@@ -1,0 +1,336 @@
+"""Size the four pyrstag MCRs from the stage Y parameters."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution, minimize
+
+from . import chain, devices, equations
+from .cells import Mcr, read_wire_loads, values_text
+from .equations import SizingError
+from .network import loss_resistance, winding_capacitance
+from .stage import read_stage_y
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# starting points of the stagger
+MCR1_F1, MCR1_F2, MCR1_K = 23.5e9, 30.5e9, 0.573
+MCR2_F0, MCR2_K = 31.5e9, 0.4
+MCR3_F0 = 28.5e9
+MCR4_FC, MCR4_R1, MCR4_R2, MCR4_K = 27e9, 40.0, 50.0, 0.72
+Q_TARGET = 2.5
+SOURCE_R = 50.0
+
+# refinement bounds and goals
+L_RANGE = (80e-12, 1500e-12)
+K_RANGE = (0.2, 0.75)
+C_RANGE = (devices.cmim_min(), 1e-12)
+R_RANGE = (40.0, 5000.0)
+CAP_SCALES = (0.9, 1.0, 1.1)
+GUARD_BAND = (23.75e9, 30.0e9)
+RIPPLE_GOAL = 2.5
+GAIN_GOAL = 25.0
+LOAD_WINDOW = 5.0
+BAND_LOW, BAND_HIGH = chain.BAND
+SEED = 20261222
+GENERATIONS = 40
+POLISH_ITERATIONS = 1500
+
+
+def tank(impedance, f_hz):
+    r, c = equations.parallel_equivalent(impedance, f_hz)
+    if c <= 0:
+        raise SizingError(f"stage port is inductive at {f_hz / 1e9:g} GHz; it cannot tune an MCR")
+    return r, c
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / r for r in resistances if r is not None)
+
+
+def tune_inductance(c_fixed, f_hz, c_tuning):
+    """Inductance that resonates at f_hz with its own winding capacitance added."""
+    inductance = equations.resonant_inductance(c_fixed + c_tuning, f_hz)
+    for _ in range(20):
+        inductance = equations.resonant_inductance(
+            c_fixed + c_tuning + winding_capacitance(inductance), f_hz)
+    return inductance
+
+
+def shunt_for_q(r_own, c_total, f_hz, q_target):
+    r_target = q_target / (equations.omega(f_hz) * c_total)
+    if r_target >= r_own:
+        return R_RANGE[1]
+    return min(max(1 / (1 / r_target - 1 / r_own), R_RANGE[0]), R_RANGE[1])
+
+
+def initial_mcr4(stage3):
+    r_out, c_out = tank(stage3.output_impedance(MCR4_FC), MCR4_FC)
+    c1 = equations.symmetrical_c1_for_k(MCR4_K, MCR4_R1, MCR4_FC)
+    l1 = 0.0
+    for _ in range(20):
+        design = equations.symmetrical_mcr(MCR4_R1, c1, MCR4_FC, MCR4_R2)
+        c1_tuning = c1 - c_out - winding_capacitance(design.l1)
+        if c1_tuning < C_RANGE[0]:
+            c1 = c_out + winding_capacitance(design.l1) + C_RANGE[0]
+        if abs(design.l1 - l1) < 1e-16:
+            break
+        l1 = design.l1
+    design = equations.symmetrical_mcr(MCR4_R1, c1, MCR4_FC, MCR4_R2)
+    c1_tuning = max(c1 - c_out - winding_capacitance(design.l1), C_RANGE[0])
+    c2_tuning = max(design.c2 - winding_capacitance(design.l2), C_RANGE[0])
+    notes = [f"MCR4 symmetrical: R1 = {MCR4_R1:g} ohm, R2 = {MCR4_R2:g} ohm, "
+             f"fc = {MCR4_FC / 1e9:g} GHz, Q = {design.q:.3f}, k = {design.k:.3f}",
+             f"MCR4 stage 3 output: {r_out:.1f} ohm, {c_out * 1e15:.1f} fF"]
+    return Mcr(4, design.l1, design.l2, min(design.k, K_RANGE[1]), c1_tuning, c2_tuning), notes
+
+
+def symmetrical_mcr4(l1, k, c1_total, c_out):
+    """MCR4 with equations 9 and 10 held: w1 = w2, Q1 = Q2, L1/L2 = R1/R2."""
+    l2 = l1 * MCR4_R2 / MCR4_R1
+    c2_total = c1_total * MCR4_R1 / MCR4_R2
+    return Mcr(4, l1, l2, k, c1_total - c_out - winding_capacitance(l1),
+               c2_total - winding_capacitance(l2))
+
+
+def mcr4_cost(x, c_out, stage3, f_hz, wire_loads=None):
+    """Worst loss in band, with the collector load held near R1."""
+    try:
+        mcr4 = symmetrical_mcr4(math.exp(x[0]), x[1], math.exp(x[2]), c_out)
+        _, z_collector, loss = output_load(mcr4, stage3, f_hz, wire_loads)
+    except SizingError:
+        return 1e3
+    real = np.maximum(0, np.abs(z_collector.real - MCR4_R1) - LOAD_WINDOW) ** 2
+    imag = np.maximum(0, np.abs(z_collector.imag) - LOAD_WINDOW * 2) ** 2
+    return loss.max() + 0.05 * (real.sum() + imag.sum())
+
+
+def refine_mcr4(mcr4, stage3, iterations, wire_loads=None):
+    """Trade the no-ripple k of equation 7 for the least loss.
+
+    The Q = 15 windings lose more than 1 dB at the no-ripple point, so L1, k
+    and C1 are refined with equations 9 and 10 still held.
+    """
+    _, c_out = tank(stage3.output_impedance(MCR4_FC), MCR4_FC)
+    f_hz = np.array([BAND_LOW, 26e9, 28e9, BAND_HIGH])
+    c1_total = mcr4.c1 + c_out + winding_capacitance(mcr4.l1)
+    x0 = np.array([math.log(mcr4.l1), mcr4.k, math.log(c1_total)])
+    limits = [(math.log(L_RANGE[0]), math.log(L_RANGE[1])), K_RANGE,
+              (math.log(c_out + 2 * C_RANGE[0]), math.log(1e-12))]
+    args = (c_out, stage3, f_hz, wire_loads)
+    result = minimize(mcr4_cost, x0, args=args, method="Nelder-Mead",
+                      bounds=limits, options={"maxiter": iterations, "xatol": 1e-5, "fatol": 1e-5})
+    best = result.x if result.fun < mcr4_cost(x0, *args) else x0
+    return symmetrical_mcr4(math.exp(best[0]), best[1], math.exp(best[2]), c_out)
+
+
+def initial_mcr1(stage1):
+    r_in, c_in = tank(stage1.input_impedance(MCR1_F2), MCR1_F2)
+    l2 = tune_inductance(c_in, MCR1_F2, C_RANGE[0])
+    c2 = c_in + C_RANGE[0] + winding_capacitance(l2)
+    r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, MCR1_F2, Q_TARGET)
+    r2_total = parallel(r_in, loss_resistance(l2), r2)
+    r1 = SOURCE_R
+    design = equations.staggered_mcr(r1, r2_total, c2, MCR1_F1, MCR1_F2)
+    c1_tuning = max(design.c1 - winding_capacitance(design.l1), C_RANGE[0])
+    notes = [f"MCR1 w1/w2 = Q1/Q2: f1 = {MCR1_F1 / 1e9:g} GHz, f2 = {MCR1_F2 / 1e9:g} GHz, "
+             f"Q1 = {design.q1:.3f}, Q2 = {design.q2:.3f}, start k = {MCR1_K:g}",
+             f"MCR1 stage 1 input: {r_in:.1f} ohm, {c_in * 1e15:.1f} fF"]
+    return Mcr(1, design.l1, design.l2, MCR1_K, c1_tuning, C_RANGE[0], r2=r2), notes
+
+
+def initial_interstage(index, driver, load, f0, k=None):
+    r_out, c_out = tank(driver.output_impedance(f0), f0)
+    r_in, c_in = tank(load.input_impedance(f0), f0)
+    l1 = tune_inductance(c_out, f0, C_RANGE[0])
+    l2 = tune_inductance(c_in, f0, C_RANGE[0])
+    c1 = c_out + C_RANGE[0] + winding_capacitance(l1)
+    c2 = c_in + C_RANGE[0] + winding_capacitance(l2)
+    r1 = shunt_for_q(parallel(r_out, loss_resistance(l1)), c1, f0, Q_TARGET)
+    r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, f0, Q_TARGET)
+    q1 = equations.tank_q(parallel(r_out, loss_resistance(l1), r1), c1, f0)
+    q2 = equations.tank_q(parallel(r_in, loss_resistance(l2), r2), c2, f0)
+    if k is None:
+        k = equations.critical_coupling(q1, q2)
+    k = min(max(k, K_RANGE[0]), K_RANGE[1])
+    notes = [f"MCR{index} tuned alike at {f0 / 1e9:g} GHz: Q1 = {q1:.3f}, Q2 = {q2:.3f}, start k = {k:.3f}",
+             f"MCR{index} stage {index - 1} output: {r_out:.1f} ohm, {c_out * 1e15:.1f} fF; "
+             f"stage {index} input: {r_in:.1f} ohm, {c_in * 1e15:.1f} fF"]
+    return Mcr(index, l1, l2, k, C_RANGE[0], C_RANGE[0], r1=r1, r2=r2), notes
+
+
+# refinement vector: per MCR 1 to 3, log L1, log L2, k, log C1, log C2, log R2, log R1
+def encode(mcrs):
+    x = []
+    for mcr in mcrs[:3]:
+        x += [math.log(mcr.l1), math.log(mcr.l2), mcr.k, math.log(mcr.c1), math.log(mcr.c2),
+              math.log(mcr.r2)]
+        if mcr.index != 1:
+            x.append(math.log(mcr.r1))
+    return np.array(x)
+
+
+def bounds():
+    log = lambda pair: (math.log(pair[0]), math.log(pair[1]))
+    per = [log(L_RANGE), log(L_RANGE), K_RANGE, log(C_RANGE), log(C_RANGE), log(R_RANGE)]
+    return per + per + [log(R_RANGE)] + per + [log(R_RANGE)]
+
+
+def decode(x, mcr4):
+    x = list(x)
+    mcrs = []
+    for index in (1, 2, 3):
+        l1, l2, k, c1, c2, r2 = x[:6]
+        del x[:6]
+        r1 = None
+        if index != 1:
+            r1 = math.exp(x.pop(0))
+        mcrs.append(Mcr(index, math.exp(l1), math.exp(l2), k, math.exp(c1), math.exp(c2),
+                        r1=r1, r2=math.exp(r2)))
+    return mcrs + [mcr4]
+
+
+def evaluate(mcrs, stages, f_hz, wire_loads=None):
+    """Worst least S21 and worst ripple over the MIM corners."""
+    worst_min, worst_ripple = np.inf, 0.0
+    for scale in CAP_SCALES:
+        gain = chain.s21_db(chain.cascade(mcrs, stages, f_hz, scale, wire_loads))
+        band = chain.figures(f_hz, gain)
+        if scale == 1.0:
+            guard = (f_hz >= GUARD_BAND[0]) & (f_hz <= GUARD_BAND[1])
+            worst_min = min(worst_min, gain[guard].min())
+        worst_min = min(worst_min, band.s21_min_db)
+        worst_ripple = max(worst_ripple, band.ripple_db)
+    return worst_min, worst_ripple
+
+
+def cost(x, mcr4, stages, f_hz, gain_goal=GAIN_GOAL, wire_loads=None):
+    """Shortfall from the gain goal, then ripple.
+
+    Gain above the goal earns nothing, so that the search trades it for
+    flatness instead of peaking the chain towards oscillation.
+    """
+    try:
+        worst_min, worst_ripple = evaluate(decode(x, mcr4), stages, f_hz, wire_loads)
+    except (SizingError, np.linalg.LinAlgError):
+        return 1e3
+    return (max(0.0, gain_goal - worst_min) + 0.2 * worst_ripple
+            + 10 * max(0.0, worst_ripple - RIPPLE_GOAL))
+
+
+def report(label, mcrs, stages, f_hz, wire_loads=None):
+    gain = chain.s21_db(chain.cascade(mcrs, stages, f_hz, 1.0, wire_loads))
+    fig = chain.figures(f_hz, gain)
+    worst_min, worst_ripple = evaluate(mcrs, stages, f_hz, wire_loads)
+    print(f"{label}: S21 at 28 GHz {fig.s21_28g_db:.2f} dB, least in band {fig.s21_min_db:.2f} dB, "
+          f"ripple {fig.ripple_db:.2f} dB (MIM +-10%: least {worst_min:.2f} dB, "
+          f"ripple {worst_ripple:.2f} dB)")
+    return fig, gain
+
+
+def output_load(mcr4, stage3, f_hz, wire_loads=None):
+    """Collector load of MCR4 into 50 ohm, with and without the stage 3 output
+    capacitance, and its loss."""
+    z = mcr4.network(f_hz, 1.0, (wire_loads or {}).get(4)).z
+    z_in = z[:, 0, 0] - z[:, 0, 1] * z[:, 1, 0] / (z[:, 1, 1] + 50)
+    y_stage = np.array([stage3.at(f)[1, 1].imag for f in f_hz])
+    z_collector = 1 / (1 / z_in + 1j * y_stage)
+    v2 = z[:, 1, 0] / (1 + z[:, 1, 1] / 50)
+    loss = -10 * np.log10(np.abs(v2) ** 2 / 50 / z_in.real)
+    return z_in, z_collector, loss
+
+
+def size(stages, generations=GENERATIONS, polish=POLISH_ITERATIONS, seed=SEED,
+         gain_goal=GAIN_GOAL, wire_loads=None):
+    f_hz = np.arange(22e9, 32e9 + 1, 0.25e9)
+    nets = chain.stage_networks(stages, f_hz)
+    mcr1, notes1 = initial_mcr1(stages[1])
+    mcr2, notes2 = initial_interstage(2, stages[1], stages[2], MCR2_F0, MCR2_K)
+    mcr3, notes3 = initial_interstage(3, stages[2], stages[3], MCR3_F0)
+    mcr4, notes4 = initial_mcr4(stages[3])
+    _, _, loss = output_load(mcr4, stages[3], np.array([BAND_LOW, BAND_HIGH]), wire_loads)
+    print(f"MCR4 from the equations: worst loss {loss.max():.2f} dB")
+    if polish > 0:
+        mcr4 = refine_mcr4(mcr4, stages[3], polish, wire_loads)
+        _, _, loss = output_load(mcr4, stages[3], np.array([BAND_LOW, 28e9, BAND_HIGH]), wire_loads)
+        notes4.append(f"MCR4 refined for loss: L1 = {mcr4.l1 * 1e12:.1f} pH, L2 = {mcr4.l2 * 1e12:.1f} pH, "
+                      f"k = {mcr4.k:.3f}, C1 = {mcr4.c1 * 1e15:.1f} fF, C2 = {mcr4.c2 * 1e15:.1f} fF")
+        print(notes4[-1] + f", worst loss {loss.max():.2f} dB")
+    notes = {1: notes1, 2: notes2, 3: notes3, 4: notes4}
+    start = [mcr1, mcr2, mcr3, mcr4]
+    for line in notes1 + notes2 + notes3 + notes4:
+        print(line)
+    report("start from the design equations", start, nets, f_hz, wire_loads)
+
+    # refine MCR1 to MCR3 within bounds; MCR4 keeps its load line
+    limits = bounds()
+    x0 = np.clip(encode(start), [b[0] for b in limits], [b[1] for b in limits])
+    args = (mcr4, nets, f_hz, gain_goal, wire_loads)
+    best = x0
+    if generations > 0:
+        print(f"refining: {generations} generations, seed {seed}")
+        result = differential_evolution(cost, limits, args=args, x0=x0, seed=seed,
+                                        maxiter=generations, popsize=8, tol=1e-6,
+                                        polish=False, updating="immediate")
+        best = result.x
+    if polish > 0:
+        print(f"polishing: at most {polish} iterations")
+        result = minimize(cost, best, args=args, method="Nelder-Mead", bounds=limits,
+                          options={"maxiter": polish, "xatol": 1e-4, "fatol": 1e-4})
+        if result.fun <= cost(best, *args):
+            best = result.x
+    final = decode(best, mcr4)
+    fig, _ = report("refined", final, nets, f_hz, wire_loads)
+    for mcr in final[:3]:
+        notes[mcr.index].append(
+            f"MCR{mcr.index} refined: L1 = {mcr.l1 * 1e12:.1f} pH, L2 = {mcr.l2 * 1e12:.1f} pH, "
+            f"k = {mcr.k:.3f}, C1 = {mcr.c1 * 1e15:.1f} fF, C2 = {mcr.c2 * 1e15:.1f} fF, "
+            + (f"R1 = {mcr.r1:.0f} ohm, " if mcr.r1 else "") + f"R2 = {mcr.r2:.0f} ohm")
+    return final, notes, fig
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage-y", default=str(ROOT / "build/mcr/stage_y.csv"))
+    parser.add_argument("--out", default=str(ROOT / "design/mcr_values.spice"))
+    parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--polish", type=int, default=POLISH_ITERATIONS)
+    parser.add_argument("--gain-goal", type=float, default=GAIN_GOAL)
+    parser.add_argument("--top", default=str(ROOT / "design/pyrstag.spice"),
+                        help="top level whose wire-load estimates load the MCR ports")
+    args = parser.parse_args(argv)
+    try:
+        print(f"reading stage Y parameters from {args.stage_y}")
+        stages = read_stage_y(args.stage_y)
+        print(f"reading wire loads from {args.top}")
+        wire_loads = read_wire_loads(args.top)
+        mcrs, notes, fig = size(stages, args.generations, args.polish, gain_goal=args.gain_goal,
+                                wire_loads=wire_loads)
+    except SizingError as error:
+        print(f"mcr sizing failed: {error}", file=sys.stderr)
+        return 1
+
+    # print the collector load and the output loss
+    f_check = np.array([24.25e9, 27e9, 28e9, 29.5e9])
+    z_in, z_collector, loss = output_load(mcrs[3], stages[3], f_check, wire_loads)
+    for f, z, zc, l in zip(f_check, z_in, z_collector, loss):
+        print(f"MCR4 at {f / 1e9:g} GHz: input {z.real:.1f}{z.imag:+.1f}j ohm, with the stage 3 "
+              f"output capacitance {zc.real:.1f}{zc.imag:+.1f}j ohm, loss {l:.2f} dB")
+    notes[4].append(f"MCR4 at 28 GHz: loss {loss[2]:.2f} dB, collector load with the stage 3 "
+                    f"output capacitance {z_collector[2].real:.1f}{z_collector[2].imag:+.1f}j ohm")
+    notes[4].append(f"predicted chain: S21 at 28 GHz {fig.s21_28g_db:.2f} dB, least in band "
+                    f"{fig.s21_min_db:.2f} dB, ripple {fig.ripple_db:.2f} dB")
+
+    Path(args.out).write_text(values_text(mcrs, notes))
+    print(f"wrote {args.out}")
+    print(f"s21_28g_db = {fig.s21_28g_db:.3f}")
+    print(f"s21_min_db = {fig.s21_min_db:.3f}")
+    print(f"ripple_db = {fig.ripple_db:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+pyrstag stage Y parameters, differential mode, typical corner
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.include ../netlist/pa_stage1.spice
+.include ../netlist/pa_stage2.spice
+.include ../netlist/pa_stage3.spice
+.param vdd=0.9 vddb=1.2
+.temp 27
+.option reltol=1e-4
+
+vvcc vcc 0 dc {vdd}
+
+* Bias fixture of the stability testbench without its wire loads: the
+* replica is held at its nominal current with rep at vcc, the bases are fed
+* through R_ct and ideal chokes, and each port is driven through a 1 F block.
+.subckt y_fixture inp inn outp outn vbase rep vcc inom=8m rct=250 a1p=0 a1n=0 a2p=0 a2n=0
+vrep vcc rep dc 0
+bservo err 0 v = 0.85 + 0.3*tanh(3e5*({inom} - i(vrep)))
+rservo err flt 1k
+cservo flt 0 1
+eservo vbase 0 flt 0 1
+xrct vbase ct 0 rsil w=1e-6 l={(rct - 9)*1.01e-6/7} b=0 m=1
+lbp ct inp 1m
+lbn ct inn 1m
+lcp vcc outp 1m
+lcn vcc outn 1m
+cb1p inp s1p 1
+cb1n inn s1n 1
+cb2p outp s2p 1
+cb2n outn s2n 1
+v1p s1p 0 dc 0 ac {a1p}
+v1n s1n 0 dc 0 ac {a1n}
+v2p s2p 0 dc 0 ac {a2p}
+v2n s2n 0 dc 0 ac {a2n}
+.ends y_fixture
+
+* copy 1 of each stage is driven at the bases, copy 2 at the collectors
+xs1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc 0 pa_stage1
+xf1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc y_fixture inom=2m rct=1000 a1p=0.5 a1n=-0.5
+xs1d2 b1d2p b1d2n c1d2p c1d2n vb1d2 r1d2 vcc 0 pa_stage1
+xf1d2 b1d2p b1d2n c1d2p c1d2n vb1d2 r1d2 vcc y_fixture inom=2m rct=1000 a2p=0.5 a2n=-0.5
+xs2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc 0 pa_stage2
+xf2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc y_fixture inom=4m rct=500 a1p=0.5 a1n=-0.5
+xs2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc 0 pa_stage2
+xf2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc y_fixture inom=4m rct=500 a2p=0.5 a2n=-0.5
+xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 pa_stage3
+xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc y_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
+xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 pa_stage3
+xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc y_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
+
+.control
+set num_threads=1
+shell rm -f stage_y.csv stage_y.csv.part
+
+* check the bias
+op
+foreach s 1 2 3
+  let irep_s{$s}_ma = 1e3*i(v.xf{$s}d1.vrep)
+  let ic_s{$s}_ma = 1e3*(i(l.xf{$s}d1.lcp) + i(l.xf{$s}d1.lcn))
+  print irep_s{$s}_ma ic_s{$s}_ma
+end
+
+ac lin 201 10e9 60e9
+
+* write one row a frequency and stage
+echo "stage,f_hz,y11_re,y11_im,y12_re,y12_im,y21_re,y21_im,y22_re,y22_im" > stage_y.csv.part
+foreach s 1 2 3
+  let y11 = (-i(v.xf{$s}d1.v1p) + i(v.xf{$s}d1.v1n))/2
+  let y21 = (-i(v.xf{$s}d1.v2p) + i(v.xf{$s}d1.v2n))/2
+  let y12 = (-i(v.xf{$s}d2.v1p) + i(v.xf{$s}d2.v1n))/2
+  let y22 = (-i(v.xf{$s}d2.v2p) + i(v.xf{$s}d2.v2n))/2
+  let k = 0
+  while k < length(frequency)
+    let f = real(frequency[k])
+    let a = real(y11[k])
+    let b = imag(y11[k])
+    let c = real(y12[k])
+    let d = imag(y12[k])
+    let e = real(y21[k])
+    let g = imag(y21[k])
+    let h = real(y22[k])
+    let m = imag(y22[k])
+    echo "$s,$&f,$&a,$&b,$&c,$&d,$&e,$&g,$&h,$&m" >> stage_y.csv.part
+    let k = k + 1
+  end
+end
+shell mv stage_y.csv.part stage_y.csv
+.endc
+.end

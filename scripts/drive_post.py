@@ -1,0 +1,82 @@
+"""Gain change and peak Vce of the single-drive transient."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import rfmeas
+
+FREQUENCY = 28e9
+RESISTANCE = 50.0
+CYCLES = 28
+SETTLED_DB = 0.2
+VCE_COLUMNS = [f"vce_s{stage}{side}" for stage in (1, 2, 3) for side in "pnr"]
+
+
+def small_signal_db(columns):
+    """Small-signal gain at 28 GHz from the .ac record."""
+    frequency = rfmeas.column(columns, "frequency")
+    gain = rfmeas.column(columns, "s21db")
+    if not frequency[0] <= FREQUENCY <= frequency[-1]:
+        raise rfmeas.MeasureError("the .ac record does not span 28 GHz")
+    return float(np.interp(FREQUENCY, frequency, gain))
+
+
+def measure(ac_columns, columns):
+    """Figures of one drive transient against its small-signal gain."""
+    gain_ss = small_signal_db(ac_columns)
+    time = rfmeas.column(columns, "time")
+    source = rfmeas.column(columns, "vsrc")
+    output = rfmeas.column(columns, "vout")
+
+    # take the fundamental over whole cycles at the end of the record
+    stop = time[-1]
+    period = 1.0 / FREQUENCY
+    source_peak = abs(rfmeas.fundamental(time, source, FREQUENCY, stop, CYCLES))
+    output_peak = abs(rfmeas.fundamental(time, output, FREQUENCY, stop, CYCLES))
+    half = CYCLES // 2
+    early = abs(rfmeas.fundamental(time, output, FREQUENCY, stop - half * period, half))
+    late = abs(rfmeas.fundamental(time, output, FREQUENCY, stop, half))
+    if early <= 0 or late <= 0:
+        raise rfmeas.MeasureError("no output at 28 GHz")
+    drift = 20 * math.log10(late / early)
+    if abs(drift) > SETTLED_DB:
+        raise rfmeas.MeasureError(f"output still moves {drift:.2f} dB over the window")
+
+    available = source_peak ** 2 / (8 * RESISTANCE)
+    delivered = output_peak ** 2 / (2 * RESISTANCE)
+    gain = 10 * math.log10(delivered / available)
+
+    # take the peak over every HBT group
+    peaks = []
+    for name in VCE_COLUMNS:
+        peaks.append(float(np.max(rfmeas.column(columns, name))))
+    return {
+        "gss_db": gain_ss,
+        "pin_avail_dbm": rfmeas.dbm(available),
+        "pout_dbm": rfmeas.dbm(delivered),
+        "gain_db": gain,
+        "gain_delta_db": gain - gain_ss,
+        "vce_peak_v": max(peaks),
+        "window_drift_db": drift,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        ac_columns = rfmeas.read_wrdata(os.path.join(folder, "drive_ac.txt"))
+        columns = rfmeas.read_wrdata(os.path.join(folder, "drive.txt"))
+        figures = measure(ac_columns, columns)
+    except rfmeas.MeasureError as error:
+        print(f"drive: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        rfmeas.report(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

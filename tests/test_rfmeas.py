@@ -1,0 +1,197 @@
+"""Bench measurement scripts against signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+import drive_post
+import pae
+import rfmeas
+import settle
+
+F0 = 28e9
+
+
+def uneven_time(stop, points, seed=3):
+    """A rising time scale with uneven steps, like a transient's."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time / time[-1] * stop
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# Fundamental and file reading
+
+def test_fundamental_amplitude_and_phase():
+    print("fundamental of a known sine")
+    time = uneven_time(2e-9, 20000)
+    value = 0.3 * np.cos(2 * math.pi * F0 * time + 0.4) + 0.05 * np.cos(4 * math.pi * F0 * time)
+    phasor = rfmeas.fundamental(time, value, F0, 2e-9, 28)
+    assert abs(phasor) == pytest.approx(0.3, rel=2e-3)
+    start = 2e-9 - 28 / F0
+    expected = np.exp(1j * (2 * math.pi * F0 * start + 0.4))
+    assert abs(phasor / abs(phasor) - expected) < 0.01
+    inverted = rfmeas.fundamental(time, -value, F0, 2e-9, 28)
+    assert abs(phasor + inverted) < 1e-3
+
+
+def test_window_outside_record_fails():
+    time = uneven_time(1e-9, 1000)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.fundamental(time, np.sin(time), F0, 1e-9, 56)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    print("garbled and missing wrdata files")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.read_wrdata(str(bad))
+    short = tmp_path / "short.txt"
+    short.write_text("time v\n0 1 2\n1e-9 1\n2e-9 3\n")
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.read_wrdata(str(short))
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.read_wrdata(str(tmp_path / "none.txt"))
+    good = tmp_path / "good.txt"
+    good.write_text("time v\n0 1\n1e-9 2\n2e-9 3\n")
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.column(rfmeas.read_wrdata(str(good)), "i3")
+
+
+# Start-up settling
+
+def startup_record(tau_on, after_rise, restart=True, nominal=48e-3):
+    fall, rise = 100e-9, 400e-9
+    time = np.linspace(0, rise + after_rise, 40001)
+    enable = np.where((time > fall) & (time < rise), 0.0, 1.2)
+    current = np.full_like(time, nominal)
+    off = (time > fall) & (time <= rise)
+    current[off] = nominal * np.exp(-(time[off] - fall) / 20e-9)
+    late = time > rise
+    start = current[off][-1]
+    if restart:
+        current[late] = nominal - (nominal - start) * np.exp(-(time[late] - rise) / tau_on)
+    else:
+        current[late] = start
+    return {"time": time, "en_v": enable, "i3": current}
+
+
+def test_settle_known_answer():
+    print("startup with a 200 ns recovery")
+    figures = settle.measure(startup_record(200e-9, 3e-6))
+    assert figures["on_ns"] == pytest.approx(200 * math.log(20), rel=0.01)
+    assert figures["off_ns"] == pytest.approx(20 * math.log(100), rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(figures["on_ns"])
+    assert figures["i3_on_ma"] == pytest.approx(48.0)
+
+
+def test_settle_slow_restart_fails():
+    print("a 2 us recovery never reaches the band of the en-high current")
+    with pytest.raises(rfmeas.MeasureError):
+        settle.measure(startup_record(2e-6, 3e-6))
+
+
+def test_settle_no_restart_fails():
+    with pytest.raises(rfmeas.MeasureError):
+        settle.measure(startup_record(200e-9, 3e-6, restart=False))
+
+
+def test_settle_short_record_fails():
+    with pytest.raises(rfmeas.MeasureError):
+        settle.measure(startup_record(200e-9, 1e-6))
+
+
+def test_settle_longer_of_two_times():
+    print("turn-off slower than turn-on sets the figure")
+    record = startup_record(20e-9, 3e-6)
+    time, current = record["time"], record["i3"]
+    off = (time > 100e-9) & (time <= 400e-9)
+    current[off] = 48e-3 * np.exp(-(time[off] - 100e-9) / 50e-9)
+    figures = settle.measure(record)
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(100), rel=0.02)
+    assert figures["settle_ns"] > figures["on_ns"]
+
+
+# Drive transient
+
+def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9)):
+    time = uneven_time(2e-9, 20000)
+    source_peak = 0.2
+    output_peak = source_peak / 2 * 10 ** (gain_db / 20)
+    columns = {"time": time,
+               "vsrc": source_peak * np.sin(2 * math.pi * F0 * time),
+               "vout": output_peak * np.sin(2 * math.pi * F0 * time + 1.0)}
+    for index, name in enumerate(drive_post.VCE_COLUMNS):
+        columns[name] = 0.8 + (vce[index % len(vce)] - 0.8) * np.sin(2 * math.pi * F0 * time) ** 2
+    ac = {"frequency": np.array([27.9e9, 28e9, 28.1e9]),
+          "s21db": np.array([gain_ss_db + 0.1, gain_ss_db, gain_ss_db - 0.1])}
+    return ac, columns
+
+
+def test_drive_gain_change_both_signs():
+    print("drive gain change of -0.6 and +0.4 dB")
+    figures = drive_post.measure(*drive_records(20.0, 20.6))
+    assert figures["gain_delta_db"] == pytest.approx(-0.6, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    figures = drive_post.measure(*drive_records(21.0, 20.6))
+    assert figures["gain_delta_db"] == pytest.approx(0.4, abs=0.01)
+    assert figures["pin_avail_dbm"] == pytest.approx(10 * math.log10(0.2 ** 2 / 400 / 1e-3), abs=0.01)
+
+
+def test_drive_vce_peak_in_both_orders():
+    print("peak Vce wherever the largest group sits")
+    assert drive_post.measure(*drive_records(20, 20, (1.1, 1.4, 0.9)))["vce_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    assert drive_post.measure(*drive_records(20, 20, (1.45, 1.0, 0.9)))["vce_peak_v"] == pytest.approx(1.45, abs=1e-3)
+    assert drive_post.measure(*drive_records(20, 20, (0.9, 1.0, 1.5)))["vce_peak_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_drive_missing_group_fails():
+    ac, columns = drive_records(20, 20)
+    del columns["vce_s3r"]
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
+
+
+def test_drive_unsettled_output_fails():
+    ac, columns = drive_records(20, 20)
+    time = columns["time"]
+    columns["vout"] = columns["vout"] * (1 + time / 1e-9)
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
+
+
+def test_drive_main_fails_without_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert drive_post.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main() == 1
+    assert pae.main() == 1
+
+
+# Drive sweep
+
+def test_pae_known_answer():
+    print("PAE of a linear amplifier at 20% and 10% efficiency")
+    time = np.linspace(0, 10e-9, 200001)
+    ramp = np.minimum(1.0, time / (0.8 * time[-1]))
+    source = 0.4 * ramp * np.sin(2 * math.pi * F0 * time)
+    node = source / 2
+    output = 10 * node
+    # input power 0.5*(V/2)^2/50, output power 0.5*(5V)^2/50
+    final_out = 0.5 * (10 * 0.2) ** 2 / 50
+    final_in = 0.5 * 0.2 ** 2 / 50
+    pdc = np.full_like(time, (final_out - final_in) / 0.2)
+    figures = pae.measure({"time": time, "vsrc": source, "vin": node, "vout": output, "pdc": pdc})
+    assert figures["pae_peak_pct"] == pytest.approx(20.0, rel=0.03)
+    figures = pae.measure({"time": time, "vsrc": source, "vin": node, "vout": output, "pdc": 2 * pdc})
+    assert figures["pae_peak_pct"] == pytest.approx(10.0, rel=0.03)
