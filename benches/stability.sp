@@ -66,16 +66,25 @@ xf3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc stab_fixture inom=8m rct=250 cwb=12
 
 .control
 set num_threads=1
-option noinit
 
 * check the bias of each stage
 op
+let biased = 0
+let inom_s1_ma = 2
+let inom_s2_ma = 4
+let inom_s3_ma = 8
 foreach s 1 2 3
   let irep_s{$s}_ma = 1e3*i(v.xf{$s}d1.vrep)
   let ic_s{$s}_ma = 1e3*(i(l.xf{$s}d1.lcp) + i(l.xf{$s}d1.lcn))
   let vbase_s{$s}_v = v(vb{$s}d1)
   print irep_s{$s}_ma ic_s{$s}_ma vbase_s{$s}_v
+  let error = abs(irep_s{$s}_ma - inom_s{$s}_ma)
+  let limit = 0.01*inom_s{$s}_ma
+  if error < limit
+    let biased = biased + 1
+  end
 end
+set stages_biased = "$&biased"
 
 ac lin 237 1e9 60e9
 
@@ -83,6 +92,7 @@ ac lin 237 1e9 60e9
 * stage (d1, d2: differential drive at the bases, then the collectors; c1, c2:
 * the same in common mode), then mu by Edwards-Sinsky
 let mu_min = 1e9
+let measured = 0
 foreach s 1 2 3
   let dm_z0 = 100
   let dm_y11 = (-i(v.xf{$s}d1.v1p) + i(v.xf{$s}d1.v1n))/2
@@ -132,10 +142,26 @@ foreach s 1 2 3
     end
     let gmax_s{$s}_{$mode}_28g_db = db(gmax)
     print mu_s{$s}_{$mode} mu_s{$s}_{$mode}_at_ghz gmax_s{$s}_{$mode}_28g_db
+    if mu_low > -1e9
+      if mu_low < 1e9
+        let measured = measured + 1
+      end
+    end
     if mu_low < mu_min
       let mu_min = mu_low
     end
   end
+end
+
+* Report zero unless all six figures are numbers and every replica sat at
+* its nominal current, so that a broken run can never pass.
+if $stages_biased < 3
+  echo "stability: a stage is not at its nominal bias"
+  let mu_min = 0
+end
+if measured < 6
+  echo "stability: a mu figure is not a number"
+  let mu_min = 0
 end
 print mu_min
 .endc

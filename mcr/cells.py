@@ -84,7 +84,8 @@ class Mcr:
             add_transformer(c, "tf", "inp", "gnd", "inn", "outp", "ct", "outn",
                             self.l1, self.l2, self.k)
             c.cmim("inp", "inn", *side("c1_side"), scale=cap_scale)
-            c.rsil("inp", "inn", g["r1_len"], w)
+            if "r1_len" in g:
+                c.rsil("inp", "inn", g["r1_len"], w)
         else:
             c.port("inp", "inn")
             c.port("rfout")
@@ -94,7 +95,8 @@ class Mcr:
             c.cmim("rfout", "gnd", *side("c2_side"), scale=cap_scale)
         if self.index in (1, 2, 3):
             c.cmim("outp", "outn", *side("c2_side"), scale=cap_scale)
-            c.rsil("outp", "outn", g["r2_len"], w)
+            if "r2_len" in g:
+                c.rsil("outp", "outn", g["r2_len"], w)
             c.rsil("gnd", "ct", g["rct_len"], w)
             c.cmim("ct", "gnd", *side("cct_side"), scale=cap_scale)
         return c

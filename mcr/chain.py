@@ -16,13 +16,14 @@ class Figures:
     ripple_db: float
 
 
-def stage_network(stage, f_hz, name):
+def stage_network(stage, f_hz, name, speed=1.0):
+    """Stage two-port; speed below 1 reads its Y at a lower frequency, as a faster device."""
     frequency = skrf.Frequency.from_f(f_hz, unit="hz")
-    return skrf.Network(frequency=frequency, y=stage.on(f_hz), z0=50, name=name)
+    return skrf.Network(frequency=frequency, y=stage.on(np.asarray(f_hz) * speed), z0=50, name=name)
 
 
-def stage_networks(stages, f_hz):
-    return {index: stage_network(stages[index], f_hz, f"stage{index}") for index in (1, 2, 3)}
+def stage_networks(stages, f_hz, speed=1.0):
+    return {index: stage_network(stages[index], f_hz, f"stage{index}", speed) for index in (1, 2, 3)}
 
 
 def cascade(mcrs, stages, f_hz, cap_scale=1.0, wire_loads=None):

@@ -24,12 +24,24 @@ MCR4_FC, MCR4_R1, MCR4_R2, MCR4_K = 27e9, 40.0, 50.0, 0.72
 Q_TARGET = 2.5
 SOURCE_R = 50.0
 
+# Q-lowering shunts of each MCR (primary, secondary). The base shunt pairs
+# of the stage cells already hold every tank below Q_TARGET, so the MCRs
+# carry none; the schematics must follow any change here.
+SHUNTS = {1: (False, False), 2: (False, False), 3: (False, False)}
+
 # refinement bounds and goals
 L_RANGE = (80e-12, 1500e-12)
 K_RANGE = (0.2, 0.75)
 C_RANGE = (devices.cmim_min(), 1e-12)
 R_RANGE = (40.0, 5000.0)
-CAP_SCALES = (0.9, 1.0, 1.1)
+
+# Corner cases as (MIM scale, gain tilt across the band in dB). The fast
+# and slow HBT corners tilt the chain gain by about +1.8 and -1.8 dB from
+# 24.25 to 29.5 GHz against typical, as seen in transistor-level chain runs
+# with an ideal bias servo, so each case adds that tilt to the typical curve.
+CORNER_TILT = 1.8
+CORNER_CASES = ((1.0, 0.0), (0.9, CORNER_TILT), (1.1, CORNER_TILT), (1.1, -CORNER_TILT))
+
 GUARD_BAND = (23.75e9, 30.0e9)
 RIPPLE_GOAL = 2.5
 GAIN_GOAL = 25.0
@@ -111,7 +123,7 @@ def mcr4_cost(x, c_out, stage3, f_hz, wire_loads=None):
 def refine_mcr4(mcr4, stage3, iterations, wire_loads=None):
     """Trade the no-ripple k of equation 7 for the least loss.
 
-    The Q = 15 windings lose more than 1 dB at the no-ripple point, so L1, k
+    Windings of Q = 15 can lose more than 1 dB at the no-ripple point, so L1, k
     and C1 are refined with equations 9 and 10 still held.
     """
     _, c_out = tank(stage3.output_impedance(MCR4_FC), MCR4_FC)
@@ -131,7 +143,9 @@ def initial_mcr1(stage1):
     r_in, c_in = tank(stage1.input_impedance(MCR1_F2), MCR1_F2)
     l2 = tune_inductance(c_in, MCR1_F2, C_RANGE[0])
     c2 = c_in + C_RANGE[0] + winding_capacitance(l2)
-    r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, MCR1_F2, Q_TARGET)
+    r2 = None
+    if SHUNTS[1][1]:
+        r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, MCR1_F2, Q_TARGET)
     r2_total = parallel(r_in, loss_resistance(l2), r2)
     r1 = SOURCE_R
     design = equations.staggered_mcr(r1, r2_total, c2, MCR1_F1, MCR1_F2)
@@ -149,8 +163,11 @@ def initial_interstage(index, driver, load, f0, k=None):
     l2 = tune_inductance(c_in, f0, C_RANGE[0])
     c1 = c_out + C_RANGE[0] + winding_capacitance(l1)
     c2 = c_in + C_RANGE[0] + winding_capacitance(l2)
-    r1 = shunt_for_q(parallel(r_out, loss_resistance(l1)), c1, f0, Q_TARGET)
-    r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, f0, Q_TARGET)
+    r1 = r2 = None
+    if SHUNTS[index][0]:
+        r1 = shunt_for_q(parallel(r_out, loss_resistance(l1)), c1, f0, Q_TARGET)
+    if SHUNTS[index][1]:
+        r2 = shunt_for_q(parallel(r_in, loss_resistance(l2)), c2, f0, Q_TARGET)
     q1 = equations.tank_q(parallel(r_out, loss_resistance(l1), r1), c1, f0)
     q2 = equations.tank_q(parallel(r_in, loss_resistance(l2), r2), c2, f0)
     if k is None:
@@ -162,44 +179,52 @@ def initial_interstage(index, driver, load, f0, k=None):
     return Mcr(index, l1, l2, k, C_RANGE[0], C_RANGE[0], r1=r1, r2=r2), notes
 
 
-# refinement vector: per MCR 1 to 3, log L1, log L2, k, log C1, log C2, log R2, log R1
+# refinement vector: per MCR 1 to 3, log L1, log L2, k, log C1, log C2, then
+# log R1 and log R2 where that MCR has the shunt
 def encode(mcrs):
     x = []
     for mcr in mcrs[:3]:
-        x += [math.log(mcr.l1), math.log(mcr.l2), mcr.k, math.log(mcr.c1), math.log(mcr.c2),
-              math.log(mcr.r2)]
-        if mcr.index != 1:
-            x.append(math.log(mcr.r1))
+        x += [math.log(mcr.l1), math.log(mcr.l2), mcr.k, math.log(mcr.c1), math.log(mcr.c2)]
+        x += [math.log(r) for r, used in zip((mcr.r1, mcr.r2), SHUNTS[mcr.index]) if used]
     return np.array(x)
 
 
 def bounds():
     log = lambda pair: (math.log(pair[0]), math.log(pair[1]))
-    per = [log(L_RANGE), log(L_RANGE), K_RANGE, log(C_RANGE), log(C_RANGE), log(R_RANGE)]
-    return per + per + [log(R_RANGE)] + per + [log(R_RANGE)]
+    out = []
+    for index in (1, 2, 3):
+        out += [log(L_RANGE), log(L_RANGE), K_RANGE, log(C_RANGE), log(C_RANGE)]
+        out += [log(R_RANGE) for used in SHUNTS[index] if used]
+    return out
 
 
 def decode(x, mcr4):
     x = list(x)
     mcrs = []
     for index in (1, 2, 3):
-        l1, l2, k, c1, c2, r2 = x[:6]
-        del x[:6]
-        r1 = None
-        if index != 1:
-            r1 = math.exp(x.pop(0))
+        l1, l2, k, c1, c2 = x[:5]
+        del x[:5]
+        r1, r2 = (math.exp(x.pop(0)) if used else None for used in SHUNTS[index])
         mcrs.append(Mcr(index, math.exp(l1), math.exp(l2), k, math.exp(c1), math.exp(c2),
-                        r1=r1, r2=math.exp(r2)))
+                        r1=r1, r2=r2))
     return mcrs + [mcr4]
 
 
+def tilt(f_hz, tilt_db):
+    low, high = chain.BAND
+    return tilt_db * (np.asarray(f_hz) - (low + high) / 2) / (high - low)
+
+
 def evaluate(mcrs, stages, f_hz, wire_loads=None):
-    """Worst least S21 and worst ripple over the MIM corners."""
+    """Worst least S21 and worst ripple over the corner cases."""
     worst_min, worst_ripple = np.inf, 0.0
-    for scale in CAP_SCALES:
-        gain = chain.s21_db(chain.cascade(mcrs, stages, f_hz, scale, wire_loads))
+    curves = {}
+    for scale, tilt_db in CORNER_CASES:
+        if scale not in curves:
+            curves[scale] = chain.s21_db(chain.cascade(mcrs, stages, f_hz, scale, wire_loads))
+        gain = curves[scale] + tilt(f_hz, tilt_db)
         band = chain.figures(f_hz, gain)
-        if scale == 1.0:
+        if (scale, tilt_db) == (1.0, 0.0):
             guard = (f_hz >= GUARD_BAND[0]) & (f_hz <= GUARD_BAND[1])
             worst_min = min(worst_min, gain[guard].min())
         worst_min = min(worst_min, band.s21_min_db)
@@ -226,7 +251,7 @@ def report(label, mcrs, stages, f_hz, wire_loads=None):
     fig = chain.figures(f_hz, gain)
     worst_min, worst_ripple = evaluate(mcrs, stages, f_hz, wire_loads)
     print(f"{label}: S21 at 28 GHz {fig.s21_28g_db:.2f} dB, least in band {fig.s21_min_db:.2f} dB, "
-          f"ripple {fig.ripple_db:.2f} dB (MIM +-10%: least {worst_min:.2f} dB, "
+          f"ripple {fig.ripple_db:.2f} dB (corner cases: least {worst_min:.2f} dB, "
           f"ripple {worst_ripple:.2f} dB)")
     return fig, gain
 
@@ -287,8 +312,8 @@ def size(stages, generations=GENERATIONS, polish=POLISH_ITERATIONS, seed=SEED,
     for mcr in final[:3]:
         notes[mcr.index].append(
             f"MCR{mcr.index} refined: L1 = {mcr.l1 * 1e12:.1f} pH, L2 = {mcr.l2 * 1e12:.1f} pH, "
-            f"k = {mcr.k:.3f}, C1 = {mcr.c1 * 1e15:.1f} fF, C2 = {mcr.c2 * 1e15:.1f} fF, "
-            + (f"R1 = {mcr.r1:.0f} ohm, " if mcr.r1 else "") + f"R2 = {mcr.r2:.0f} ohm")
+            f"k = {mcr.k:.3f}, C1 = {mcr.c1 * 1e15:.1f} fF, C2 = {mcr.c2 * 1e15:.1f} fF"
+            + (f", R1 = {mcr.r1:.0f} ohm" if mcr.r1 else "") + (f", R2 = {mcr.r2:.0f} ohm" if mcr.r2 else ""))
     return final, notes, fig
 
 

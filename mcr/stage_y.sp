@@ -57,11 +57,21 @@ shell rm -f stage_y.csv stage_y.csv.part
 
 * check the bias
 op
+let biased = 0
+let inom_s1_ma = 2
+let inom_s2_ma = 4
+let inom_s3_ma = 8
 foreach s 1 2 3
   let irep_s{$s}_ma = 1e3*i(v.xf{$s}d1.vrep)
   let ic_s{$s}_ma = 1e3*(i(l.xf{$s}d1.lcp) + i(l.xf{$s}d1.lcn))
   print irep_s{$s}_ma ic_s{$s}_ma
+  let error = abs(irep_s{$s}_ma - inom_s{$s}_ma)
+  let limit = 0.01*inom_s{$s}_ma
+  if error < limit
+    let biased = biased + 1
+  end
 end
+set stages_biased = "$&biased"
 
 ac lin 201 10e9 60e9
 
@@ -87,6 +97,11 @@ foreach s 1 2 3
     let k = k + 1
   end
 end
-shell mv stage_y.csv.part stage_y.csv
+* keep the table only when every replica sat at its nominal current
+if $stages_biased = 3
+  shell mv stage_y.csv.part stage_y.csv
+else
+  echo "stage_y: a stage is not at its nominal bias, no table written"
+end
 .endc
 .end

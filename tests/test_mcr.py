@@ -196,6 +196,8 @@ def test_committed_values_cover_the_schematics():
         used = set(re.findall(r"\\\{(\w+)\\\}", schematic))
         assert used, f"pa_mcr{index} uses no parameters"
         assert used <= set(params), used - set(params)
+        own = {name for name in params if name.startswith(f"mcr{index}_")}
+        assert own <= used, f"pa_mcr{index} lacks {own - used}"
         assert 0 < params[f"mcr{index}_k"] <= 0.75
 
 

@@ -30,16 +30,12 @@ T {primary tank at w1 with Q1 = Q2 w1/w2 into 50 ohm} 640 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 0 0 0 {name=C2 model=cap_cmim w=\{mcr1_c2_side\} l=\{mcr1_c2_side\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} 860 30 0 0 {name=l12 lab=outn}
-T {secondary tank at w2 with the stage 1 input capacitance} 840 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1060 0 0 0 {name=R2 w=\{mcr_rsil_w\} l=\{mcr1_r2_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l13 lab=outp}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l14 lab=outn}
-T {lowers Q2 of the stage 1 input} 1040 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1260 0 0 0 {name=RCT w=\{mcr_rsil_w\} l=\{mcr1_rct_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l15 lab=vbase}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l16 lab=ct}
-T {1000 ohm base feed of stage 1, 3 times its replica feed} 1240 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CCT model=cap_cmim w=\{mcr1_cct_side\} l=\{mcr1_cct_side\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=ct}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l18 lab=gnd}
-T {1 pF centre-tap decoupling, common-mode return} 1440 70 0 0 0.2 0.2 {}
+T {secondary tank at w2 with the stage 1 input, whose base shunt pair sets Q2} 840 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1060 0 0 0 {name=RCT w=\{mcr_rsil_w\} l=\{mcr1_rct_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l13 lab=vbase}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l14 lab=ct}
+T {1000 ohm base feed of stage 1, 3 times its replica feed} 1040 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CCT model=cap_cmim w=\{mcr1_cct_side\} l=\{mcr1_cct_side\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l15 lab=ct}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l16 lab=gnd}
+T {1 pF centre-tap decoupling, common-mode return} 1240 70 0 0 0.2 0.2 {}

@@ -24,28 +24,20 @@ T {primary centre tap feeds the stage 2 collectors from vcc} 180 70 0 0 0.2 0.2 
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=C1 model=cap_cmim w=\{mcr3_c1_side\} l=\{mcr3_c1_side\} m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 0 {name=l7 lab=inp}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l8 lab=inn}
-T {primary tank with the stage 2 output capacitance} 440 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 660 0 0 0 {name=R1 w=\{mcr_rsil_w\} l=\{mcr3_r1_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=inp}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l10 lab=inn}
-T {lowers Q1 of the collector tank} 640 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 0 0 0 {name=C2 model=cap_cmim w=\{mcr3_c2_side\} l=\{mcr3_c2_side\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=l11 lab=outp}
-C {devices/lab_pin.sym} 860 30 0 0 {name=l12 lab=outn}
-T {secondary tank with the stage 3 input capacitance} 840 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1060 0 0 0 {name=R2 w=\{mcr_rsil_w\} l=\{mcr3_r2_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l13 lab=outp}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l14 lab=outn}
-T {lowers Q2 of the base tank} 1040 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1260 0 0 0 {name=RCT w=\{mcr_rsil_w\} l=\{mcr3_rct_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l15 lab=vbase}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l16 lab=ct}
-T {250 ohm base feed of stage 3, 6 times its replica feed} 1240 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CCT model=cap_cmim w=\{mcr3_cct_side\} l=\{mcr3_cct_side\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=ct}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l18 lab=gnd}
-T {1 pF centre-tap decoupling, common-mode return} 1440 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1660 0 0 0 {name=CVCC model=cap_cmim w=\{mcr3_cvcc_side\} l=\{mcr3_cvcc_side\} m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 -30 0 0 {name=l19 lab=vcc}
-C {devices/lab_pin.sym} 1660 30 0 0 {name=l20 lab=gnd}
-T {2 pF local decoupling of the collector feed} 1640 70 0 0 0.2 0.2 {}
+T {primary tank with the stage 2 output, whose snubbers set Q1} 440 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=C2 model=cap_cmim w=\{mcr3_c2_side\} l=\{mcr3_c2_side\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=outp}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l10 lab=outn}
+T {secondary tank with the stage 3 input, whose base shunt pair sets Q2} 640 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 860 0 0 0 {name=RCT w=\{mcr_rsil_w\} l=\{mcr3_rct_len\} model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 860 -30 0 0 {name=l11 lab=vbase}
+C {devices/lab_pin.sym} 860 30 0 0 {name=l12 lab=ct}
+T {250 ohm base feed of stage 3, 6 times its replica feed} 840 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CCT model=cap_cmim w=\{mcr3_cct_side\} l=\{mcr3_cct_side\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l13 lab=ct}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l14 lab=gnd}
+T {1 pF centre-tap decoupling, common-mode return} 1040 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=CVCC model=cap_cmim w=\{mcr3_cvcc_side\} l=\{mcr3_cvcc_side\} m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l15 lab=vcc}
+C {devices/lab_pin.sym} 1260 30 0 0 {name=l16 lab=gnd}
+T {2 pF local decoupling of the collector feed} 1240 70 0 0 0.2 0.2 {}

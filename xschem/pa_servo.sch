@@ -50,7 +50,7 @@ N 1360 70 1360 50 {lab=sp}
 C {lab_pin.sym} 1360 50 0 0 {name=l13 sig_type=std_logic lab=sp}
 N 1360 130 1360 150 {lab=sn}
 C {lab_pin.sym} 1360 150 0 0 {name=l14 sig_type=std_logic lab=sn}
-T {245k between the tails: input gm about 8 uS for the loop crossover} 1300 170 0 0 0.18 0.18 {}
+T {about 270k between the tails: low input gm for the loop crossover} 1300 170 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 100 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 70 1800 50 {lab=x}
 C {lab_pin.sym} 1800 50 0 0 {name=l15 sig_type=std_logic lab=x}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 3060 50 0 0 {name=l29 sig_type=std_logic lab=vddb}
 N 3060 100 3080 100 {lab=vddb}
 C {lab_pin.sym} 3080 100 0 0 {name=l30 sig_type=std_logic lab=vddb}
 T {mirror load} 2980 170 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MTA l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MTA l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 390 120 370 {lab=ta}
 C {lab_pin.sym} 120 370 0 0 {name=l31 sig_type=std_logic lab=ta}
 N 80 420 60 420 {lab=ib}
@@ -100,7 +100,7 @@ N 120 450 120 470 {lab=gnd}
 C {lab_pin.sym} 120 470 0 0 {name=l33 sig_type=std_logic lab=gnd}
 N 120 420 140 420 {lab=gnd}
 C {lab_pin.sym} 140 420 0 0 {name=l34 sig_type=std_logic lab=gnd}
-T {boost tail, 10 uA} 40 490 0 0 0.18 0.18 {}
+T {boost tail, 30 uA} 40 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MA1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 540 390 540 370 {lab=x}
 C {lab_pin.sym} 540 370 0 0 {name=l35 sig_type=std_logic lab=x}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 960 470 0 0 {name=l41 sig_type=std_logic lab=ta}
 N 960 420 980 420 {lab=gnd}
 C {lab_pin.sym} 980 420 0 0 {name=l42 sig_type=std_logic lab=gnd}
 T {boost pair dump side} 880 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTB l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1380 390 1380 370 {lab=tb}
 C {lab_pin.sym} 1380 370 0 0 {name=l43 sig_type=std_logic lab=tb}
 N 1340 420 1320 420 {lab=ib}
@@ -130,7 +130,7 @@ N 1380 450 1380 470 {lab=gnd}
 C {lab_pin.sym} 1380 470 0 0 {name=l45 sig_type=std_logic lab=gnd}
 N 1380 420 1400 420 {lab=gnd}
 C {lab_pin.sym} 1400 420 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {boost tail, 10 uA} 1300 490 0 0 0.18 0.18 {}
+T {boost tail, 30 uA} 1300 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 420 0 0 {name=MB1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 390 1800 370 {lab=y}
 C {lab_pin.sym} 1800 370 0 0 {name=l47 sig_type=std_logic lab=y}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 2640 370 0 0 {name=l57 sig_type=std_logic lab=vddb}
 N 2640 420 2660 420 {lab=vddb}
 C {lab_pin.sym} 2660 420 0 0 {name=l58 sig_type=std_logic lab=vddb}
 T {output PMOS: 0.3 mA at vddb - 0.12 V, slow_cold} 2560 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 420 0 0 {name=M6 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 420 0 0 {name=M6 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3060 390 3060 370 {lab=out}
 C {lab_pin.sym} 3060 370 0 0 {name=l59 sig_type=std_logic lab=out}
 N 3020 420 3000 420 {lab=ib}
@@ -170,7 +170,7 @@ N 3060 450 3060 470 {lab=gnd}
 C {lab_pin.sym} 3060 470 0 0 {name=l61 sig_type=std_logic lab=gnd}
 N 3060 420 3080 420 {lab=gnd}
 C {lab_pin.sym} 3080 420 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {output sink, 50 uA} 2980 490 0 0 0.18 0.18 {}
+T {output sink, 100 uA: sets gm of M5 for the output pole} 2980 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 100 740 0 0 {name=RZ w=1e-6 l=30e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 100 710 100 690 {lab=out}
 C {lab_pin.sym} 100 690 0 0 {name=l63 sig_type=std_logic lab=out}
