@@ -2,6 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# the kit's xschemrc and .spiceinit read PDK; another kit's name breaks them quietly
+PDK := ihp-sg13g2
+export PDK
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -13,7 +16,7 @@ BENCHES := sparam stability loop idle startup drive sweep
 CELLS := $(basename $(notdir $(wildcard xschem/pa_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist stage-y mcr bench results signoff tests check clean
+.PHONY: all setup netlist stage-y mcr mcr-check bench results signoff tests check clean
 
 all: netlist
 
@@ -30,14 +33,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	    -o build/netlist --netlist_filename $*.raw.spice $< > build/netlist/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' \
 	    build/netlist/$*.raw.spice > $@
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 # stage Y parameters at tt, then the MCR values from them
 stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/netlist/pa_stage3.spice
 	bash scripts/stage_y.sh
 
 mcr: stage-y
-	$(PYTHON) -m mcr.size build/mcr/stage_y.csv design/mcr_values.spice
+	$(PYTHON) -m mcr.size --stage-y build/mcr/stage_y.csv --out design/mcr_values.spice
+
+# size again into build/ and compare with the committed values
+mcr-check: stage-y
+	$(PYTHON) -m mcr.size --stage-y build/mcr/stage_y.csv --out build/mcr/mcr_values.spice
+	$(PYTHON) scripts/compare_params.py design/mcr_values.spice build/mcr/mcr_values.spice
 
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
@@ -63,7 +72,7 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # the tests, then the whole sign-off on every configuration
-check: netlist tests
+check: netlist tests mcr-check
 	bash scripts/signoff_all.sh
 
 clean:

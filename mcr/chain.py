@@ -26,24 +26,50 @@ def stage_networks(stages, f_hz, speed=1.0):
     return {index: stage_network(stages[index], f_hz, f"stage{index}", speed) for index in (1, 2, 3)}
 
 
-def cascade(mcrs, stages, f_hz, cap_scale=1.0, wire_loads=None):
-    """Cascade MCR1, stage 1, MCR2, stage 2, MCR3, stage 3, MCR4 with 50 ohm ports.
+def parts(mcrs, stages, f_hz, cap_scale=1.0, wire_loads=None):
+    """MCR1, stage 1, MCR2, stage 2, MCR3, stage 3 and MCR4 as networks on f_hz.
 
     stages holds either StageY data or ready stage networks on f_hz.
     """
     f_hz = np.asarray(f_hz, dtype=float)
-    parts = []
+    blocks = []
     for index, mcr in enumerate(mcrs, start=1):
-        parts.append(mcr.network(f_hz, cap_scale, (wire_loads or {}).get(mcr.index)))
+        blocks.append(mcr.network(f_hz, cap_scale, (wire_loads or {}).get(mcr.index)))
         if index <= 3:
             stage = stages[index]
             if not isinstance(stage, skrf.Network):
                 stage = stage_network(stage, f_hz, f"stage{index}")
-            parts.append(stage)
-    chain = parts[0]
-    for part in parts[1:]:
-        chain = chain ** part
+            blocks.append(stage)
+    return blocks
+
+
+def cascade(mcrs, stages, f_hz, cap_scale=1.0, wire_loads=None):
+    """Cascade the chain between 50 ohm ports."""
+    blocks = parts(mcrs, stages, f_hz, cap_scale, wire_loads)
+    chain = blocks[0]
+    for block in blocks[1:]:
+        chain = chain ** block
     return chain
+
+
+def collector_currents(blocks, index, p_out_w, load=50.0):
+    """Transport current amplitude of each stage for p_out_w into the load.
+
+    Walks back from the load through the ABCD matrices at one frequency
+    point. A stage's transport current feeds its load and its own output
+    admittance y22.
+    """
+    v = np.sqrt(2 * p_out_w * load)
+    state = np.array([v, v / load], dtype=complex)
+    currents = {}
+    for position in range(len(blocks) - 1, -1, -1):
+        block = blocks[position]
+        if position % 2 == 1:
+            stage = (position + 1) // 2
+            y22 = block.y[index, 1, 1]
+            currents[stage] = abs(state[1] + y22 * state[0])
+        state = block.a[index] @ state
+    return currents
 
 
 def s21_db(network):

@@ -45,6 +45,13 @@ CORNER_CASES = ((1.0, 0.0), (0.9, CORNER_TILT), (1.1, CORNER_TILT), (1.1, -CORNE
 GUARD_BAND = (23.75e9, 30.0e9)
 RIPPLE_GOAL = 2.5
 GAIN_GOAL = 25.0
+S11_GOAL = -10.0
+
+# Drive point of the compression row. The current swing of each class-A
+# stage there is printed as a share of its bias a side; the MCRs alone
+# cannot bring stage 2 much below 0.8 with the present stage cells.
+DRIVE_POWER = 10 ** (6 / 10) * 1e-3
+BIAS_A_SIDE = {1: 3e-3, 2: 6e-3, 3: 24e-3}
 LOAD_WINDOW = 5.0
 BAND_LOW, BAND_HIGH = chain.BAND
 SEED = 20261222
@@ -216,12 +223,25 @@ def tilt(f_hz, tilt_db):
 
 
 def evaluate(mcrs, stages, f_hz, wire_loads=None):
-    """Worst least S21 and worst ripple over the corner cases."""
-    worst_min, worst_ripple = np.inf, 0.0
-    curves = {}
+    """Worst least S21, worst ripple over the corner cases, worst S11, and the
+    transport current swing of each stage at the drive point, as a share of
+    its bias a side."""
+    worst_min, worst_ripple, worst_s11 = np.inf, 0.0, -np.inf
+    inside = (f_hz >= BAND_LOW) & (f_hz <= BAND_HIGH)
+    curves, swing = {}, {}
     for scale, tilt_db in CORNER_CASES:
         if scale not in curves:
-            curves[scale] = chain.s21_db(chain.cascade(mcrs, stages, f_hz, scale, wire_loads))
+            blocks = chain.parts(mcrs, stages, f_hz, scale, wire_loads)
+            network = blocks[0]
+            for block in blocks[1:]:
+                network = network ** block
+            curves[scale] = chain.s21_db(network)
+            s11 = 20 * np.log10(np.abs(network.s[inside, 0, 0]))
+            worst_s11 = max(worst_s11, s11.max())
+            if scale == 1.0:
+                index = int(np.argmin(np.abs(f_hz - chain.CENTRE)))
+                currents = chain.collector_currents(blocks, index, DRIVE_POWER)
+                swing = {stage: currents[stage] / BIAS_A_SIDE[stage] for stage in currents}
         gain = curves[scale] + tilt(f_hz, tilt_db)
         band = chain.figures(f_hz, gain)
         if (scale, tilt_db) == (1.0, 0.0):
@@ -229,30 +249,33 @@ def evaluate(mcrs, stages, f_hz, wire_loads=None):
             worst_min = min(worst_min, gain[guard].min())
         worst_min = min(worst_min, band.s21_min_db)
         worst_ripple = max(worst_ripple, band.ripple_db)
-    return worst_min, worst_ripple
+    return worst_min, worst_ripple, worst_s11, swing
 
 
 def cost(x, mcr4, stages, f_hz, gain_goal=GAIN_GOAL, wire_loads=None):
-    """Shortfall from the gain goal, then ripple.
+    """Shortfall from the gain goal, then ripple and input match.
 
     Gain above the goal earns nothing, so that the search trades it for
     flatness instead of peaking the chain towards oscillation.
     """
     try:
-        worst_min, worst_ripple = evaluate(decode(x, mcr4), stages, f_hz, wire_loads)
+        worst_min, worst_ripple, worst_s11, swing = evaluate(decode(x, mcr4), stages, f_hz,
+                                                             wire_loads)
     except (SizingError, np.linalg.LinAlgError):
         return 1e3
     return (max(0.0, gain_goal - worst_min) + 0.2 * worst_ripple
-            + 10 * max(0.0, worst_ripple - RIPPLE_GOAL))
+            + 10 * max(0.0, worst_ripple - RIPPLE_GOAL) + 0.5 * max(0.0, worst_s11 - S11_GOAL))
 
 
 def report(label, mcrs, stages, f_hz, wire_loads=None):
     gain = chain.s21_db(chain.cascade(mcrs, stages, f_hz, 1.0, wire_loads))
     fig = chain.figures(f_hz, gain)
-    worst_min, worst_ripple = evaluate(mcrs, stages, f_hz, wire_loads)
+    worst_min, worst_ripple, worst_s11, swing = evaluate(mcrs, stages, f_hz, wire_loads)
     print(f"{label}: S21 at 28 GHz {fig.s21_28g_db:.2f} dB, least in band {fig.s21_min_db:.2f} dB, "
           f"ripple {fig.ripple_db:.2f} dB (corner cases: least {worst_min:.2f} dB, "
-          f"ripple {worst_ripple:.2f} dB)")
+          f"ripple {worst_ripple:.2f} dB, S11 at most {worst_s11:.1f} dB)")
+    print(f"{label}: current swing at 6 dBm out, share of the bias a side: "
+          + ", ".join(f"stage {stage} {share:.2f}" for stage, share in sorted(swing.items())))
     return fig, gain
 
 

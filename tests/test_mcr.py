@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mcr import chain, devices, equations
+from mcr import chain, equations
 from mcr.cells import Mcr, mcr_from_params, read_values, values_text
 from mcr.equations import SizingError
 from mcr.network import Circuit, add_transformer
