@@ -14,3 +14,102 @@ No operating point at slow_hot in the stability bench
 
 Main and replica currents apart at cold
    The stage benches first fed the bases through an ideal centre-tap resistor, while the replica base resistor is rsil, so the main current fell 2.4% below the replica ratio at fast_cold. Every bench now models the centre-tap resistor as rsil, as the MCR cells draw it.
+
+Transformer and MCRs
+--------------------
+
+Transformer loss loaded the other winding
+   The first pa_tf put a loss resistor across each ideal half winding. Those resistors closed a loop through the coupling, so the secondary's resistor loaded the primary even with the secondary open, and Q read 8.5 instead of 15. The loss now sits at each winding end as a resistor across a small uncoupled inductance, which carries the DC and leaves the resistor without it.
+
+MCR4 from the paper's equations lost too much
+   With the stage-3 output capacitance, the symmetrical output MCR of the paper's equations needed k = 0.72 and lost 1.7 to 1.8 dB in band, against 1 dB. L1, k and C1 are now refined for least loss with the symmetry conditions held and the collector load kept within 40 +- 5 ohm. The worst in-band loss is 0.88 dB at k = 0.747.
+
+rsil modelled without its substrate capacitance
+   The Python network and ngspice first disagreed by 2 to 15%, because a long rsil carries about 40 fF at each end inside its contact resistance. The Python model now has contact, body and contact with that capacitance, and agrees with an ngspice .ac of each netlisted cell to about 1e-4.
+
+Unbounded gain goal
+   On synthetic stage data the optimiser drove the chain to 57 dB and dropped all Q lowering. The gain goal is now capped at 25 dB, and ripple is minimised under it.
+
+Corner model of the sizing
+   Reading the stage Y parameters 8% higher and lower in frequency made the fast_xcap ripple worse than a transistor chain run showed (2.77 dB against 2.45 dB). The corners are now modelled as a gain tilt of +-1.8 dB across the band, with the MIM capacitance at +-10%.
+
+Q-lowering shunts in the MCRs
+   The optimiser pushed every MCR shunt to 2.3 to 3.9 kohm, which needs rsil 340 to 560 um long, because the stage cells' base shunt pairs and snubbers already hold every tank below Q = 2.5. The MCRs carry no shunt. The Q lowering of the specification is done by the rsil pairs of the stage cells.
+
+Netlists silently without the transformer
+   With PDK set to another kit in the shell, the kit's xschemrc stopped before the project's library path was added, so pa_tf.sym was not found and the MCR netlists held only a comment in place of the transformer, while the .subckt check still passed. The Makefile now sets PDK itself and fails on a missing symbol.
+
+Gain change at the 6 dBm drive
+------------------------------
+
+The drive bench misses the gain_change row of the specification (gain within 1 dB of small-signal at the drive that gives 6 dBm at 28 GHz). The first cut read -1.27 dB at tt (drive bench, schematic). A scratch copy of the chain with current sensors in each side's emitters splits the compression at tt into -0.13 dB in stage 1, -0.59 dB in stage 2 and -0.48 dB in stage 3. The emitter current swings reach 0.48, 0.74 and 0.70 of the bias, and 0.86 in stage 2 at slow_cold. Self-heating (0.02 dB), Vce (0.12 dB with vcc raised to 1.15 V) and the load lines (below 0.1 dB each) are not the cause. The cause is the input exponential of stages 2 and 3 while the DC degeneration holds the average current, and the drive that stage 2 spends in its own snubbers and in the stage-3 base shunts, which are there for common-mode stability.
+
+Attempts, with gain_delta_db at tt from the scratch chain and the least stage mu at fast_xcap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - gain_delta_db
+     - mu_min
+   * - 1
+     - first cut
+     - -1.23 (drive bench: -1.27, then -1.22 with the final MCR values; -1.55 at slow_cold)
+     - 1.041
+   * - 2
+     - every tail shorted (diagnosis only, the tails set the mismatch degeneration)
+     - -0.73
+     - not run
+   * - 3
+     - stage-3 base shunt 24 ohm
+     - -0.93
+     - below 1 (18 ohm gives 0.99)
+   * - 4
+     - tails split into per-side emitter resistors, stage-3 shunt 30 ohm
+     - -1.02
+     - not run
+   * - 5
+     - stage 3 split, stage-3 shunt 36 ohm, stage-2 shunt 80 ohm
+     - -0.88
+     - 0.847
+   * - 6
+     - as 5 with stage 2 split
+     - -0.87
+     - not run
+   * - 7
+     - heavier split in stages 2 and 3
+     - -1.90 (gain 19.3 dB)
+     - 1.041
+   * - 8
+     - snubbers 240 and 200 ohm in stages 1 and 2, stage-3 shunt 18 ohm
+     - -0.84
+     - 0.981
+   * - 9
+     - stage 3 split, stage-2 snubber 160 ohm and split, stage-1 snubber 240 ohm
+     - -1.23
+     - 1.019
+   * - 10
+     - as 8, with the neutralization of stages 2 and 3 at 0.75 of its value
+     - -0.89
+     - 0.993
+
+Split emitter resistors linearize a stage but cost its gain, so the drivers work harder and the total stays near -0.9 dB. Larger shunts and snubbers lower the common-mode mu below 1, because a symmetrical resistor network can never give a side more common-mode loss than differential loss. MCR4 with a higher collector load (46 and 52 ohm) raised its loss to 1.0 and 1.3 dB and left the stage-3 swing at 0.81 of the bias.
+
+Bias and servo
+--------------
+
+MOS fingers wider than about 10 um
+   A 40 um single-finger PMOS current source gave about a quarter of the current of four 10 um fingers in the kit's model. Every MOS is split into fingers of at most 5 um.
+
+False operating point at cold corners
+   With an ideal 8 mA source into the replica node, the operating point failed at the cold corners and ngspice's fallback transient left a latched state (replica saturated, base line at 1.07 V). The benches use the real PMOS source and a .nodeset on the base lines, replica nodes and op-amp inputs.
+
+Loop crossover too high
+   The first loop crossed at 73 MHz with a margin of -28 degrees. The plant gain is about 40 dB (replica transconductance times the replica-node resistance), and the 800 ohm and 20 pF replica-node network puts a pole near 5 MHz. The op-amp input pair is now degenerated, and a 7.8 kohm nulling resistor puts a zero on that pole. The least margin is 75.8 degrees at tt.
+
+Slow tail at start-up
+   The stage-3 current stayed 3% low 1.4 us after en rose, because the en switch in each mirror leg kicked the iref gate line, which carried about 100 pF and recovered with a 500 ns time constant. Smaller NMOS units (10/5 um) cut the line to about 23 pF.
+
+Slow turn-off
+   A 100 kohm hold resistor took about 550 ns to turn stage 3 off (the startup bench first read 3.4% of the on current 300 ns after en fell). The hold is now a switched 12 kohm and 8.6 kohm divider, connected only while en is low. Turn-off takes 111 ns at tt.

@@ -91,7 +91,7 @@ C {lab_pin.sym} 3060 50 0 0 {name=l29 sig_type=std_logic lab=vddb}
 N 3060 100 3080 100 {lab=vddb}
 C {lab_pin.sym} 3080 100 0 0 {name=l30 sig_type=std_logic lab=vddb}
 T {mirror load} 2980 170 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MTA l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MTA l=4u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 390 120 370 {lab=ta}
 C {lab_pin.sym} 120 370 0 0 {name=l31 sig_type=std_logic lab=ta}
 N 80 420 60 420 {lab=ib}
@@ -100,8 +100,8 @@ N 120 450 120 470 {lab=gnd}
 C {lab_pin.sym} 120 470 0 0 {name=l33 sig_type=std_logic lab=gnd}
 N 120 420 140 420 {lab=gnd}
 C {lab_pin.sym} 140 420 0 0 {name=l34 sig_type=std_logic lab=gnd}
-T {boost tail, 30 uA} 40 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MA1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost tail, 45 uA} 40 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MA1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 540 390 540 370 {lab=x}
 C {lab_pin.sym} 540 370 0 0 {name=l35 sig_type=std_logic lab=x}
 N 500 420 480 420 {lab=inp}
@@ -110,8 +110,8 @@ N 540 450 540 470 {lab=ta}
 C {lab_pin.sym} 540 470 0 0 {name=l37 sig_type=std_logic lab=ta}
 N 540 420 560 420 {lab=gnd}
 C {lab_pin.sym} 560 420 0 0 {name=l38 sig_type=std_logic lab=gnd}
-T {boost pair 1:100, about 150 mV dead zone} 460 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 420 0 0 {name=MA2 l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost pair 1:100, about 170 mV dead zone; W/L 4 carries the whole tail when driven} 460 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 420 0 0 {name=MA2 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 960 390 960 370 {lab=vddb}
 C {lab_pin.sym} 960 370 0 0 {name=l39 sig_type=std_logic lab=vddb}
 N 920 420 900 420 {lab=inn}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 960 470 0 0 {name=l41 sig_type=std_logic lab=ta}
 N 960 420 980 420 {lab=gnd}
 C {lab_pin.sym} 980 420 0 0 {name=l42 sig_type=std_logic lab=gnd}
 T {boost pair dump side} 880 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTB l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTB l=4u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1380 390 1380 370 {lab=tb}
 C {lab_pin.sym} 1380 370 0 0 {name=l43 sig_type=std_logic lab=tb}
 N 1340 420 1320 420 {lab=ib}
@@ -130,8 +130,8 @@ N 1380 450 1380 470 {lab=gnd}
 C {lab_pin.sym} 1380 470 0 0 {name=l45 sig_type=std_logic lab=gnd}
 N 1380 420 1400 420 {lab=gnd}
 C {lab_pin.sym} 1400 420 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {boost tail, 30 uA} 1300 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 420 0 0 {name=MB1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost tail, 45 uA} 1300 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 420 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1800 390 1800 370 {lab=y}
 C {lab_pin.sym} 1800 370 0 0 {name=l47 sig_type=std_logic lab=y}
 N 1760 420 1740 420 {lab=inn}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1800 470 0 0 {name=l49 sig_type=std_logic lab=tb}
 N 1800 420 1820 420 {lab=gnd}
 C {lab_pin.sym} 1820 420 0 0 {name=l50 sig_type=std_logic lab=gnd}
 T {boost pair 1:100, opposite sense} 1720 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 420 0 0 {name=MB2 l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 420 0 0 {name=MB2 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 390 2220 370 {lab=vddb}
 C {lab_pin.sym} 2220 370 0 0 {name=l51 sig_type=std_logic lab=vddb}
 N 2180 420 2160 420 {lab=inp}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 2220 470 0 0 {name=l53 sig_type=std_logic lab=tb}
 N 2220 420 2240 420 {lab=gnd}
 C {lab_pin.sym} 2240 420 0 0 {name=l54 sig_type=std_logic lab=gnd}
 T {boost pair dump side} 2140 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2620 420 0 0 {name=M5 l=0.26u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 420 0 0 {name=M5 l=0.26u w=480u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2640 450 2640 470 {lab=out}
 C {lab_pin.sym} 2640 470 0 0 {name=l55 sig_type=std_logic lab=out}
 N 2600 420 2580 420 {lab=x}
@@ -160,7 +160,7 @@ N 2640 390 2640 370 {lab=vddb}
 C {lab_pin.sym} 2640 370 0 0 {name=l57 sig_type=std_logic lab=vddb}
 N 2640 420 2660 420 {lab=vddb}
 C {lab_pin.sym} 2660 420 0 0 {name=l58 sig_type=std_logic lab=vddb}
-T {output PMOS: 0.3 mA at vddb - 0.12 V, slow_cold} 2560 490 0 0 0.18 0.18 {}
+T {output PMOS, three times the width that the operating point needs: slew reserve for start-up and a higher output pole} 2560 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3040 420 0 0 {name=M6 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3060 390 3060 370 {lab=out}
 C {lab_pin.sym} 3060 370 0 0 {name=l59 sig_type=std_logic lab=out}

@@ -60,6 +60,16 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 
+## Open work
+
+signoff/pending lists every row and part that is not met or not built yet, each with its reason. The main open parts are these:
+
+- The real-number SystemVerilog model and its bench. Its agreement figure, model.gain_error_db, will be the absolute difference between the model's and the transistors' gain at 28 GHz, so that a model with too much or too little gain fails the same limit. Its measurement will be tested with errors of both signs.
+- The drawn and extracted power stage (Magic Tcl, replica units in common centroid with the main arrays), and the configuration of kind analog that judges it.
+- The planted faults (two in circuits, one in the layout).
+- The datasheet.
+- The crossings of the specification's ranges that are run once outside CI.
+
 ## Run time
 
 CPU_TIMES
