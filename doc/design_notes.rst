@@ -112,4 +112,13 @@ Slow tail at start-up
    The stage-3 current stayed 3% low 1.4 us after en rose, because the en switch in each mirror leg kicked the iref gate line, which carried about 100 pF and recovered with a 500 ns time constant. Smaller NMOS units (10/5 um) cut the line to about 23 pF.
 
 Slow turn-off
-   A 100 kohm hold resistor took about 550 ns to turn stage 3 off (the startup bench first read 3.4% of the on current 300 ns after en fell). The hold is now a switched 12 kohm and 8.6 kohm divider, connected only while en is low. Turn-off takes 111 ns at tt.
+   A 100 kohm hold resistor took about 550 ns to turn stage 3 off (the startup bench first read 3.4% of the on current 300 ns after en fell). The hold is now a switched 12 kohm and 8.6 kohm divider, connected only while en is low, and a PMOS switch ties each replica collector to its base line while en is low. Turn-off takes 37 to 76 ns at the five corners.
+
+Replica current error across corners
+   The first cut read -7.2% (slow_cold) to +4.1% (fast_cold) of stage-3 current against the fixed 48 mA (idle bench). A PMOS cascode alone left +5% at tt and +9% at fast_cold. Running pa_bias_ref alone showed the cause: the NMOS leg drains sat at 0.30 to 0.54 V against the iref diode's 0.30 to 0.36 V, and the output conductance is large even at L = 5 um. Each NMOS leg now has a cascode biased from a cascode diode stacked on the iref diode. The PMOS reference diode is 5.6% narrower than the output density, which centres the error left by the outputs' lower Vsd. The idle figure is now -1.3% to +1.8% at the five corners.
+
+PMOS cascode and start-up
+   A PMOS cascode with its gate derived from the replica node pinched during start-up, when the replica node rises to vddb. The gate line collapsed to about 0.2 V and the current overshot by 150%. The PMOS cascode was removed. Without it the forced current reads -5.3% at the crossing of vddb 1.14 V with vcc 0.945 V at -40 C (pa_bias_ref alone), against 0.4% with it.
+
+Start-up time
+   The first cut settled in 1077 ns at slow_cold and 1308 ns at slow_hot (scratch start-up deck), limited by a 190 ns op-amp release, a 0.3 V dip of the base line at release and a slow ramp of 1.2 V/us. The attempts were a replica diode pre-bias with 4 um switches (280 ns, but 60% overshoot at the fast corners), a filter on the mirror gate lines (509 ns, handover before the servo settled), a gradual switch-gate ramp (495 ns, pre-bias too weak), and a stepped release at about 150 ns and 400 ns with strong boost pairs (475 to 618 ns, 6 to 9% overshoot, but 38 degrees of loop margin at fast_cold, because the boost pairs added about 75 uS of small-signal transconductance). The boost pairs are now 1:100 in width, which restores at least 82 degrees of margin, and the startup figure is 542 to 797 ns at the five corners.

@@ -1,7 +1,6 @@
 """Gain change and peak Vce of the single-drive transient."""
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -65,17 +64,7 @@ def measure(ac_columns, columns):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        ac_columns = rfmeas.read_wrdata(os.path.join(folder, "drive_ac.txt"))
-        columns = rfmeas.read_wrdata(os.path.join(folder, "drive.txt"))
-        figures = measure(ac_columns, columns)
-    except rfmeas.MeasureError as error:
-        print(f"drive: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        rfmeas.report(name, value)
-    return 0
+    return rfmeas.run_post("drive", ["drive_ac.txt", "drive.txt"], measure)
 
 
 if __name__ == "__main__":

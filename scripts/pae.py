@@ -1,6 +1,5 @@
 """Peak PAE from the amplitude-ramped 28 GHz drive sweep."""
 
-import os
 import sys
 
 import numpy as np
@@ -48,15 +47,7 @@ def measure(columns):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(rfmeas.read_wrdata(os.path.join(folder, "sweep.txt")))
-    except rfmeas.MeasureError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        rfmeas.report(name, value)
-    return 0
+    return rfmeas.run_post("sweep", ["sweep.txt"], measure)
 
 
 if __name__ == "__main__":

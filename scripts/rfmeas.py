@@ -1,6 +1,7 @@
 """Waveform measurements for the pyrstag benches."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -123,3 +124,17 @@ def report(name, value):
     """Print one figure in the form that the sign-off reads."""
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def run_post(label, file_names, measure):
+    """Read the bench's wrdata files from SIGNOFF_DIR, measure and print the figures."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        records = [read_wrdata(os.path.join(folder, name)) for name in file_names]
+        figures = measure(*records)
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        report(name, value)
+    return 0

@@ -1,6 +1,5 @@
 """Start-up and turn-off settling of the power-stage current."""
 
-import os
 import sys
 
 import numpy as np
@@ -50,15 +49,7 @@ def measure(columns):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(rfmeas.read_wrdata(os.path.join(folder, "startup.txt")))
-    except rfmeas.MeasureError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        rfmeas.report(name, value)
-    return 0
+    return rfmeas.run_post("settle", ["startup.txt"], measure)
 
 
 if __name__ == "__main__":
