@@ -96,6 +96,42 @@ Attempts, with gain_delta_db at tt from the scratch chain and the least stage mu
 
 Split emitter resistors linearize a stage but cost its gain, so the drivers work harder and the total stays near -0.9 dB. Larger shunts and snubbers lower the common-mode mu below 1, because a symmetrical resistor network can never give a side more common-mode loss than differential loss. MCR4 with a higher collector load (46 and 52 ohm) raised its loss to 1.0 and 1.3 dB and left the stage-3 swing at 0.81 of the bias.
 
+A second series of attempts resized the MCRs from each variant's own stage Y parameters (gain_delta_db from the drive deck with the variant cells, at tt and at slow_cold, and the least stage mu at fast_xcap):
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - gain_delta_db
+     - mu_min
+   * - 11
+     - stage 2 at 36 units a side (18 mA), every stage-2 element scaled by 1.5
+     - -1.08 (stage 2 -0.38, stage 3 -0.51)
+     - not run
+   * - 12
+     - as 11, MCR4 collector load 50 and 60 ohm
+     - not run, MCR4 loss 1.28 and 1.39 dB
+     - not run
+   * - 13
+     - as 11, per-side emitter resistors in stage 3, then also in stage 2
+     - -1.41 and -1.23 (gain 24.6 and 23.9 dB)
+     - not run
+   * - 14
+     - as 11, MCR sizing with a cost on the stage-1 and stage-2 current swings
+     - -1.00
+     - not run
+   * - 15
+     - as 14, stage-3 base shunts 18 ohm
+     - -0.86, slow_cold -0.95
+     - 0.991
+   * - 16
+     - as 15, stage-3 tail 1.2 and 1.6 ohm
+     - -0.91 and -0.96, slow_cold -1.00 and -1.07
+     - 1.005 and 1.018
+
+None of these was kept, so the cells are those of attempt 1. Stage 3 compresses by about 0.5 dB on its own at its present bias and load, so the drivers would have to stay within about 0.2 dB together, which the remaining 6 mW of the DC power limit cannot buy with class-A drivers. The next step is a loss that acts on common mode alone, so that 18 ohm stage-3 base shunts can stand. The symmetrical resistor pairs of the stage cell cannot give it, and each stage cell must stay unconditionally stable on its own, so it needs another element in the cell.
+
 Bias and servo
 --------------
 
