@@ -15,3 +15,8 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 xdut rfin rfout vcc vddb 0 iref en trim2 trim1 trim0 pyrstag
+
+* start the operating point near the servo's solution, because a failed one
+* falls back to a transient op that can latch the servo
+.nodeset v(xdut.vb1)=0.85 v(xdut.vb2)=0.87 v(xdut.vb3)=0.9
++ v(xdut.rep1)={vdd} v(xdut.rep2)={vdd} v(xdut.rep3)={vdd}

@@ -12,7 +12,26 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor level, with wire-load estimates and the lumped transformers), from one `signoff run signoff/pyrstag.toml` of this revision. The typical-corner column is also printed by `make results`. Nothing is drawn or extracted yet, so the rows that name the extracted power stage are judged on the schematic for now.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| function_tt: S21 at 28 GHz | at least 15 dB | 27.12 dB | (tt only) | met |
+| s21_band: least S21, 24.25 to 29.5 GHz | at least 15 dB | 26.40 dB | 21.00 dB, slow_hot | met |
+| ripple: in-band gain ripple | at most 3 dB | 0.98 dB | 2.16 dB, slow_hot | met |
+| gain_change: gain change at the 6 dBm drive | -1 to +1 dB | -1.19 dB | -1.53 dB, slow_hot | missed, open |
+| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.15 V | 1.22 V, fast_cold | met |
+| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.137 dB | (tt only) | met |
+| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples | -8 to +8% | -3.1 to +5.5% | -3.3 to +6.7%, fast_cold and fast_xcap | met |
+| pdc: DC power, undriven | at most 85 mW | 78.6 mW | (tt only) | met |
+| loop_pm: least servo phase margin | at least 55 deg | 98.1 deg | 82.4 deg, slow_hot | met |
+| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.057 | 1.041, fast_xcap | met |
+| startup: settling after en rises or falls | at most 1000 ns | 654 ns | 797 ns, slow_hot | met |
+| model_gain: model against transistors at 28 GHz | at most 1 dB | not built | | open |
+| pae (stretch): peak PAE of the drive sweep | at least 18% | 16.7% | (tt only) | missed, stretch |
+| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.16 deg | (tt only) | missed, stretch |
+
+Other typical-corner figures of the same run: the stage currents are 6.06, 12.13 and 48.60 mA (idle bench), vddb draws 15.40 mA, and the input return loss is at least 10.6 dB in band (sparam bench). At the 6 dBm drive, the output is 5.80 dBm for an available input of -20.13 dBm (drive bench). Start-up overshoots by 8.0% and the off-state stage-3 current is 6.6 uA (startup bench). The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
 
 ## Set-up and use
 
@@ -72,4 +91,16 @@ signoff/pending lists every row and part that is not met or not built yet, each 
 
 ## Run time
 
-CPU_TIMES
+CPU seconds of each bench at tt, one run each on this machine (user time of `signoff sim ... --corner tt --samples 0`):
+
+| Bench | CPU seconds |
+|---|---|
+| sparam | 4.5 |
+| stability | 29 |
+| loop | 3.6 |
+| idle | 5.0 |
+| startup | 21 |
+| drive (one 2.5 ns transient at 28 GHz, with its .ac) | 46 |
+| sweep (one 10 ns amplitude-ramped transient) | 138 |
+
+The whole `signoff run`, with five corners, 30 mismatch samples of sparam at tt and 30 of idle at each corner, took 6 minutes 18 seconds on 8 cores (25.7 CPU minutes). `bash .ci/run` adds the set-up, the netlists, the tests and a fresh MCR sizing (about 2 minutes). The whole CI run stays well under 30 minutes on 8 cores; on 2 cores the sign-off would take about 13 minutes.
