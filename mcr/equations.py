@@ -1,9 +1,9 @@
 """MCR design equations.
 
-The relations follow "A Wideband Power Amplifier in 65 nm CMOS Covering
-25.8 GHz-36.9 GHz by Staggering Tuned MCRs" (Wang, Wang, Liu, Electronics,
-2023), Section 2.1 (symmetrical output MCR, equations 6 to 10) and
-Section 2.3 (input MCR with w1/w2 = Q1/Q2).
+The relations follow the wideband Ka-band power amplifier paper with
+staggering tuned MCRs (Wang, Wang, Liu, Electronics, 2023), Section 2.1
+(symmetrical output MCR, equations 6 to 10) and Section 2.3 (input MCR
+with w1/w2 = Q1/Q2).
 """
 
 import math

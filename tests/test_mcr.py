@@ -29,8 +29,8 @@ def close(value, expected, tolerance=0.01):
 # published examples
 
 def test_input_mcr_example():
-    # "A Wideband Power Amplifier in 65 nm CMOS Covering 25.8 GHz-36.9 GHz by
-    # Staggering Tuned MCRs", Section 2.3: R2 = 372.7 ohm and C2 = 32.87 fF at
+    # wideband Ka-band power amplifier paper with staggering tuned MCRs
+    # (Wang, Wang, Liu, Electronics, 2023), Section 2.3: R2 = 372.7 ohm and C2 = 32.87 fF at
     # 36 GHz, source Z_M2 = 82.16 - j22.12 ohm at 26 GHz, giving L2 = 594.6 pH,
     # Q2 = 2.771, Q1 = 2, C1 = 139 fF, L1 = 269.5 pH, C11 = 18.7 fF, C12 = 120.33 fF
     print("input MCR example")
