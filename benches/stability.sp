@@ -4,30 +4,13 @@ pyrstag stage stability, differential and common mode, 1 to 60 GHz
 vvcc vcc 0 dc {vdd}
 vvddb vddb 0 dc {vddb}
 
-* Test fixture around one stage cell. The bench servo holds the replica
-* at its nominal current with rep at vcc; its 1 F filter opens the loop at RF.
-* The chokes and 1 F blocks are ideal bench parts, so the measured two-port
-* is the stage cell with its own shunts and snubbers and the wire loads.
+.include benches/stage_fixture.spice
+
+* fixture with the wire loads of the top level
 .subckt stab_fixture inp inn outp outn vbase rep vcc inom=8m rct=250 cwb=4f cwc=4f
 + a1p=0 a1n=0 a2p=0 a2n=0
-vrep vcc rep dc 0
-bservo err 0 v = 0.85 + 0.3*tanh(3e5*({inom} - i(vrep)))
-rservo err flt 1k
-cservo flt 0 1
-eservo vbase 0 flt 0 1
-xrct vbase ct 0 rsil w=1e-6 l={(rct - 9)*1.01e-6/7} b=0 m=1
-lbp ct inp 1m
-lbn ct inn 1m
-lcp vcc outp 1m
-lcn vcc outn 1m
-cb1p inp s1p 1
-cb1n inn s1n 1
-cb2p outp s2p 1
-cb2n outn s2n 1
-v1p s1p 0 dc 0 ac {a1p}
-v1n s1n 0 dc 0 ac {a1n}
-v2p s2p 0 dc 0 ac {a2p}
-v2n s2n 0 dc 0 ac {a2n}
+xbias inp inn outp outn vbase rep vcc stage_fixture inom={inom} rct={rct}
++ a1p={a1p} a1n={a1n} a2p={a2p} a2n={a2n}
 xwbp inp 0 cparasitic c={cwb}
 xwbn inn 0 cparasitic c={cwb}
 xwcp outp 0 cparasitic c={cwc}
@@ -74,8 +57,8 @@ let inom_s1_ma = 2
 let inom_s2_ma = 4
 let inom_s3_ma = 8
 foreach s 1 2 3
-  let irep_s{$s}_ma = 1e3*i(v.xf{$s}d1.vrep)
-  let ic_s{$s}_ma = 1e3*(i(l.xf{$s}d1.lcp) + i(l.xf{$s}d1.lcn))
+  let irep_s{$s}_ma = 1e3*i(v.xf{$s}d1.xbias.vrep)
+  let ic_s{$s}_ma = 1e3*(i(l.xf{$s}d1.xbias.lcp) + i(l.xf{$s}d1.xbias.lcn))
   let vbase_s{$s}_v = v(vb{$s}d1)
   print irep_s{$s}_ma ic_s{$s}_ma vbase_s{$s}_v
   let error = abs(irep_s{$s}_ma - inom_s{$s}_ma)
@@ -95,15 +78,15 @@ let mu_min = 1e9
 let measured = 0
 foreach s 1 2 3
   let dm_z0 = 100
-  let dm_y11 = (-i(v.xf{$s}d1.v1p) + i(v.xf{$s}d1.v1n))/2
-  let dm_y21 = (-i(v.xf{$s}d1.v2p) + i(v.xf{$s}d1.v2n))/2
-  let dm_y12 = (-i(v.xf{$s}d2.v1p) + i(v.xf{$s}d2.v1n))/2
-  let dm_y22 = (-i(v.xf{$s}d2.v2p) + i(v.xf{$s}d2.v2n))/2
+  let dm_y11 = (-i(v.xf{$s}d1.xbias.v1p) + i(v.xf{$s}d1.xbias.v1n))/2
+  let dm_y21 = (-i(v.xf{$s}d1.xbias.v2p) + i(v.xf{$s}d1.xbias.v2n))/2
+  let dm_y12 = (-i(v.xf{$s}d2.xbias.v1p) + i(v.xf{$s}d2.xbias.v1n))/2
+  let dm_y22 = (-i(v.xf{$s}d2.xbias.v2p) + i(v.xf{$s}d2.xbias.v2n))/2
   let cm_z0 = 25
-  let cm_y11 = -i(v.xf{$s}c1.v1p) - i(v.xf{$s}c1.v1n)
-  let cm_y21 = -i(v.xf{$s}c1.v2p) - i(v.xf{$s}c1.v2n)
-  let cm_y12 = -i(v.xf{$s}c2.v1p) - i(v.xf{$s}c2.v1n)
-  let cm_y22 = -i(v.xf{$s}c2.v2p) - i(v.xf{$s}c2.v2n)
+  let cm_y11 = -i(v.xf{$s}c1.xbias.v1p) - i(v.xf{$s}c1.xbias.v1n)
+  let cm_y21 = -i(v.xf{$s}c1.xbias.v2p) - i(v.xf{$s}c1.xbias.v2n)
+  let cm_y12 = -i(v.xf{$s}c2.xbias.v1p) - i(v.xf{$s}c2.xbias.v1n)
+  let cm_y22 = -i(v.xf{$s}c2.xbias.v2p) - i(v.xf{$s}c2.xbias.v2n)
   foreach mode dm cm
     let z0 = {$mode}_z0
     let y11 = {$mode}_y11

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. No limit was eased. A second reading of the revised plan added findings 12 and 13.
+The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had only the specifi
      - moderate
      - A Q-lowering shunt across the output secondary spends about 1.5 dB of output power and pushes the stage-3 collector below the model's 0.4 V floor at slow_cold.
      - MCR4 has no resistive Q lowering, and its loss with the balun is at most 1 dB.
-     - drive bench, gain_change and vce_peak at slow_cold
+     - drive bench, gain_change and vce_peak at every corner, with the loss of the output transformer and balun printed (balun_loss_db)
    * - 11
      - serious
      - A series loss resistor for Q = 15 at 28 GHz (about 3.5 ohm for 300 pH) drops about 40 mV of DC in each collector half.

@@ -13,43 +13,22 @@ pyrstag stage Y parameters, differential mode, typical corner
 
 vvcc vcc 0 dc {vdd}
 
-* Bias fixture of the stability testbench without its wire loads: the
-* replica is held at its nominal current with rep at vcc, the bases are fed
-* through R_ct and ideal chokes, and each port is driven through a 1 F block.
-.subckt y_fixture inp inn outp outn vbase rep vcc inom=8m rct=250 a1p=0 a1n=0 a2p=0 a2n=0
-vrep vcc rep dc 0
-bservo err 0 v = 0.85 + 0.3*tanh(3e5*({inom} - i(vrep)))
-rservo err flt 1k
-cservo flt 0 1
-eservo vbase 0 flt 0 1
-xrct vbase ct 0 rsil w=1e-6 l={(rct - 9)*1.01e-6/7} b=0 m=1
-lbp ct inp 1m
-lbn ct inn 1m
-lcp vcc outp 1m
-lcn vcc outn 1m
-cb1p inp s1p 1
-cb1n inn s1n 1
-cb2p outp s2p 1
-cb2n outn s2n 1
-v1p s1p 0 dc 0 ac {a1p}
-v1n s1n 0 dc 0 ac {a1n}
-v2p s2p 0 dc 0 ac {a2p}
-v2n s2n 0 dc 0 ac {a2n}
-.ends y_fixture
+* bias fixture of the stability testbench, without its wire loads
+.include ../../benches/stage_fixture.spice
 
 * copy 1 of each stage is driven at the bases, copy 2 at the collectors
 xs1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc 0 pa_stage1
-xf1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc y_fixture inom=2m rct=1000 a1p=0.5 a1n=-0.5
+xf1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc stage_fixture inom=2m rct=1000 a1p=0.5 a1n=-0.5
 xs1d2 b1d2p b1d2n c1d2p c1d2n vb1d2 r1d2 vcc 0 pa_stage1
-xf1d2 b1d2p b1d2n c1d2p c1d2n vb1d2 r1d2 vcc y_fixture inom=2m rct=1000 a2p=0.5 a2n=-0.5
+xf1d2 b1d2p b1d2n c1d2p c1d2n vb1d2 r1d2 vcc stage_fixture inom=2m rct=1000 a2p=0.5 a2n=-0.5
 xs2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc 0 pa_stage2
-xf2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc y_fixture inom=4m rct=500 a1p=0.5 a1n=-0.5
+xf2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc stage_fixture inom=4m rct=500 a1p=0.5 a1n=-0.5
 xs2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc 0 pa_stage2
-xf2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc y_fixture inom=4m rct=500 a2p=0.5 a2n=-0.5
+xf2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc stage_fixture inom=4m rct=500 a2p=0.5 a2n=-0.5
 xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 pa_stage3
-xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc y_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
+xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc stage_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
 xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 pa_stage3
-xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc y_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
+xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc stage_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
 
 .control
 set num_threads=1

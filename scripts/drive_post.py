@@ -48,6 +48,16 @@ def measure(ac_columns, columns):
     delivered = output_peak ** 2 / (2 * RESISTANCE)
     gain = 10 * math.log10(delivered / available)
 
+    # take the power into the output transformer from both collectors
+    collector = 0.0
+    for side in "pn":
+        voltage = rfmeas.fundamental(time, rfmeas.column(columns, f"vc3{side}"), FREQUENCY, stop, CYCLES)
+        current = rfmeas.fundamental(time, rfmeas.column(columns, f"ic3{side}"), FREQUENCY, stop, CYCLES)
+        collector += 0.5 * float(np.real(voltage * np.conj(current)))
+    if collector <= delivered * 0.5:
+        raise rfmeas.MeasureError(f"power into the output transformer {collector:.4g} W is below "
+                                  f"half the output {delivered:.4g} W")
+
     # take the peak over every HBT group
     peaks = []
     for name in VCE_COLUMNS:
@@ -59,6 +69,7 @@ def measure(ac_columns, columns):
         "gain_db": gain,
         "gain_delta_db": gain - gain_ss,
         "vce_peak_v": max(peaks),
+        "balun_loss_db": 10 * math.log10(collector / delivered),
         "window_drift_db": drift,
     }
 

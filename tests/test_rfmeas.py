@@ -124,13 +124,20 @@ def test_settle_longer_of_two_times():
 
 # Drive transient
 
-def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9)):
+def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8):
     time = uneven_time(2e-9, 20000)
     source_peak = 0.2
     output_peak = source_peak / 2 * 10 ** (gain_db / 20)
+    carrier = np.sin(2 * math.pi * F0 * time)
     columns = {"time": time,
-               "vsrc": source_peak * np.sin(2 * math.pi * F0 * time),
+               "vsrc": source_peak * carrier,
                "vout": output_peak * np.sin(2 * math.pi * F0 * time + 1.0)}
+    # each collector side takes half the output power times the loss, at 20 ohm
+    side_power = output_peak ** 2 / 100 * 10 ** (loss_db / 10) / 2
+    side_peak = math.sqrt(2 * side_power * 20)
+    for side, sign in (("p", 1), ("n", -1)):
+        columns[f"vc3{side}"] = 0.9 + sign * side_peak * carrier
+        columns[f"ic3{side}"] = 0.024 + sign * side_peak / 20 * carrier
     for index, name in enumerate(drive_post.VCE_COLUMNS):
         columns[name] = 0.8 + (vce[index % len(vce)] - 0.8) * np.sin(2 * math.pi * F0 * time) ** 2
     ac = {"frequency": np.array([27.9e9, 28e9, 28.1e9]),
@@ -153,6 +160,20 @@ def test_drive_vce_peak_in_both_orders():
     assert drive_post.measure(*drive_records(20, 20, (1.1, 1.4, 0.9)))["vce_peak_v"] == pytest.approx(1.4, abs=1e-3)
     assert drive_post.measure(*drive_records(20, 20, (1.45, 1.0, 0.9)))["vce_peak_v"] == pytest.approx(1.45, abs=1e-3)
     assert drive_post.measure(*drive_records(20, 20, (0.9, 1.0, 1.5)))["vce_peak_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_drive_balun_loss():
+    print("output transformer loss of 0.8 dB and 1.6 dB")
+    assert drive_post.measure(*drive_records(20, 20))["balun_loss_db"] == pytest.approx(0.8, abs=0.02)
+    assert drive_post.measure(*drive_records(20, 20, loss_db=1.6))["balun_loss_db"] == pytest.approx(1.6, abs=0.02)
+
+
+def test_drive_reversed_collector_current_fails():
+    ac, columns = drive_records(20, 20)
+    columns["ic3p"] = 0.048 - columns["ic3p"]
+    columns["ic3n"] = 0.048 - columns["ic3n"]
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
 
 
 def test_drive_missing_group_fails():

@@ -31,7 +31,7 @@ Every figure below comes from the schematic (transistor level, with wire-load es
 | pae (stretch): peak PAE of the drive sweep | at least 18% | 16.7% | (tt only) | missed, stretch |
 | phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.16 deg | (tt only) | missed, stretch |
 
-Other typical-corner figures of the same run: the stage currents are 6.06, 12.13 and 48.60 mA (idle bench), vddb draws 15.40 mA, and the input return loss is at least 10.6 dB in band (sparam bench). At the 6 dBm drive, the output is 5.80 dBm for an available input of -20.13 dBm (drive bench). Start-up overshoots by 8.0% and the off-state stage-3 current is 6.6 uA (startup bench). The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
+Other typical-corner figures of the same run: the stage currents are 6.06, 12.13 and 48.60 mA (idle bench), vddb draws 15.40 mA, and the input return loss is at least 10.6 dB in band (sparam bench). At the 6 dBm drive, the output is 5.80 dBm for an available input of -20.13 dBm, and the output transformer with its balun loses 0.84 dB (drive bench). Start-up overshoots by 8.0% and the off-state stage-3 current is 6.6 uA (startup bench). The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
 
 The sweep bench serves a row of the typical corner only, so `signoff run` runs it at tt. It was also run once at the other four corners (`signoff sim signoff/pyrstag.toml sweep --corner C --samples 0`, schematic): the peak PAE is 15.7% at slow_cold, 12.6% at slow_hot, 18.8% at fast_cold and 19.4% at fast_xcap.
 
