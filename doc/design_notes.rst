@@ -40,7 +40,7 @@ Netlists silently without the transformer
    With PDK set to another kit in the shell, the kit's xschemrc stopped before the project's library path was added, so pa_tf.sym was not found and the MCR netlists held only a comment in place of the transformer, while the .subckt check still passed. The Makefile now sets PDK itself and fails on a missing symbol.
 
 MCR sizing sensitive to its input
-   A change of 0.2% in a few stage Y parameters (seen when the stage Y deck briefly carried zero-valued wire-load capacitors) moved the sized inductances and capacitors by up to 80%, because the global refinement lands in another of several near-equal optima. The committed values and the stage Y deck are therefore kept exactly as verified, and CI sizes again and fails when any value moves by more than 1%. The refinement still needs a cost that prefers the paper's starting point, so that a small change of the stages gives a small change of the MCRs.
+   A change of 0.2% in a few stage Y parameters (seen when the stage Y deck briefly carried zero-valued wire-load capacitors) moved the sized inductances and capacitor sides by up to a factor of two, because the global refinement lands in another of several near-equal optima. The committed values and the stage Y deck are therefore kept exactly as verified, and CI sizes again and fails when any value moves by more than 1%. The refinement still needs a cost that prefers the paper's starting point, so that a small change of the stages gives a small change of the MCRs.
 
 Gain change at the 6 dBm drive
 ------------------------------
