@@ -105,4 +105,4 @@ CPU seconds of each bench at tt, one run each on this machine (user time of `sig
 | drive (one 2.5 ns transient at 28 GHz, with its .ac) | 46 |
 | sweep (one 10 ns amplitude-ramped transient) | 138 |
 
-The whole `signoff run`, with five corners, 30 mismatch samples of sparam at tt and 30 of idle at each corner, took 6 minutes 18 seconds on 8 cores (25.7 CPU minutes). `bash .ci/run` adds the set-up, the netlists, the tests and a fresh MCR sizing (about 2 minutes). The whole CI run, in a fresh clone with an empty HOME on 8 cores, took 7 minutes 48 seconds (26.8 CPU minutes), well under the 30 minutes aimed at. On 2 cores it would take about 15 minutes.
+The whole `signoff run`, with five corners, 30 mismatch samples of sparam at tt and 30 of idle at each corner, took 6 minutes 18 seconds on 8 cores (25.7 CPU minutes). `bash .ci/run` adds the set-up, the netlists, the tests and a fresh MCR sizing (about 2 minutes). The whole CI run, in a fresh clone with an empty HOME on 8 cores, took 8 minutes 45 seconds (30.1 CPU minutes), well under the 30 minutes aimed at. On 2 cores it would take about 15 minutes.
