@@ -8,6 +8,9 @@ export PDK
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+# one thread for numpy, as for ngspice
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 CORNER ?= tt
 BENCH ?= sparam
 CONFIG := signoff/pyrstag.toml

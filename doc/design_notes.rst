@@ -40,7 +40,7 @@ Netlists silently without the transformer
    With PDK set to another kit in the shell, the kit's xschemrc stopped before the project's library path was added, so pa_tf.sym was not found and the MCR netlists held only a comment in place of the transformer, while the .subckt check still passed. The Makefile now sets PDK itself and fails on a missing symbol.
 
 MCR sizing sensitive to its input
-   A change of 0.2% in a few stage Y parameters (seen when the stage Y deck briefly carried zero-valued wire-load capacitors) moved the sized inductances and capacitor sides by up to a factor of two, because the global refinement lands in another of several near-equal optima. The committed values and the stage Y deck are therefore kept exactly as verified, and CI sizes again and fails when any value moves by more than 1%. The refinement still needs a cost that prefers the paper's starting point, so that a small change of the stages gives a small change of the MCRs.
+   A change of 0.2% in a few stage Y parameters (seen when the stage Y deck briefly carried zero-valued wire-load capacitors) moved the sized inductances and capacitor sides by up to a factor of two, because a global search (differential evolution, then Nelder-Mead on a cost built of hard minima and maxima) landed in another of several near-equal optima. The refinement now starts from the design equations' values and runs a bounded gradient search (L-BFGS-B, at most 300 iterations) on a smooth cost: the band edges, the worst corner case and the goals are taken through soft minima and maxima 0.1 dB wide, and a weak pull holds every value near its start. On the synthetic stage of the tests, 0.2% on the stage 3 Y parameters now moves no value by more than 0.9%, and a test holds that to 1%. Sized again from the present stages, the predicted chain is 26.52 dB at 28 GHz with 0.74 dB of ripple (the global search gave 26.93 dB and 1.02 dB), and the sparam bench reads a worst ripple of 1.73 dB (slow_hot, against 2.16 dB before) and a least S21 of 20.87 dB (slow_hot, against 21.00 dB) on the schematic, with gain_delta_db -1.18 dB at tt from the drive bench.
 
 Gain change at the 6 dBm drive
 ------------------------------

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import differential_evolution, minimize
+from scipy.optimize import minimize
+from scipy.special import logsumexp
 
 from . import chain, devices, equations
 from .cells import Mcr, read_wire_loads, values_text
@@ -54,9 +55,16 @@ DRIVE_POWER = 10 ** (6 / 10) * 1e-3
 BIAS_A_SIDE = {1: 3e-3, 2: 6e-3, 3: 24e-3}
 LOAD_WINDOW = 5.0
 BAND_LOW, BAND_HIGH = chain.BAND
-SEED = 20261222
-GENERATIONS = 40
 POLISH_ITERATIONS = 1500
+
+# Local refinement. The band edges and the goals are taken through soft
+# minima and maxima 0.1 dB wide, and a weak pull holds every value near the
+# design equations' start, so that the optimum moves smoothly with the
+# stages instead of jumping between near-equal optima.
+REFINE_ITERATIONS = 300
+REFINE_EVALUATIONS = 8000
+SOFTNESS_DB = 0.1
+PULL = 0.05
 
 
 def tank(impedance, f_hz):
@@ -124,7 +132,7 @@ def mcr4_cost(x, c_out, stage3, f_hz, wire_loads=None):
         return 1e3
     real = np.maximum(0, np.abs(z_collector.real - MCR4_R1) - LOAD_WINDOW) ** 2
     imag = np.maximum(0, np.abs(z_collector.imag) - LOAD_WINDOW * 2) ** 2
-    return loss.max() + 0.05 * (real.sum() + imag.sum())
+    return soft_max(loss) + 0.05 * (real.sum() + imag.sum())
 
 
 def refine_mcr4(mcr4, stage3, iterations, wire_loads=None):
@@ -252,19 +260,51 @@ def evaluate(mcrs, stages, f_hz, wire_loads=None):
     return worst_min, worst_ripple, worst_s11, swing
 
 
-def cost(x, mcr4, stages, f_hz, gain_goal=GAIN_GOAL, wire_loads=None):
-    """Shortfall from the gain goal, then ripple and input match.
+def soft_max(values):
+    return SOFTNESS_DB * logsumexp(np.asarray(values) / SOFTNESS_DB)
+
+
+def soft_min(values):
+    return -soft_max(-np.asarray(values))
+
+
+def soft_plus(value):
+    return SOFTNESS_DB * np.logaddexp(0.0, value / SOFTNESS_DB)
+
+
+def cost(x, mcr4, stages, f_hz, gain_goal=GAIN_GOAL, wire_loads=None, start=None):
+    """Shortfall from the gain goal, then ripple and input match, all smooth.
 
     Gain above the goal earns nothing, so that the search trades it for
     flatness instead of peaking the chain towards oscillation.
     """
+    inside = (f_hz >= BAND_LOW) & (f_hz <= BAND_HIGH)
+    guard = (f_hz >= GUARD_BAND[0]) & (f_hz <= GUARD_BAND[1])
     try:
-        worst_min, worst_ripple, worst_s11, swing = evaluate(decode(x, mcr4), stages, f_hz,
-                                                             wire_loads)
+        mcrs = decode(x, mcr4)
+        curves, s11 = {}, []
+        for scale in sorted({case[0] for case in CORNER_CASES}):
+            network = chain.cascade(mcrs, stages, f_hz, scale, wire_loads)
+            curves[scale] = chain.s21_db(network)
+            s11.append(20 * np.log10(np.abs(network.s[inside, 0, 0])))
     except (SizingError, np.linalg.LinAlgError):
         return 1e3
-    return (max(0.0, gain_goal - worst_min) + 0.2 * worst_ripple
-            + 10 * max(0.0, worst_ripple - RIPPLE_GOAL) + 0.5 * max(0.0, worst_s11 - S11_GOAL))
+
+    # soft worst case over the corner cases
+    least, ripple = [], []
+    for scale, tilt_db in CORNER_CASES:
+        gain = curves[scale] + tilt(f_hz, tilt_db)
+        if (scale, tilt_db) == (1.0, 0.0):
+            least.append(soft_min(gain[guard]))
+        least.append(soft_min(gain[inside]))
+        ripple.append(soft_max(gain[inside]) - soft_min(gain[inside]))
+    worst_min, worst_ripple = soft_min(least), soft_max(ripple)
+    worst_s11 = soft_max(np.concatenate(s11))
+    value = (soft_plus(gain_goal - worst_min) + 0.2 * worst_ripple
+             + 10 * soft_plus(worst_ripple - RIPPLE_GOAL) + 0.5 * soft_plus(worst_s11 - S11_GOAL))
+    if start is not None:
+        value += PULL * float(np.sum((np.asarray(x) - start) ** 2))
+    return value
 
 
 def report(label, mcrs, stages, f_hz, wire_loads=None):
@@ -291,7 +331,7 @@ def output_load(mcr4, stage3, f_hz, wire_loads=None):
     return z_in, z_collector, loss
 
 
-def size(stages, generations=GENERATIONS, polish=POLISH_ITERATIONS, seed=SEED,
+def size(stages, iterations=REFINE_ITERATIONS, polish=POLISH_ITERATIONS,
          gain_goal=GAIN_GOAL, wire_loads=None):
     f_hz = np.arange(22e9, 32e9 + 1, 0.25e9)
     nets = chain.stage_networks(stages, f_hz)
@@ -313,23 +353,17 @@ def size(stages, generations=GENERATIONS, polish=POLISH_ITERATIONS, seed=SEED,
         print(line)
     report("start from the design equations", start, nets, f_hz, wire_loads)
 
-    # refine MCR1 to MCR3 within bounds; MCR4 keeps its load line
+    # refine MCR1 to MCR3 locally from the equations' start; MCR4 keeps its load line
     limits = bounds()
     x0 = np.clip(encode(start), [b[0] for b in limits], [b[1] for b in limits])
-    args = (mcr4, nets, f_hz, gain_goal, wire_loads)
     best = x0
-    if generations > 0:
-        print(f"refining: {generations} generations, seed {seed}")
-        result = differential_evolution(cost, limits, args=args, x0=x0, seed=seed,
-                                        maxiter=generations, popsize=8, tol=1e-6,
-                                        polish=False, updating="immediate")
+    if iterations > 0:
+        print(f"refining: at most {iterations} iterations from the design equations' start")
+        result = minimize(cost, x0, args=(mcr4, nets, f_hz, gain_goal, wire_loads, x0),
+                          method="L-BFGS-B", bounds=limits,
+                          options={"maxiter": iterations, "maxfun": REFINE_EVALUATIONS})
+        print(f"refining: {result.nit} iterations, {result.nfev} evaluations, {result.message}")
         best = result.x
-    if polish > 0:
-        print(f"polishing: at most {polish} iterations")
-        result = minimize(cost, best, args=args, method="Nelder-Mead", bounds=limits,
-                          options={"maxiter": polish, "xatol": 1e-4, "fatol": 1e-4})
-        if result.fun <= cost(best, *args):
-            best = result.x
     final = decode(best, mcr4)
     fig, _ = report("refined", final, nets, f_hz, wire_loads)
     for mcr in final[:3]:
@@ -344,8 +378,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage-y", default=str(ROOT / "build/mcr/stage_y.csv"))
     parser.add_argument("--out", default=str(ROOT / "design/mcr_values.spice"))
-    parser.add_argument("--generations", type=int, default=GENERATIONS)
-    parser.add_argument("--polish", type=int, default=POLISH_ITERATIONS)
+    parser.add_argument("--iterations", type=int, default=REFINE_ITERATIONS)
+    parser.add_argument("--polish", type=int, default=POLISH_ITERATIONS,
+                        help="iterations of the MCR4 loss refinement")
     parser.add_argument("--gain-goal", type=float, default=GAIN_GOAL)
     parser.add_argument("--top", default=str(ROOT / "design/pyrstag.spice"),
                         help="top level whose wire-load estimates load the MCR ports")
@@ -355,7 +390,7 @@ def main(argv=None):
         stages = read_stage_y(args.stage_y)
         print(f"reading wire loads from {args.top}")
         wire_loads = read_wire_loads(args.top)
-        mcrs, notes, fig = size(stages, args.generations, args.polish, gain_goal=args.gain_goal,
+        mcrs, notes, fig = size(stages, args.iterations, args.polish, gain_goal=args.gain_goal,
                                 wire_loads=wire_loads)
     except SizingError as error:
         print(f"mcr sizing failed: {error}", file=sys.stderr)

@@ -203,10 +203,25 @@ def test_committed_values_cover_the_schematics():
 
 def test_sizing_runs_on_synthetic_stage():
     print("short sizing run on the synthetic stage")
-    mcrs, notes, fig = size(read_stage_y(SYNTHETIC), generations=0, polish=20)
+    mcrs, notes, fig = size(read_stage_y(SYNTHETIC), iterations=0, polish=20)
     assert [mcr.index for mcr in mcrs] == [1, 2, 3, 4]
     assert np.isfinite(fig.s21_min_db) and fig.s21_min_db > 15
     assert all(mcr.k <= 0.75 for mcr in mcrs)
+
+
+def test_small_stage_change_gives_small_mcr_change():
+    # the sizing must follow a stage smoothly: 0.2% on the stage 3 Y
+    # parameters may move no MCR value by more than 1%
+    print("full sizing of the synthetic stage, then with stage 3 moved by 0.2%")
+    before, _, _ = size(read_stage_y(SYNTHETIC))
+    moved = read_stage_y(SYNTHETIC)
+    moved[3].y = moved[3].y * 1.002
+    after, _, _ = size(moved)
+    for old, new in zip(before, after):
+        for name in ("l1", "l2", "k", "c1", "c2"):
+            change = getattr(new, name) / getattr(old, name) - 1
+            print(f"MCR{old.index} {name}: {change * 100:+.3f}%")
+            assert abs(change) < 0.01, f"MCR{old.index} {name} moved by {change * 100:.2f}%"
 
 
 # Python network against the netlisted cell in ngspice
