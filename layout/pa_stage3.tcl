@@ -1,0 +1,387 @@
+# pa_stage3 layout
+
+# Device sizes in um, as in the schematic
+set rbs   {10 10.153}
+set rtail {40 3.287}
+set rrep  {1 218.593}
+set rrt   {6.667 3.291}
+set rdec  {1 114.130}
+set rbshunt {2 2.154}
+set rsnub {2 41.779}
+set cneut 6.856
+set cccm  57.682
+# CDEC and CBM are drawn as four parallel squares each, because one
+# 115.4 um square breaks MIM.g (5625 um2 at most); LVS adds the areas.
+set cdec  [expr {115.417 / 2}]
+set cbm   [expr {115.417 / 2}]
+
+# Unit grid: the kit's npn13G2 cell, abutted
+set px 6.7
+set py 7.11
+set cols 7
+set rows 8
+set repcol 3
+set gap 24.0
+
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/pa_stage3.gds"}]
+
+# Centre of the point symmetry that maps the P side onto the N side
+set xc [expr {($cols - 1) * $px + 3.35 + $gap / 2}]
+set yc [expr {($rows - 1) * $py / 2}]
+set ybot -3.33
+set ytop [expr {($rows - 1) * $py + 3.78}]
+
+drc off
+snap internal
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+cellname create pa_stage3
+load pa_stage3
+
+proc um {value} { return [format %.3fum $value] }
+
+# Map a P-side point to its side
+proc at {side x y} {
+    global xc yc
+    if {$side eq "n"} { return [list [expr {2 * $xc - $x}] [expr {2 * $yc - $y}]] }
+    return [list $x $y]
+}
+
+# Paint one rectangle, given in P-side coordinates
+proc rect {side layer x1 y1 x2 y2} {
+    lassign [at $side $x1 $y1] ax ay
+    lassign [at $side $x2 $y2] bx by
+    box [um [expr {min($ax, $bx)}]] [um [expr {min($ay, $by)}]] \
+        [um [expr {max($ax, $bx)}]] [um [expr {max($ay, $by)}]]
+    paint $layer
+}
+
+# Stack vias from metal lo to metal hi over one rectangle
+proc stack {side x1 y1 x2 y2 lo hi} {
+    for {set k $lo} {$k <= $hi} {incr k} {
+        if {$k == 6 && $lo <= 5} {
+            rect $side metal6 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+        } else {
+            rect $side metal$k $x1 $y1 $x2 $y2
+        }
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        rect $side via$k [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# Place a cell by its origin, turned with its side
+proc place {side cell x y {turn 0}} {
+    lassign [at $side $x $y] ax ay
+    if {$side eq "n"} { set turn [expr {($turn + 180) % 360}] }
+    box [um $ax] [um $ay] [um $ax] [um $ay]
+    if {$turn == 0} {
+        getcell $cell child 0 0 parent [um $ax] [um $ay]
+    } else {
+        getcell $cell $turn child 0 0 parent [um $ax] [um $ay]
+    }
+}
+
+proc rsil {w l} { return [magic::gencell_makecell sg13g2::rsil w $w l $l bar 0 guard 0] }
+proc cmim {w} { return [magic::gencell_makecell sg13g2::cap_cmim w $w l $w] }
+
+# Head of an upright rsil: the y of its metal2 pad from the centre
+proc head {l} { return [expr {round($l * 100) / 200.0 + 0.055}] }
+
+proc label_on {side name layer x1 y1 x2 y2} {
+    lassign [at $side $x1 $y1] ax ay
+    lassign [at $side $x2 $y2] bx by
+    box [um [expr {min($ax, $bx)}]] [um [expr {min($ay, $by)}]] \
+        [um [expr {max($ax, $bx)}]] [um [expr {max($ay, $by)}]]
+    label $name c $layer
+    port make
+}
+
+# Draw one HBT unit with its local wiring. Collector goes up to a
+# metal3/4 strap on the left track, base down to one on the right track,
+# and the emitter straight up to the topmetal1 tail bar (main units) or
+# to a metal4 strap in the centre track (replica units).
+proc unit {side x y kind} {
+    place $side npn13G2 $x $y
+    # collector
+    rect $side metal1 [expr {$x - 0.9}] [expr {$y + 1.05}] [expr {$x + 0.9}] [expr {$y + 2.9}]
+    rect $side metal2 [expr {$x - 3.05}] [expr {$y + 1.5}] [expr {$x + 0.9}] [expr {$y + 2.9}]
+    rect $side via1 [expr {$x - 0.75}] [expr {$y + 1.6}] [expr {$x + 0.75}] [expr {$y + 2.75}]
+    rect $side via2 [expr {$x - 2.95}] [expr {$y + 1.6}] [expr {$x - 1.55}] [expr {$y + 2.8}]
+    # base
+    rect $side metal1 [expr {$x - 0.9}] [expr {$y - 2.9}] [expr {$x + 0.9}] [expr {$y - 1.05}]
+    rect $side metal2 [expr {$x - 0.9}] [expr {$y - 2.9}] [expr {$x + 3.05}] [expr {$y - 1.5}]
+    rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
+    rect $side via2 [expr {$x + 1.55}] [expr {$y - 2.8}] [expr {$x + 2.95}] [expr {$y - 1.6}]
+    # emitter
+    set top [expr {$kind eq "main" ? 5 : 4}]
+    for {set k 3} {$k <= $top} {incr k} {
+        rect $side metal$k [expr {$x - 0.9}] [expr {$y - 0.75}] [expr {$x + 0.9}] [expr {$y + 0.75}]
+    }
+    for {set k 2} {$k <= $top} {incr k} {
+        rect $side via$k [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
+    }
+}
+
+# Vertical strap of metal3 and metal4 on a column track
+proc strap {side x1 x2 y1 y2} {
+    rect $side metal3 $x1 $y1 $x2 $y2
+    rect $side metal4 $x1 $y1 $x2 $y2
+    rect $side via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# One side: 48 main units and 8 replica units in a 7 by 8 block. The
+# replica column sits in the middle, so both share one centroid.
+proc block {side} {
+    global px py cols rows repcol ybot ytop
+    set y0 -2.9
+    set y1 [expr {($rows - 1) * $py + 2.9}]
+    for {set j 0} {$j < $cols} {incr j} {
+        set x [expr {$j * $px}]
+        set kind [expr {$j == $repcol ? "replica" : "main"}]
+        for {set i 0} {$i < $rows} {incr i} {
+            unit $side $x [expr {$i * $py}] $kind
+        }
+        if {$kind eq "main"} {
+            # collector strap to the bus above, base strap to the bus below
+            strap $side [expr {$x - 3.05}] [expr {$x - 1.45}] $y0 [expr {$ytop + 11}]
+            stack $side [expr {$x - 3.5}] [expr {$ytop + 5}] [expr {$x - 0.5}] [expr {$ytop + 11}] 4 7
+            strap $side [expr {$x + 1.45}] [expr {$x + 3.05}] [expr {$ybot - 15}] $y1
+            stack $side [expr {$x + 0.5}] [expr {$ybot - 15}] [expr {$x + 3.5}] [expr {$ybot - 9}] 4 7
+        } else {
+            # replica straps run down into the channel below the block
+            strap $side [expr {$x - 3.05}] [expr {$x - 1.45}] [expr {$ybot - 2.6}] $y1
+            strap $side [expr {$x + 1.45}] [expr {$x + 3.05}] [expr {$ybot - 6.6}] $y1
+            rect $side metal4 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] $y1
+            rect $side metal3 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] [expr {$ybot - 3.4}]
+            rect $side via3 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
+            rect $side via2 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
+            rect $side via2 [expr {$x - 2.95}] [expr {$ybot - 2.4}] [expr {$x - 1.55}] [expr {$ybot - 1.6}]
+            rect $side via2 [expr {$x + 1.55}] [expr {$ybot - 6.4}] [expr {$x + 2.95}] [expr {$ybot - 5.6}]
+        }
+    }
+    # collector bus above and base bus below, in topmetal2
+    set x1 [expr {-3.35}]
+    set x2 [expr {($cols - 1) * $px + 7.35}]
+    rect $side metal7 [expr {$x1 - 6}] [expr {$ytop + 4}] $x2 [expr {$ytop + 12}]
+    rect $side metal7 [expr {$x1 - 6}] [expr {$ybot - 16}] $x2 [expr {$ybot - 8}]
+}
+
+block p
+block n
+label_on p outp metal7 10 [expr {$ytop + 6}] 12 [expr {$ytop + 10}]
+label_on n outn metal7 10 [expr {$ytop + 6}] 12 [expr {$ytop + 10}]
+label_on p basep metal7 10 [expr {$ybot - 14}] 12 [expr {$ybot - 10}]
+label_on n basen metal7 10 [expr {$ybot - 14}] 12 [expr {$ybot - 10}]
+
+# Tail bar: a topmetal1 stripe on every row across both sides, joined by
+# a spine between them. Stripes with gaps keep it under the 30 um width
+# that would need slits.
+set xr [expr {2 * $xc + 3.35}]
+for {set i 0} {$i < $rows} {incr i} {
+    set y [expr {$i * $py}]
+    rect p metal6 -3.35 [expr {$y - 2}] $xr [expr {$y + 2}]
+}
+rect p metal6 [expr {$xc - 3}] -2 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2}]
+label_on p tail metal6 [expr {$xc - 1}] [expr {$yc - 1}] [expr {$xc + 1}] [expr {$yc + 1}]
+
+# RTAIL lies under the spine, turned so that its 40 um width runs along
+# the bars. Tail head west, gnd head east.
+set cell [rsil {*}$rtail]
+set rx [expr {$xc + 2}]
+place p $cell $rx $yc 90
+set h [head [lindex $rtail 1]]
+set hw [expr {[lindex $rtail 0] / 2 - 0.1}]
+rect p metal2 [expr {$rx - $h - 2.5}] [expr {$yc - $hw}] [expr {$rx - $h + 0.05}] [expr {$yc + $hw}]
+stack p [expr {$rx - $h - 2.4}] [expr {$yc - $hw}] [expr {$rx - $h - 0.6}] [expr {$yc + $hw}] 2 6
+rect p metal2 [expr {$rx + $h - 0.05}] [expr {$yc - $hw}] [expr {$rx + $h + 3.3}] [expr {$yc + $hw}]
+set gx1 [expr {$rx + $h + 0.6}]
+set gx2 [expr {$rx + $h + 3.2}]
+stack p $gx1 [expr {$yc - $hw}] $gx2 [expr {$yc + $hw}] 2 4
+
+# Cross-coupled capacitors in the gap, one at each end: CNN joins the
+# P base bus to the N collector bus, and CNP is its mirror image.
+proc neutral {side} {
+    global cneut xc ybot
+    set cell [cmim $cneut]
+    set cx [expr {$xc - 1}]
+    set cy [expr {$ybot - 12}]
+    place $side $cell $cx $cy
+    set half [expr {$cneut / 2}]
+    # top plate up to the N collector bus
+    stack $side [expr {$cx - $half + 0.5}] [expr {$cy - $half + 0.5}] [expr {$cx + $half - 0.5}] [expr {$cy + $half - 0.5}] 6 7
+    set nbus [expr {2 * $xc - (($::cols - 1) * $::px + 7.35)}]
+    rect $side metal7 [expr {$cx - $half + 0.5}] [expr {$cy - 1.5}] [expr {$nbus + 1}] [expr {$cy + 1.5}]
+    # bottom plate along metal5 to the P base bus
+    set bx [expr {($::cols - 1) * $::px + 3.9}]
+    rect $side metal5 $bx [expr {$cy - 1.5}] [expr {$cx - $half}] [expr {$cy + 1.5}]
+    stack $side $bx [expr {$cy - 1.5}] [expr {$bx + 2.6}] [expr {$cy + 1.5}] 5 7
+}
+neutral p
+neutral n
+
+# Base feed resistors below the base bus, input port beyond
+proc feed {side name} {
+    global rbs ybot px
+    set cell [rsil {*}$rbs]
+    set cx [expr {3 * $px + 2}]
+    set h [head [lindex $rbs 1]]
+    set cy [expr {$ybot - 16 - 2 - $h - 0.3}]
+    place $side $cell $cx $cy
+    set hw [expr {[lindex $rbs 0] / 2 - 0.1}]
+    rect $side metal2 [expr {$cx - $hw}] [expr {$cy + $h - 0.05}] [expr {$cx + $hw}] [expr {$ybot - 10}]
+    stack $side [expr {$cx - 2.9}] [expr {$ybot - 15}] [expr {$cx + 2.9}] [expr {$ybot - 10}] 2 7
+    set y2 [expr {$cy - $h - 0.3}]
+    rect $side metal2 [expr {$cx - $hw}] [expr {$y2 - 6}] [expr {$cx + $hw}] [expr {$y2 + 0.3}]
+    stack $side [expr {$cx - 4}] [expr {$y2 - 6}] [expr {$cx + 4}] [expr {$y2 - 2}] 2 7
+    label_on $side $name metal7 [expr {$cx - 1}] [expr {$y2 - 5}] [expr {$cx + 1}] [expr {$y2 - 3}]
+}
+feed p inp
+feed n inn
+
+# Replica channels: metal2 lines under each block carry rep, rtail and
+# rbase to a metal3 bundle in the gap, which joins the two replica columns
+# and runs down to RDEC, RRT and RREP.
+set xr3 [expr {$repcol * $px}]
+set bundle {rep 45.2 rtail 47.2 rbase 49.2}
+set offset {rep 2 rtail 4 rbase 6}
+set pstart [dict create rep [expr {$xr3 - 3.05}] rtail [expr {$xr3 - 0.9}] rbase [expr {$xr3 + 1.45}]]
+set nend [dict create rep [expr {2 * $xc - $xr3 + 3.05}] rtail [expr {2 * $xc - $xr3 + 0.9}] rbase [expr {2 * $xc - $xr3 - 1.45}]]
+set bottom {rep -88 rtail -28.3 rbase -94}
+foreach net {rep rtail rbase} {
+    set bx [dict get $bundle $net]
+    set ps [expr {$ybot - [dict get $offset $net]}]
+    set ns [expr {2 * $yc - $ybot + [dict get $offset $net]}]
+    rect p metal2 [dict get $pstart $net] [expr {$ps - 0.5}] [expr {$bx + 1}] [expr {$ps + 0.5}]
+    rect p metal2 $bx [expr {$ns - 0.5}] [dict get $nend $net] [expr {$ns + 0.5}]
+    rect p metal3 $bx [expr {[dict get $bottom $net] - 0.5}] [expr {$bx + 1}] [expr {$ns + 0.5}]
+    rect p via2 [expr {$bx + 0.1}] [expr {$ps - 0.4}] [expr {$bx + 0.9}] [expr {$ps + 0.4}]
+    rect p via2 [expr {$bx + 0.1}] [expr {$ns - 0.4}] [expr {$bx + 0.9}] [expr {$ns + 0.4}]
+}
+label_on p rep metal3 45.2 -60 46.2 -59
+label_on p rtail metal3 47.2 -20 48.2 -19
+
+# RRT below the bundle, its gnd end into the gnd lane
+set cell [rsil {*}$rrt]
+place p $cell 47.7 -30
+set h [head [lindex $rrt 1]]
+rect p metal2 44.5 [expr {-30 + $h - 0.05}] 50.9 -27.4
+rect p via2 47.3 -28.2 48.1 -27.5
+rect p metal2 44.5 -33.0 50.9 [expr {-30 - $h + 0.05}]
+rect p metal2 44.5 -33.0 62.3 -32.0
+rect p via2 60.0 -32.9 62.2 -32.1
+
+# gnd lane from the RTAIL gnd head down to the gnd bar
+rect p metal3 $gx1 -81.5 $gx2 [expr {$yc - $hw}]
+rect p metal4 $gx1 -81.5 $gx2 [expr {$yc - $hw}]
+stack p $gx1 -81.5 $gx2 -76.5 3 7
+
+# gnd bar and the substrate tie under it
+rect p metal7 -137 -82 64 -76
+label_on p gnd metal7 0 -80 2 -78
+rect p psubdiff 2.0 -85.2 28 -83.8
+rect p psubdiffcont 2.2 -85.0 27.8 -84.0
+rect p metal1 2.0 -85.2 28 -81.5
+stack p 2.0 -81.5 28 -76.5 1 7
+
+# RDEC and RREP lie straight along the bottom, turned
+set cell [rsil {*}$rdec]
+set h [head [lindex $rdec 1]]
+set cx [expr {46.5 + $h + 0.3}]
+place p $cell $cx -88 90
+rect p metal2 45.1 -88.5 [expr {$cx - $h + 0.05}] -87.5
+rect p via2 45.3 -88.4 46.1 -87.6
+rect p metal2 [expr {$cx + $h - 0.05}] -89 165 -87
+stack p 161.5 -90 165 -86 2 7
+rect p metal7 161.5 -90 220.5 -86
+rect p metal7 210.5 -90 220.5 -45.5
+
+set cell [rsil {*}$rrep]
+set h [head [lindex $rrep 1]]
+set cx [expr {50.5 + $h + 0.3}]
+place p $cell $cx -94 90
+rect p metal2 49.1 -94.5 [expr {$cx - $h + 0.05}] -93.5
+rect p via2 49.3 -94.4 50.1 -93.6
+set ex [expr {$cx + $h - 0.05}]
+rect p metal2 $ex -95 [expr {$ex + 4}] -93
+stack p [expr {$ex + 0.5}] -96 [expr {$ex + 4}] -92 2 7
+label_on p vbase metal7 [expr {$ex + 1}] -95 [expr {$ex + 3}] -93
+
+# Capacitor squares: top plates through topvia2 to a topmetal2 strip
+proc square {w cx cy} {
+    place p [cmim $w] $cx $cy
+    rect p via6 [expr {$cx - 4.5}] [expr {$cy - 4.5}] [expr {$cx + 4.5}] [expr {$cy + 4.5}]
+    rect p metal7 [expr {$cx - 5}] [expr {$cy - 5}] [expr {$cx + 5}] [expr {$cy + 5}]
+}
+set pitch 60.5
+
+# CBM west of the P block, bottom plates to the gnd bar
+foreach {cx cy} {-46 -41 -106.5 -41 -46 19.5 -106.5 19.5} { square $cbm $cx $cy }
+foreach cx {-46 -106.5} {
+    rect p metal7 [expr {$cx - 5}] -46 [expr {$cx + 5}] 24.5
+    rect p metal5 [expr {$cx - 10}] -12 [expr {$cx + 10}] -9.5
+    rect p metal5 [expr {$cx - 10}] -80 [expr {$cx + 10}] -70
+    stack p [expr {$cx - 10}] -81.5 [expr {$cx + 10}] -76.5 5 7
+}
+rect p metal7 -111.5 -46 -41 -36
+rect p metal5 -77.5 -60 -75 -20
+rect p metal5 -77.5 0 -75 40
+
+# RBP and RBN: base shunts to bmid
+proc shunt {side} {
+    global rbshunt
+    set cell [rsil {*}$rbshunt]
+    place $side $cell -6 -25
+    set h [head [lindex $rbshunt 1]]
+    rect $side metal2 -7.0 [expr {-25 + $h - 0.05}] -5.1 -16.0
+    stack $side -9.0 -18.9 -6.0 -16.0 2 7
+    rect $side metal2 -7.0 -29.5 -5.1 [expr {-25 - $h + 0.05}]
+}
+shunt p
+shunt n
+stack p -9 -31 -5 -28 2 7
+rect p metal7 -45 -31 -5 -28
+# bmid from RBN up on metal4, then west along the top edge
+lassign [at n -7.0 -31] bx1 by1
+lassign [at n -5.1 -29.5] bx2 by2
+stack p $bx2 $by2 [expr {$bx2 + 2}] [expr {$by2 + 3}] 2 4
+rect p metal4 $bx2 $by2 [expr {$bx2 + 2}] 125
+stack p [expr {$bx2 - 1}] 121 [expr {$bx2 + 2}] 127 4 7
+rect p metal7 -111.5 123 [expr {$bx2 + 2}] 127
+rect p metal7 -111.5 24.5 -101.5 127
+set bmidx $bx2
+
+# CCM east of the N block, CDEC beyond it; bottom plates are vcc
+square $cccm 155 20
+foreach {cx cy} {215.5 20 276 20 215.5 -40.5 276 -40.5} { square $cdec $cx $cy }
+rect p metal7 150 15 160 119
+rect p metal7 210.5 -45.5 220.5 25
+rect p metal7 271 -45.5 281 25
+rect p metal7 210.5 15 281 25
+rect p metal7 210.5 -45.5 281 -35.5
+rect p metal5 184 0 186.5 40
+rect p metal5 244.5 0 246.6 40
+rect p metal5 244.5 -30 246.6 0
+rect p metal5 200 -12 230 -9.5
+rect p metal5 261 -12 291 -9.5
+label_on p vcc metal5 185 10 185.5 11
+
+# RSP and RSN: collector snubbers to cmid
+set cell [rsil {*}$rsnub]
+set h [head [lindex $rsnub 1]]
+place p $cell -7 90
+rect p metal2 -8.9 58.9 -6.1 [expr {90 - $h + 0.05}]
+stack p -9.0 59 -6.0 64 2 7
+rect p metal2 -8.9 [expr {90 + $h - 0.05}] -5.1 118.5
+stack p -9.0 114.5 -5.0 118.5 2 7
+rect p metal7 -10 114.5 160 118.5
+set rsx [expr {2 * $xc + 7}]
+place p $cell $rsx 16
+rect p metal2 [expr {$rsx - 0.9}] -13 [expr {$rsx + 0.9}] [expr {16 - $h + 0.05}]
+stack p [expr {$rsx - 0.5}] -13 [expr {$rsx + 2.1}] -9 2 7
+rect p metal2 [expr {$rsx - 0.9}] [expr {16 + $h - 0.05}] [expr {$rsx + 0.9}] 42
+stack p [expr {$rsx - 0.5}] 38 [expr {$rsx + 3}] 42 2 7
+rect p metal7 [expr {$rsx - 0.5}] 38 155 42
+gds write $out
+quit -noprompt
