@@ -25,8 +25,8 @@ set num_threads=1
 op
 let biased = 0
 foreach copy d1 d2 c1 c2
-  let irep_ma = 1e3*i(v.xf3{$copy}.xbias.vrep)
-  let ic_ma = 1e3*(i(l.xf3{$copy}.xbias.lcp) + i(l.xf3{$copy}.xbias.lcn))
+  let irep_ma = 1e3*i(v.xf3{$copy}.vrep)
+  let ic_ma = 1e3*(i(l.xf3{$copy}.lcp) + i(l.xf3{$copy}.lcn))
   let vbase_v = v(vb3{$copy})
   print irep_ma ic_ma vbase_v
   if abs(irep_ma - 8) < 0.08
@@ -40,15 +40,15 @@ ac lin 237 1e9 60e9
 * Mode two-ports from the short-circuit currents of the four copies, then
 * mu by Edwards-Sinsky
 let dm_z0 = 100
-let dm_y11 = (-i(v.xf3d1.xbias.v1p) + i(v.xf3d1.xbias.v1n))/2
-let dm_y21 = (-i(v.xf3d1.xbias.v2p) + i(v.xf3d1.xbias.v2n))/2
-let dm_y12 = (-i(v.xf3d2.xbias.v1p) + i(v.xf3d2.xbias.v1n))/2
-let dm_y22 = (-i(v.xf3d2.xbias.v2p) + i(v.xf3d2.xbias.v2n))/2
+let dm_y11 = (-i(v.xf3d1.v1p) + i(v.xf3d1.v1n))/2
+let dm_y21 = (-i(v.xf3d1.v2p) + i(v.xf3d1.v2n))/2
+let dm_y12 = (-i(v.xf3d2.v1p) + i(v.xf3d2.v1n))/2
+let dm_y22 = (-i(v.xf3d2.v2p) + i(v.xf3d2.v2n))/2
 let cm_z0 = 25
-let cm_y11 = -i(v.xf3c1.xbias.v1p) - i(v.xf3c1.xbias.v1n)
-let cm_y21 = -i(v.xf3c1.xbias.v2p) - i(v.xf3c1.xbias.v2n)
-let cm_y12 = -i(v.xf3c2.xbias.v1p) - i(v.xf3c2.xbias.v1n)
-let cm_y22 = -i(v.xf3c2.xbias.v2p) - i(v.xf3c2.xbias.v2n)
+let cm_y11 = -i(v.xf3c1.v1p) - i(v.xf3c1.v1n)
+let cm_y21 = -i(v.xf3c1.v2p) - i(v.xf3c1.v2n)
+let cm_y12 = -i(v.xf3c2.v1p) - i(v.xf3c2.v1n)
+let cm_y22 = -i(v.xf3c2.v2p) - i(v.xf3c2.v2n)
 let mu_min = 1e9
 let measured = 0
 foreach mode dm cm

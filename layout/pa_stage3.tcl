@@ -266,10 +266,10 @@ label_on p rtail metal3 47.2 -20 48.2 -19
 set cell [rsil {*}$rrt]
 place p $cell 47.7 -30
 set h [head [lindex $rrt 1]]
-rect p metal2 44.5 [expr {-30 + $h - 0.05}] 50.9 -27.4
+rect p metal2 44.3 [expr {-30 + $h - 0.05}] 51.1 -27.4
 rect p via2 47.3 -28.2 48.1 -27.5
-rect p metal2 44.5 -33.0 50.9 [expr {-30 - $h + 0.05}]
-rect p metal2 44.5 -33.0 62.3 -32.0
+rect p metal2 44.3 -33.0 51.1 [expr {-30 - $h + 0.05}]
+rect p metal2 44.3 -33.0 62.3 -32.0
 rect p via2 60.0 -32.9 62.2 -32.1
 
 # gnd lane from the RTAIL gnd head down to the gnd bar
@@ -363,8 +363,8 @@ rect p metal7 210.5 -45.5 281 -35.5
 rect p metal5 184 0 186.5 40
 rect p metal5 244.5 0 246.6 40
 rect p metal5 244.5 -30 246.6 0
-rect p metal5 200 -12 230 -9.5
-rect p metal5 261 -12 291 -9.5
+rect p metal5 200 -12 230 -9
+rect p metal5 261 -12 291 -9
 label_on p vcc metal5 185 10 185.5 11
 
 # RSP and RSN: collector snubbers to cmid
