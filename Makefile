@@ -16,7 +16,7 @@ BENCHES := sparam stability loop idle startup drive sweep
 CELLS := $(basename $(notdir $(wildcard xschem/pa_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist stage-y mcr mcr-check bench results signoff tests check clean
+.PHONY: all setup netlist layout layout-picture stage-y mcr mcr-check bench results signoff tests check clean
 
 all: netlist
 
@@ -25,6 +25,18 @@ setup:
 	bash scripts/setup.sh
 
 netlist: $(NETLISTS)
+
+# the power stage drawn by its Magic script
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/pa_stage3.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/pa_stage3.tcl > build/layout/magic.log 2>&1 </dev/null
+	@test -s build/layout/pa_stage3.gds || { echo "magic wrote no build/layout/pa_stage3.gds; see build/layout/magic.log"; exit 1; }
+
+# the picture of the drawn stage in the design notes
+layout-picture: layout
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/pa_stage3.gds doc/pa_stage3_layout.png
 
 # xschem comments out the top cell's .subckt and .ends lines; restore them
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -72,7 +84,7 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # the tests, then the whole sign-off on every configuration
-check: netlist tests mcr-check
+check: netlist layout tests mcr-check
 	bash scripts/signoff_all.sh
 
 clean:

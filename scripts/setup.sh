@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     apt-get install -y -q make git ngspice xschem
 fi
-for tool in xschem ngspice signoff; do
+for tool in xschem ngspice signoff magic; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not installed"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 kit under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
