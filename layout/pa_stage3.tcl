@@ -98,22 +98,22 @@ proc label_on {side name layer x1 y1 x2 y2} {
     port make
 }
 
-# Draw one HBT unit with its local wiring. Collector goes up to a
-# metal3/4 strap on the left track, base down to one on the right track,
-# and the emitter straight up to the topmetal1 tail bar (main units) or
-# to a metal4 strap in the centre track (replica units).
-proc unit {side x y kind} {
+# Draw one HBT unit with its local wiring. The collector goes to a
+# metal3/4 strap on one outer track, the base to one on the other, and the
+# emitter straight up to the topmetal1 tail bar (main units) or to a metal4
+# strap in the centre track (replica units). With sx = -1 the tracks swap.
+proc unit {side x y kind sx} {
     place $side npn13G2 $x $y
     # collector
     rect $side metal1 [expr {$x - 0.9}] [expr {$y + 1.05}] [expr {$x + 0.9}] [expr {$y + 2.9}]
-    rect $side metal2 [expr {$x - 3.05}] [expr {$y + 1.5}] [expr {$x + 0.9}] [expr {$y + 2.9}]
+    rect $side metal2 [expr {$x - $sx * 3.05}] [expr {$y + 1.5}] [expr {$x + $sx * 0.9}] [expr {$y + 2.9}]
     rect $side via1 [expr {$x - 0.75}] [expr {$y + 1.6}] [expr {$x + 0.75}] [expr {$y + 2.75}]
-    rect $side via2 [expr {$x - 2.95}] [expr {$y + 1.6}] [expr {$x - 1.55}] [expr {$y + 2.8}]
+    rect $side via2 [expr {$x - $sx * 2.95}] [expr {$y + 1.6}] [expr {$x - $sx * 1.55}] [expr {$y + 2.8}]
     # base
     rect $side metal1 [expr {$x - 0.9}] [expr {$y - 2.9}] [expr {$x + 0.9}] [expr {$y - 1.05}]
-    rect $side metal2 [expr {$x - 0.9}] [expr {$y - 2.9}] [expr {$x + 3.05}] [expr {$y - 1.5}]
+    rect $side metal2 [expr {$x - $sx * 0.9}] [expr {$y - 2.9}] [expr {$x + $sx * 3.05}] [expr {$y - 1.5}]
     rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
-    rect $side via2 [expr {$x + 1.55}] [expr {$y - 2.8}] [expr {$x + 2.95}] [expr {$y - 1.6}]
+    rect $side via2 [expr {$x + $sx * 1.55}] [expr {$y - 2.8}] [expr {$x + $sx * 2.95}] [expr {$y - 1.6}]
     # emitter
     set top [expr {$kind eq "main" ? 5 : 4}]
     for {set k 3} {$k <= $top} {incr k} {
@@ -125,40 +125,48 @@ proc unit {side x y kind} {
 }
 
 # Vertical strap of metal3 and metal4 on a column track
-proc strap {side x1 x2 y1 y2} {
+proc strap {side xa xb y1 y2} {
+    set x1 [expr {min($xa, $xb)}]
+    set x2 [expr {max($xa, $xb)}]
     rect $side metal3 $x1 $y1 $x2 $y2
     rect $side metal4 $x1 $y1 $x2 $y2
     rect $side via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 # One side: 48 main units and 8 replica units in a 7 by 8 block. The
-# replica column sits in the middle, so both share one centroid.
+# replica column sits in the middle, so both share one centroid. Every
+# other column is mirrored, so that neighbouring columns face each other
+# collector strap to collector strap and base to base; side by side, a
+# collector and a base strap would add about 50 fF of Cbc to each side.
 proc block {side} {
     global px py cols rows repcol ybot ytop
     set y0 -2.9
     set y1 [expr {($rows - 1) * $py + 2.9}]
     for {set j 0} {$j < $cols} {incr j} {
         set x [expr {$j * $px}]
+        set sx [expr {$j % 2 ? -1 : 1}]
         set kind [expr {$j == $repcol ? "replica" : "main"}]
         for {set i 0} {$i < $rows} {incr i} {
-            unit $side $x [expr {$i * $py}] $kind
+            unit $side $x [expr {$i * $py}] $kind $sx
         }
         if {$kind eq "main"} {
             # collector strap to the bus above, base strap to the bus below
-            strap $side [expr {$x - 3.05}] [expr {$x - 1.45}] $y0 [expr {$ytop + 11}]
-            stack $side [expr {$x - 3.5}] [expr {$ytop + 5}] [expr {$x - 0.5}] [expr {$ytop + 11}] 4 7
-            strap $side [expr {$x + 1.45}] [expr {$x + 3.05}] [expr {$ybot - 15}] $y1
-            stack $side [expr {$x + 0.5}] [expr {$ybot - 15}] [expr {$x + 3.5}] [expr {$ybot - 9}] 4 7
+            strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] $y0 [expr {$ytop + 11}]
+            stack $side [expr {min($x - $sx * 3.5, $x - $sx * 0.5)}] [expr {$ytop + 5}] \
+                [expr {max($x - $sx * 3.5, $x - $sx * 0.5)}] [expr {$ytop + 11}] 4 7
+            strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 15}] $y1
+            stack $side [expr {min($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 15}] \
+                [expr {max($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 9}] 4 7
         } else {
             # replica straps run down into the channel below the block
-            strap $side [expr {$x - 3.05}] [expr {$x - 1.45}] [expr {$ybot - 2.6}] $y1
-            strap $side [expr {$x + 1.45}] [expr {$x + 3.05}] [expr {$ybot - 6.6}] $y1
+            strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] [expr {$ybot - 2.6}] $y1
+            strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 6.6}] $y1
             rect $side metal4 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] $y1
             rect $side metal3 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] [expr {$ybot - 3.4}]
             rect $side via3 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
             rect $side via2 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
-            rect $side via2 [expr {$x - 2.95}] [expr {$ybot - 2.4}] [expr {$x - 1.55}] [expr {$ybot - 1.6}]
-            rect $side via2 [expr {$x + 1.55}] [expr {$ybot - 6.4}] [expr {$x + 2.95}] [expr {$ybot - 5.6}]
+            rect $side via2 [expr {$x - $sx * 2.95}] [expr {$ybot - 2.4}] [expr {$x - $sx * 1.55}] [expr {$ybot - 1.6}]
+            rect $side via2 [expr {$x + $sx * 1.55}] [expr {$ybot - 6.4}] [expr {$x + $sx * 2.95}] [expr {$ybot - 5.6}]
         }
     }
     # collector bus above and base bus below, in topmetal2
@@ -246,8 +254,9 @@ feed n inn
 set xr3 [expr {$repcol * $px}]
 set bundle {rep 45.2 rtail 47.2 rbase 49.2}
 set offset {rep 2 rtail 4 rbase 6}
-set pstart [dict create rep [expr {$xr3 - 3.05}] rtail [expr {$xr3 - 0.9}] rbase [expr {$xr3 + 1.45}]]
-set nend [dict create rep [expr {2 * $xc - $xr3 + 3.05}] rtail [expr {2 * $xc - $xr3 + 0.9}] rbase [expr {2 * $xc - $xr3 - 1.45}]]
+set sr [expr {$repcol % 2 ? -1 : 1}]
+set pstart [dict create rep [expr {$xr3 - $sr * 2.25 - 0.8}] rtail [expr {$xr3 - 0.9}] rbase [expr {$xr3 + $sr * 2.25 - 0.8}]]
+set nend [dict create rep [expr {2 * $xc - $xr3 + $sr * 2.25 + 0.8}] rtail [expr {2 * $xc - $xr3 + 0.9}] rbase [expr {2 * $xc - $xr3 - $sr * 2.25 + 0.8}]]
 set bottom {rep -88 rtail -28.3 rbase -94}
 foreach net {rep rtail rbase} {
     set bx [dict get $bundle $net]
