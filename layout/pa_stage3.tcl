@@ -157,6 +157,8 @@ proc block {side} {
             strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 15}] $y1
             stack $side [expr {min($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 15}] \
                 [expr {max($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 9}] 4 7
+            # emitter strap between them shields one from the other
+            strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1
         } else {
             # replica straps run down into the channel below the block
             strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] [expr {$ybot - 2.6}] $y1
