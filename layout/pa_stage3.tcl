@@ -100,8 +100,9 @@ proc label_on {side name layer x1 y1 x2 y2} {
 
 # Draw one HBT unit with its local wiring. The collector goes to a
 # metal3/4 strap on one outer track, the base to one on the other, and the
-# emitter straight up to the topmetal1 tail bar (main units) or to a metal4
-# strap in the centre track (replica units). With sx = -1 the tracks swap.
+# emitter straight up, to the topmetal2 tail bar (main units) or to the
+# topmetal1 rtail strap of the column (replica units). With sx = -1 the
+# collector and base tracks swap.
 proc unit {side x y kind sx} {
     place $side npn13G2 $x $y
     # collector
@@ -115,12 +116,16 @@ proc unit {side x y kind sx} {
     rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
     rect $side via2 [expr {$x + $sx * 1.55}] [expr {$y - 2.8}] [expr {$x + $sx * 2.95}] [expr {$y - 1.6}]
     # emitter
-    set top [expr {$kind eq "main" ? 5 : 4}]
-    for {set k 3} {$k <= $top} {incr k} {
+    set top [expr {$kind eq "main" ? 6 : 5}]
+    for {set k 3} {$k <= 5} {incr k} {
         rect $side metal$k [expr {$x - 0.9}] [expr {$y - 0.75}] [expr {$x + 0.9}] [expr {$y + 0.75}]
     }
-    for {set k 2} {$k <= $top} {incr k} {
+    for {set k 2} {$k <= 5} {incr k} {
         rect $side via$k [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
+    }
+    if {$top == 6} {
+        rect $side metal6 [expr {$x - 1.12}] [expr {$y - 0.97}] [expr {$x + 1.12}] [expr {$y + 0.97}]
+        rect $side via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     }
 }
 
@@ -149,6 +154,9 @@ proc block {side} {
         for {set i 0} {$i < $rows} {incr i} {
             unit $side $x [expr {$i * $py}] $kind $sx
         }
+        # emitter strap between the collector and base straps shields one
+        # from the other
+        strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1
         if {$kind eq "main"} {
             # collector strap to the bus above, base strap to the bus below
             strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] $y0 [expr {$ytop + 11}]
@@ -157,16 +165,14 @@ proc block {side} {
             strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 15}] $y1
             stack $side [expr {min($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 15}] \
                 [expr {max($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 9}] 4 7
-            # emitter strap between them shields one from the other
-            strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1
         } else {
             # replica straps run down into the channel below the block
             strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] [expr {$ybot - 2.6}] $y1
             strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 6.6}] $y1
-            rect $side metal4 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] $y1
-            rect $side metal3 [expr {$x - 0.9}] [expr {$ybot - 4.6}] [expr {$x + 0.9}] [expr {$ybot - 3.4}]
-            rect $side via3 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
-            rect $side via2 [expr {$x - 0.8}] [expr {$ybot - 4.4}] [expr {$x + 0.8}] [expr {$ybot - 3.6}]
+            # rtail: topmetal1 down the column and along the channel to the gap
+            rect $side metal6 [expr {$x - 1.2}] [expr {$ybot - 6.9}] [expr {$x + 1.2}] $y1
+            set xend [expr {$side eq "p" ? 48.0 : 2 * $::xc - 44.0}]
+            rect $side metal6 [expr {$x - 1.2}] [expr {$ybot - 6.9}] $xend [expr {$ybot - 2.9}]
             rect $side via2 [expr {$x - $sx * 2.95}] [expr {$ybot - 2.4}] [expr {$x - $sx * 1.55}] [expr {$ybot - 1.6}]
             rect $side via2 [expr {$x + $sx * 1.55}] [expr {$ybot - 6.4}] [expr {$x + $sx * 2.95}] [expr {$ybot - 5.6}]
         }
@@ -185,30 +191,57 @@ label_on n outn metal7 10 [expr {$ytop + 6}] 12 [expr {$ytop + 10}]
 label_on p basep metal7 10 [expr {$ybot - 14}] 12 [expr {$ybot - 10}]
 label_on n basen metal7 10 [expr {$ybot - 14}] 12 [expr {$ybot - 10}]
 
-# Tail bar: a topmetal1 stripe on every row across both sides, joined by
+# Tail bar: a topmetal2 stripe on every row across both sides, joined by
 # a spine between them. Stripes with gaps keep it under the 30 um width
-# that would need slits.
+# that would need slits. Topmetal1 under it carries rtail and gnd.
 set xr [expr {2 * $xc + 3.35}]
 for {set i 0} {$i < $rows} {incr i} {
     set y [expr {$i * $py}]
-    rect p metal6 -3.35 [expr {$y - 2}] $xr [expr {$y + 2}]
+    rect p metal7 -3.35 [expr {$y - 2}] $xr [expr {$y + 2}]
 }
-rect p metal6 [expr {$xc - 3}] -2 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2}]
-label_on p tail metal6 [expr {$xc - 1}] [expr {$yc - 1}] [expr {$xc + 1}] [expr {$yc + 1}]
+rect p metal7 [expr {$xc - 1}] -2 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2}]
+label_on p tail metal7 [expr {$xc}] [expr {$yc - 1}] [expr {$xc + 2}] [expr {$yc + 1}]
 
 # RTAIL lies under the spine, turned so that its 40 um width runs along
-# the bars. Tail head west, gnd head east.
+# the bars. Tail head west, gnd head east; the tail stack leaves the top
+# of the head free for the RRT gnd crossing.
 set cell [rsil {*}$rtail]
-set rx [expr {$xc + 2}]
+set rx [expr {$xc + 4}]
 place p $cell $rx $yc 90
 set h [head [lindex $rtail 1]]
 set hw [expr {[lindex $rtail 0] / 2 - 0.1}]
-rect p metal2 [expr {$rx - $h - 2.5}] [expr {$yc - $hw}] [expr {$rx - $h + 0.05}] [expr {$yc + $hw}]
-stack p [expr {$rx - $h - 2.4}] [expr {$yc - $hw}] [expr {$rx - $h - 0.6}] [expr {$yc + $hw}] 2 6
+rect p metal2 [expr {$rx - $h - 2.85}] [expr {$yc - $hw}] [expr {$rx - $h + 0.05}] [expr {$yc + $hw}]
+stack p [expr {$rx - $h - 2.75}] [expr {$yc - $hw}] [expr {$rx - $h - 0.6}] [expr {$yc + 4}] 2 7
 rect p metal2 [expr {$rx + $h - 0.05}] [expr {$yc - $hw}] [expr {$rx + $h + 3.3}] [expr {$yc + $hw}]
 set gx1 [expr {$rx + $h + 0.6}]
 set gx2 [expr {$rx + $h + 3.2}]
-stack p $gx1 [expr {$yc - $hw}] $gx2 [expr {$yc + $hw}] 2 4
+stack p $gx1 [expr {$yc - $hw}] $gx2 [expr {$yc + $hw}] 2 6
+
+# gnd: a topmetal1 plate on the RTAIL gnd head, on down to the gnd bar.
+# The gnd port is here, so that RTAIL and RRT share one reference.
+set gp1 [expr {$gx1 - 0.25}]
+set gp2 [expr {2 * $xc - ($cols - 1) * $px - 2.8}]
+rect p metal6 $gp1 -81.5 $gp2 [expr {$yc + $hw}]
+label_on p gnd metal6 $gp1 [expr {$yc - 1}] $gp2 [expr {$yc + 1}]
+
+# RRT beside RTAIL, turned: rtail head west onto the topmetal1 rtail
+# spine in the gap, gnd head east across RTAIL on metal3 to metal5.
+set cell [rsil {*}$rrt]
+set ry [expr {$yc + 13}]
+set tx [expr {$rx - $h - 6.6}]
+place p $cell $tx $ry 90
+set hr [head [lindex $rrt 1]]
+set wr [expr {[lindex $rrt 0] / 2 - 0.1}]
+rect p metal2 47.6 [expr {$ry - $wr}] [expr {$tx - $hr + 0.05}] [expr {$ry + $wr}]
+stack p 47.6 [expr {$ry - $wr}] 49.6 [expr {$ry + $wr}] 2 6
+rect p metal2 [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] [expr {$tx + $hr + 0.8}] [expr {$ry + $wr}]
+stack p [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] [expr {$tx + $hr + 0.8}] [expr {$ry + $wr}] 2 3
+foreach k {3 4 5} {
+    rect p metal$k [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] $gx2 [expr {$ry + $wr}]
+}
+foreach k {3 4} {
+    rect p via$k [expr {$gx1 + 0.1}] [expr {$ry - $wr + 0.1}] [expr {$gx2 - 0.1}] [expr {$ry + $wr - 0.1}]
+}
 
 # Cross-coupled capacitors in the gap, one at each end: CNN joins the
 # P base bus to the N collector bus, and CNP is its mirror image.
@@ -235,7 +268,7 @@ neutral n
 proc feed {side name} {
     global rbs ybot px
     set cell [rsil {*}$rbs]
-    set cx [expr {3 * $px + 2}]
+    set cx [expr {4.5 * $px}]
     set h [head [lindex $rbs 1]]
     set cy [expr {$ybot - 16 - 2 - $h - 0.3}]
     place $side $cell $cx $cy
@@ -250,17 +283,18 @@ proc feed {side name} {
 feed p inp
 feed n inn
 
-# Replica channels: metal2 lines under each block carry rep, rtail and
-# rbase to a metal3 bundle in the gap, which joins the two replica columns
-# and runs down to RDEC, RRT and RREP.
+# Replica channels: metal2 lines under each block carry rep and rbase to a
+# metal3 bundle in the gap, which joins the two replica columns and runs
+# down to RDEC and RREP. rtail, which carries the 8 mA replica current,
+# runs in topmetal1 beside it, so that its drop stays near the tail bar's.
 set xr3 [expr {$repcol * $px}]
-set bundle {rep 45.2 rtail 47.2 rbase 49.2}
-set offset {rep 2 rtail 4 rbase 6}
+set bundle {rep 45.4 rbase 43.9}
+set offset {rep 2 rbase 6}
 set sr [expr {$repcol % 2 ? -1 : 1}]
-set pstart [dict create rep [expr {$xr3 - $sr * 2.25 - 0.8}] rtail [expr {$xr3 - 0.9}] rbase [expr {$xr3 + $sr * 2.25 - 0.8}]]
-set nend [dict create rep [expr {2 * $xc - $xr3 + $sr * 2.25 + 0.8}] rtail [expr {2 * $xc - $xr3 + 0.9}] rbase [expr {2 * $xc - $xr3 - $sr * 2.25 + 0.8}]]
-set bottom {rep -88 rtail -28.3 rbase -94}
-foreach net {rep rtail rbase} {
+set pstart [dict create rep [expr {$xr3 - $sr * 2.25 - 0.8}] rbase [expr {$xr3 + $sr * 2.25 - 0.8}]]
+set nend [dict create rep [expr {2 * $xc - $xr3 + $sr * 2.25 + 0.8}] rbase [expr {2 * $xc - $xr3 - $sr * 2.25 + 0.8}]]
+set bottom {rep -88 rbase -94}
+foreach net {rep rbase} {
     set bx [dict get $bundle $net]
     set ps [expr {$ybot - [dict get $offset $net]}]
     set ns [expr {2 * $yc - $ybot + [dict get $offset $net]}]
@@ -270,27 +304,13 @@ foreach net {rep rtail rbase} {
     rect p via2 [expr {$bx + 0.1}] [expr {$ps - 0.4}] [expr {$bx + 0.9}] [expr {$ps + 0.4}]
     rect p via2 [expr {$bx + 0.1}] [expr {$ns - 0.4}] [expr {$bx + 0.9}] [expr {$ns + 0.4}]
 }
-label_on p rep metal3 45.2 -60 46.2 -59
-label_on p rtail metal3 47.2 -20 48.2 -19
-
-# RRT below the bundle, its gnd end into the gnd lane
-set cell [rsil {*}$rrt]
-place p $cell 47.7 -30
-set h [head [lindex $rrt 1]]
-rect p metal2 44.3 [expr {-30 + $h - 0.05}] 51.1 -27.4
-rect p via2 47.3 -28.2 48.1 -27.5
-rect p metal2 44.3 -33.0 51.1 [expr {-30 - $h + 0.05}]
-rect p metal2 44.3 -33.0 62.3 -32.0
-rect p via2 60.0 -32.9 62.2 -32.1
-
-# gnd lane from the RTAIL gnd head down to the gnd bar
-rect p metal3 $gx1 -81.5 $gx2 [expr {$yc - $hw}]
-rect p metal4 $gx1 -81.5 $gx2 [expr {$yc - $hw}]
-stack p $gx1 -81.5 $gx2 -76.5 3 7
+label_on p rep metal3 45.4 -60 46.4 -59
+rect p metal6 44.0 [expr {$ybot - 6.9}] 48.0 [expr {2 * $yc - $ybot + 6.9}]
+label_on p rtail metal6 44.5 [expr {$yc - 1}] 47.5 [expr {$yc + 1}]
 
 # gnd bar and the substrate tie under it
-rect p metal7 -137 -82 64 -76
-label_on p gnd metal7 0 -80 2 -78
+rect p metal7 -137 -82 [expr {$gp2 - 0.5}] -76
+stack p [expr {$gp1 + 0.25}] -81.5 [expr {$gp2 - 0.5}] -76.5 6 7
 rect p psubdiff 2.0 -85.2 28 -83.8
 rect p psubdiffcont 2.2 -85.0 27.8 -84.0
 rect p metal1 2.0 -85.2 28 -81.5
@@ -301,8 +321,8 @@ set cell [rsil {*}$rdec]
 set h [head [lindex $rdec 1]]
 set cx [expr {46.5 + $h + 0.3}]
 place p $cell $cx -88 90
-rect p metal2 45.1 -88.5 [expr {$cx - $h + 0.05}] -87.5
-rect p via2 45.3 -88.4 46.1 -87.6
+rect p metal2 45.3 -88.5 [expr {$cx - $h + 0.05}] -87.5
+rect p via2 45.5 -88.4 46.3 -87.6
 rect p metal2 [expr {$cx + $h - 0.05}] -89 165 -87
 stack p 161.5 -90 165 -86 2 7
 rect p metal7 161.5 -90 220.5 -86
@@ -312,8 +332,8 @@ set cell [rsil {*}$rrep]
 set h [head [lindex $rrep 1]]
 set cx [expr {50.5 + $h + 0.3}]
 place p $cell $cx -94 90
-rect p metal2 49.1 -94.5 [expr {$cx - $h + 0.05}] -93.5
-rect p via2 49.3 -94.4 50.1 -93.6
+rect p metal2 43.8 -94.5 [expr {$cx - $h + 0.05}] -93.5
+rect p via2 44.0 -94.4 44.8 -93.6
 set ex [expr {$cx + $h - 0.05}]
 rect p metal2 $ex -95 [expr {$ex + 4}] -93
 stack p [expr {$ex + 0.5}] -96 [expr {$ex + 4}] -92 2 7
