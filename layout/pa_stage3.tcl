@@ -116,26 +116,28 @@ proc unit {side x y kind sx} {
     rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
     rect $side via2 [expr {$x + $sx * 1.55}] [expr {$y - 2.8}] [expr {$x + $sx * 2.95}] [expr {$y - 1.6}]
     # emitter
+    # The emitter strap of the column carries metal3 to metal5; the via
+    # arrays are as tall as the row allows, because each unit's stack is
+    # in series with its emitter.
     set top [expr {$kind eq "main" ? 6 : 5}]
-    for {set k 3} {$k <= 5} {incr k} {
-        rect $side metal$k [expr {$x - 0.9}] [expr {$y - 0.75}] [expr {$x + 0.9}] [expr {$y + 0.75}]
-    }
-    for {set k 2} {$k <= 5} {incr k} {
-        rect $side via$k [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
-    }
+    rect $side via2 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
+    rect $side via5 [expr {$x - 0.8}] [expr {$y - 1.6}] [expr {$x + 0.8}] [expr {$y + 1.6}]
     if {$top == 6} {
-        rect $side metal6 [expr {$x - 1.12}] [expr {$y - 0.97}] [expr {$x + 1.12}] [expr {$y + 0.97}]
-        rect $side via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        rect $side metal6 [expr {$x - 1.12}] [expr {$y - 2.4}] [expr {$x + 1.12}] [expr {$y + 2.4}]
+        rect $side via6 [expr {$x - 0.95}] [expr {$y - 2.35}] [expr {$x + 0.95}] [expr {$y + 2.35}]
     }
 }
 
-# Vertical strap of metal3 and metal4 on a column track
-proc strap {side xa xb y1 y2} {
+# Vertical strap of metal3 up to metal hi on a column track
+proc strap {side xa xb y1 y2 {hi 4}} {
     set x1 [expr {min($xa, $xb)}]
     set x2 [expr {max($xa, $xb)}]
-    rect $side metal3 $x1 $y1 $x2 $y2
-    rect $side metal4 $x1 $y1 $x2 $y2
-    rect $side via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    for {set k 3} {$k <= $hi} {incr k} {
+        rect $side metal$k $x1 $y1 $x2 $y2
+    }
+    for {set k 3} {$k < $hi} {incr k} {
+        rect $side via$k [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
 }
 
 # One side: 48 main units and 8 replica units in a 7 by 8 block. The
@@ -156,7 +158,7 @@ proc block {side} {
         }
         # emitter strap between the collector and base straps shields one
         # from the other
-        strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1
+        strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1 5
         if {$kind eq "main"} {
             # collector strap to the bus above, base strap to the bus below
             strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] $y0 [expr {$ytop + 11}]
@@ -197,9 +199,9 @@ label_on n basen metal7 10 [expr {$ybot - 14}] 12 [expr {$ybot - 10}]
 set xr [expr {2 * $xc + 3.35}]
 for {set i 0} {$i < $rows} {incr i} {
     set y [expr {$i * $py}]
-    rect p metal7 -3.35 [expr {$y - 2}] $xr [expr {$y + 2}]
+    rect p metal7 -3.35 [expr {$y - 2.5}] $xr [expr {$y + 2.5}]
 }
-rect p metal7 [expr {$xc - 1}] -2 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2}]
+rect p metal7 [expr {$xc - 1}] -2.5 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2.5}]
 label_on p tail metal7 [expr {$xc}] [expr {$yc - 1}] [expr {$xc + 2}] [expr {$yc + 1}]
 
 # RTAIL lies under the spine, turned so that its 40 um width runs along
