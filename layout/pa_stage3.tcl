@@ -290,7 +290,8 @@ feed n inn
 # down to RDEC and RREP. rtail, which carries the 8 mA replica current,
 # runs in topmetal1 beside it, so that its drop stays near the tail bar's.
 set xr3 [expr {$repcol * $px}]
-set bundle {rep 45.4 rbase 43.9}
+# The bundle keeps 2 um from the base strap of the outer column.
+set bundle {rep 46.5 rbase 45.3}
 set offset {rep 2 rbase 6}
 set sr [expr {$repcol % 2 ? -1 : 1}]
 set pstart [dict create rep [expr {$xr3 - $sr * 2.25 - 0.8}] rbase [expr {$xr3 + $sr * 2.25 - 0.8}]]
@@ -300,13 +301,13 @@ foreach net {rep rbase} {
     set bx [dict get $bundle $net]
     set ps [expr {$ybot - [dict get $offset $net]}]
     set ns [expr {2 * $yc - $ybot + [dict get $offset $net]}]
-    rect p metal2 [dict get $pstart $net] [expr {$ps - 0.5}] [expr {$bx + 1}] [expr {$ps + 0.5}]
+    rect p metal2 [dict get $pstart $net] [expr {$ps - 0.5}] [expr {$bx + 0.6}] [expr {$ps + 0.5}]
     rect p metal2 $bx [expr {$ns - 0.5}] [dict get $nend $net] [expr {$ns + 0.5}]
-    rect p metal3 $bx [expr {[dict get $bottom $net] - 0.5}] [expr {$bx + 1}] [expr {$ns + 0.5}]
-    rect p via2 [expr {$bx + 0.1}] [expr {$ps - 0.4}] [expr {$bx + 0.9}] [expr {$ps + 0.4}]
-    rect p via2 [expr {$bx + 0.1}] [expr {$ns - 0.4}] [expr {$bx + 0.9}] [expr {$ns + 0.4}]
+    rect p metal3 $bx [expr {[dict get $bottom $net] - 0.5}] [expr {$bx + 0.6}] [expr {$ns + 0.5}]
+    rect p via2 [expr {$bx + 0.05}] [expr {$ps - 0.4}] [expr {$bx + 0.55}] [expr {$ps + 0.4}]
+    rect p via2 [expr {$bx + 0.05}] [expr {$ns - 0.4}] [expr {$bx + 0.55}] [expr {$ns + 0.4}]
 }
-label_on p rep metal3 45.4 -60 46.4 -59
+label_on p rep metal3 46.5 -60 47.1 -59
 rect p metal6 44.0 [expr {$ybot - 6.9}] 48.0 [expr {2 * $yc - $ybot + 6.9}]
 label_on p rtail metal6 44.5 [expr {$yc - 1}] 47.5 [expr {$yc + 1}]
 
@@ -321,10 +322,10 @@ stack p 2.0 -81.5 28 -76.5 1 7
 # RDEC and RREP lie straight along the bottom, turned
 set cell [rsil {*}$rdec]
 set h [head [lindex $rdec 1]]
-set cx [expr {46.5 + $h + 0.3}]
+set cx [expr {47.1 + $h + 0.3}]
 place p $cell $cx -88 90
-rect p metal2 45.3 -88.5 [expr {$cx - $h + 0.05}] -87.5
-rect p via2 45.5 -88.4 46.3 -87.6
+rect p metal2 46.4 -88.5 [expr {$cx - $h + 0.05}] -87.5
+rect p via2 46.55 -88.4 47.05 -87.6
 rect p metal2 [expr {$cx + $h - 0.05}] -89 165 -87
 stack p 161.5 -90 165 -86 2 7
 rect p metal7 161.5 -90 220.5 -86
@@ -334,8 +335,8 @@ set cell [rsil {*}$rrep]
 set h [head [lindex $rrep 1]]
 set cx [expr {50.5 + $h + 0.3}]
 place p $cell $cx -94 90
-rect p metal2 43.8 -94.5 [expr {$cx - $h + 0.05}] -93.5
-rect p via2 44.0 -94.4 44.8 -93.6
+rect p metal2 45.2 -94.5 [expr {$cx - $h + 0.05}] -93.5
+rect p via2 45.35 -94.4 45.85 -93.6
 set ex [expr {$cx + $h - 0.05}]
 rect p metal2 $ex -95 [expr {$ex + 4}] -93
 stack p [expr {$ex + 0.5}] -96 [expr {$ex + 4}] -92 2 7
