@@ -161,3 +161,66 @@ PMOS cascode and start-up
 
 Start-up time
    The first cut settled in 1077 ns at slow_cold and 1308 ns at slow_hot (scratch start-up deck), limited by a 190 ns op-amp release, a 0.3 V dip of the base line at release and a slow ramp of 1.2 V/us. The attempts were a replica diode pre-bias with 4 um switches (280 ns, but 60% overshoot at the fast corners), a filter on the mirror gate lines (509 ns, handover before the servo settled), a gradual switch-gate ramp (495 ns, pre-bias too weak), and a stepped release at about 150 ns and 400 ns with strong boost pairs (475 to 618 ns, 6 to 9% overshoot, but 38 degrees of loop margin at fast_cold, because the boost pairs added about 75 uS of small-signal transconductance). The boost pairs are now 1:100 in width, which restores at least 82 degrees of margin, and the startup figure is 542 to 797 ns at the five corners.
+
+Power stage layout
+------------------
+
+pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` runs to write build/layout/pa_stage3.gds. Each side is a block of 7 by 8 npn13G2 cells from the kit's sg13g2_pr.gds, abutted at 6.7 by 7.11 um. The middle column holds the side's 8 replica units, so the replica shares the centroid of the 48 main units. The N block is the P block turned by 180 degrees about the centre of the stage, with 24 um between the blocks, so the collector bus of one side and the base bus of the other end at the same edge of the gap, where CNP and CNN join them with short leads. Every other column is mirrored, so that neighbouring columns face collector strap to collector strap and base strap to base strap, and an emitter strap in each column lies between its collector and base straps. The sizes of all resistors and capacitors are variables at the top of the script.
+
+.. figure:: pa_stage3_layout.png
+
+   pa_stage3 as drawn, 442.5 by 223.5 um (``make layout-picture``). CBM lies on the left, CCM and CDEC on the right, RDEC and RREP along the bottom.
+
+=================  ======================================================================
+Net                Drawn as
+=================  ======================================================================
+outp, outn         metal3/4 collector straps to a topmetal2 bus, 8 by 57 um, on one side
+basep, basen       metal3/4 base straps to a topmetal2 bus on the opposite side
+tail               topmetal2 stripe on every row across both blocks, joined by a spine over RTAIL
+rtail              topmetal1 down each replica column, along the channel to a spine beside RRT
+rep, rbase         metal2 channels beside the blocks and a metal3 bundle in the gap
+gnd                topmetal1 plate on the RTAIL and RRT gnd heads, on down to a topmetal2 bar
+=================  ======================================================================
+
+The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``). The schematic columns come from the same bench with ``--schematic``.
+
+=========  =============  =============  =========================  =========================
+Corner     mu, extracted  mu, schematic  gmax_dm 28 GHz, extracted  gmax_dm 28 GHz, schematic
+=========  =============  =============  =========================  =========================
+tt         1.042          1.060          23.1 dB                    26.3 dB
+slow_cold  1.041          1.064          22.6 dB                    25.3 dB
+slow_hot   1.040          1.068          18.3 dB                    21.6 dB
+fast_cold  1.041          1.050          27.5 dB                    30.0 dB
+fast_xcap  1.031          1.043          29.5 dB                    31.9 dB
+=========  =============  =============  =========================  =========================
+
+The extraction adds about 102 fF from each collector and 101 fF from each base to the tail, 57 fF from each to gnd, and 8.5 fF from each collector to its own base. The top level with this extracted stage at tt reads an S21 of 24.49 dB at 28 GHz against 27.12 dB with the schematic (sparam bench), and a gain_delta_db of -1.68 dB against -1.19 dB (drive bench). MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so these figures count part of the wiring twice.
+
+What the extraction leaves out
+   Magic extracts capacitance only. The estimates below take the kit's typical sheet resistances (88 mOhm/sq for metal2 to metal5, 18 for topmetal1, 11 for topmetal2), 9 Ohm a cut for via1 to via4, 2.2 Ohm for topvia1 and 1.1 Ohm for topvia2, and lumped partial inductances of the straps and bars.
+
+   ==============================  ==================  ===================  =============================================
+   Path                            Resistance          Inductance           Effect
+   ==============================  ==================  ===================  =============================================
+   emitter stack of a main unit    1.6 Ohm             (small)              0.8 mV at 0.5 mA, 0.033 Ohm a side
+   tail stripes to the spine       0.007 Ohm a side    about 5 pH a side    0.9 Ohm at 28 GHz against 1/gm of 1.1 Ohm
+   collector straps and bus        0.14 Ohm a side     25 to 30 pH a side   about 0.05 dB of loss; retunes MCR4
+   base straps and bus             0.14 Ohm a side     25 to 30 pH a side   small beside RBSP; retunes MCR3
+   ==============================  ==================  ===================  =============================================
+
+   The main units see a mean drop of 1.2 mV from their emitters to RTAIL (0.8 mV in each unit's via stack, 0.2 mV along the stripes and 0.2 mV down the spine at 48 mA). The replica units see 2.8 mV to RRT (0.5 mV in their via stacks, 0.7 mV down the topmetal1 column strap, 0.5 to 0.8 mV along the channel, 0.4 to 0.8 mV along the spine in the gap, and 0.3 mV across to the shared gnd head). The replica emitters therefore sit about 1.6 mV above the main ones, and the servo raises the main current by about 2.5% (1.55% a mV, from Vt plus the 38 mV RTAIL drop). The emitter inductance of about 5 pH a side is the largest omission: at 28 GHz it is close to 1/gm of a side, so it lowers the stage gain and adds several ohms to the input resistance of each side. You must confirm it with an RL or EM extraction of the tail bar before the MCRs are sized from this stage.
+
+Collector and base straps side by side
+   The first layout ran the collector strap of one column 0.6 um from the base strap of the next. The extraction gave 57 fF from each collector to its own base, about 0.6 of the transistors' Cbc, so CNP and CNN no longer neutralized it and gmax_dm at 28 GHz fell from 26.3 dB (schematic) to 17.6 dB (extracted, tt, stability bench on pa_stage3). Mirroring every other column brought the coupling to 22 fF, and the emitter strap between the collector and base straps of each column to 8.5 fF, with gmax_dm at 23.2 dB. The emitter strap adds about 50 fF from each collector and base to the tail.
+
+Decoupling capacitors above the MIM area limit
+   CDEC and CBM are 115.4 um squares in the schematic, 13,321 um2, and MIM.g allows 5625 um2 for one device. Each is drawn as four 57.7 um squares in parallel, which LVS adds up.
+
+Thin tail, rtail and gnd routes
+   The first layout carried the tail on topmetal1, rtail on 1 um metal2 and metal3 lines and gnd on a 3 um metal3/4 lane. The estimate was 70 mV along the gnd lane at 56 mA and about 40 mV along the rtail lines of the N replica at 4 mA, against the 1 to 2 mV that moves the stage current by 1.5 to 3%. The tail is now on topmetal2, rtail and gnd on topmetal1, and RRT lies beside RTAIL on the same gnd head, which carries the gnd port.
+
+Emitter via stacks
+   Each main unit first had a stack of 1.6 by 1.3 um via arrays up to the tail bar, 3.4 to 4.5 Ohm in series with its emitter, or 0.07 to 0.09 Ohm a side (0.5 to 0.8 dB of gain). The emitter straps now carry metal3 to metal5 with via3 and via4 along the whole column, and the topvia arrays are 3.2 um tall, which gives 1.6 Ohm a unit.
+
+Topvia2 stacks narrower than 1.9 um
+   Magic writes no topvia2 cut into a via region under 1.9 um, so narrow stacks left the RBN lead and the RTAIL tail head open in LVS. Every stack up to topmetal2 is now at least 2.1 um wide.
