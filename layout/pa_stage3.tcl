@@ -11,7 +11,7 @@ set rsnub {2 41.779}
 set cneut 6.856
 set cccm  57.682
 # CDEC and CBM are drawn as four parallel squares each, because one
-# 115.4 um square breaks MIM.g (5625 um2 at most); LVS adds the areas.
+# 115.4 um square breaks MIM.g (5625 um2 at most). LVS adds the areas.
 set cdec  [expr {115.417 / 2}]
 set cbm   [expr {115.417 / 2}]
 
@@ -115,10 +115,9 @@ proc unit {side x y kind sx} {
     rect $side metal2 [expr {$x - $sx * 0.9}] [expr {$y - 2.9}] [expr {$x + $sx * 3.05}] [expr {$y - 1.5}]
     rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
     rect $side via2 [expr {$x + $sx * 1.55}] [expr {$y - 2.8}] [expr {$x + $sx * 2.95}] [expr {$y - 1.6}]
-    # emitter
-    # The emitter strap of the column carries metal3 to metal5; the via
+    # emitter: the column strap carries metal3 to metal5, and the topvia
     # arrays are as tall as the row allows, because each unit's stack is
-    # in series with its emitter.
+    # in series with its emitter
     set top [expr {$kind eq "main" ? 6 : 5}]
     rect $side via2 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
     rect $side via5 [expr {$x - 0.8}] [expr {$y - 1.6}] [expr {$x + 0.8}] [expr {$y + 1.6}]
@@ -143,8 +142,8 @@ proc strap {side xa xb y1 y2 {hi 4}} {
 # One side: 48 main units and 8 replica units in a 7 by 8 block. The
 # replica column sits in the middle, so both share one centroid. Every
 # other column is mirrored, so that neighbouring columns face each other
-# collector strap to collector strap and base to base; side by side, a
-# collector and a base strap would add about 50 fF of Cbc to each side.
+# collector strap to collector strap and base to base. Side by side, a
+# collector and a base strap added 57 fF of Cbc to each side.
 proc block {side} {
     global px py cols rows repcol ybot ytop
     set y0 -2.9
@@ -205,7 +204,7 @@ rect p metal7 [expr {$xc - 1}] -2.5 [expr {$xc + 3}] [expr {($rows - 1) * $py + 
 label_on p tail metal7 [expr {$xc}] [expr {$yc - 1}] [expr {$xc + 2}] [expr {$yc + 1}]
 
 # RTAIL lies under the spine, turned so that its 40 um width runs along
-# the bars. Tail head west, gnd head east; the tail stack leaves the top
+# the bars. Tail head west, gnd head east. The tail stack leaves the top
 # of the head free for the RRT gnd crossing.
 set cell [rsil {*}$rtail]
 set rx [expr {$xc + 4}]
@@ -246,7 +245,7 @@ foreach k {3 4} {
 }
 
 # Cross-coupled capacitors in the gap, one at each end: CNN joins the
-# P base bus to the N collector bus, and CNP is its mirror image.
+# P base bus to the N collector bus, and CNP is its turned copy.
 proc neutral {side} {
     global cneut xc ybot
     set cell [cmim $cneut]
@@ -285,7 +284,7 @@ proc feed {side name} {
 feed p inp
 feed n inn
 
-# Replica channels: metal2 lines under each block carry rep and rbase to a
+# Replica channels: metal2 lines beside each block carry rep and rbase to a
 # metal3 bundle in the gap, which joins the two replica columns and runs
 # down to RDEC and RREP. rtail, which carries the 8 mA replica current,
 # runs in topmetal1 beside it, so that its drop stays near the tail bar's.
@@ -386,7 +385,7 @@ rect p metal7 -111.5 123 [expr {$bx2 + 2}] 127
 rect p metal7 -111.5 24.5 -101.5 127
 set bmidx $bx2
 
-# CCM east of the N block, CDEC beyond it; bottom plates are vcc
+# CCM east of the N block, CDEC beyond it, bottom plates to vcc
 square $cccm 155 20
 foreach {cx cy} {215.5 20 276 20 215.5 -40.5 276 -40.5} { square $cdec $cx $cy }
 rect p metal7 150 15 160 119
