@@ -134,7 +134,7 @@ T {CNP, CNN: 71.6 fF = 0.80 x typical Cbc of a side, 89.5 fF} 240 -180 0 0 0.2 0
 T {(ngspice, typical: 1.865 fF a unit at 500 uA and Vce 0.86 V)} 240 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 100 0 0 {name=RBP
 w=2e-6
-l=2.154e-6
+l=9.045e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 300 70 0 0 {name=l69 sig_type=std_logic lab=basep}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l70 sig_type=std_logic lab=bmid}
 C {sg13g2_pr/rsil.sym} 500 100 0 0 {name=RBN
 w=2e-6
-l=2.154e-6
+l=9.045e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -160,11 +160,11 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 700 70 0 0 {name=l75 sig_type=std_logic lab=bmid}
 C {devices/lab_pin.sym} 700 130 0 0 {name=l76 sig_type=std_logic lab=gnd}
-T {RBP, RBN: 24 ohm across the bases, input Q lowering and common-mode loss} 240 20 0 0 0.2 0.2 {}
+T {RBP, RBN: 72 ohm across the bases, input Q lowering, light load on stage 2} 240 20 0 0 0.2 0.2 {}
 T {CBM: 20 pF, keeps the common-mode loss down to 1 GHz} 240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=RSP
 w=2e-6
-l=41.779e-6
+l=113.565e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 300 270 0 0 {name=l80 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l81 sig_type=std_logic lab=cmid}
 C {sg13g2_pr/rsil.sym} 500 300 0 0 {name=RSN
 w=2e-6
-l=41.779e-6
+l=113.565e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -190,5 +190,64 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l86 sig_type=std_logic lab=cmid}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l87 sig_type=std_logic lab=vcc}
-T {RSP, RSN: 300 ohm snubber across the collectors, carries no DC} 240 220 0 0 0.2 0.2 {}
+T {RSP, RSN: 800 ohm snubber across the collectors, carries no DC} 240 220 0 0 0.2 0.2 {}
 T {CCM: 5 pF to vcc, common-mode loss down to 1 GHz} 240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CFP
+model=cap_cmim
+w=36.462e-6
+l=36.462e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l201 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 300 530 0 0 {name=l202 sig_type=std_logic lab=fbp}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CFN
+model=cap_cmim
+w=36.462e-6
+l=36.462e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 0 {name=l203 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 500 530 0 0 {name=l204 sig_type=std_logic lab=fbn}
+C {sg13g2_pr/rsil.sym} 300 700 0 0 {name=RFPP
+w=2e-6
+l=113.565e-6
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 300 670 0 0 {name=l205 sig_type=std_logic lab=fbp}
+C {devices/lab_pin.sym} 300 730 0 0 {name=l206 sig_type=std_logic lab=basep}
+C {sg13g2_pr/rsil.sym} 500 700 0 0 {name=RFPN
+w=2e-6
+l=113.565e-6
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 500 670 0 0 {name=l207 sig_type=std_logic lab=fbp}
+C {devices/lab_pin.sym} 500 730 0 0 {name=l208 sig_type=std_logic lab=basen}
+C {sg13g2_pr/rsil.sym} 700 700 0 0 {name=RFNP
+w=2e-6
+l=113.565e-6
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 700 670 0 0 {name=l209 sig_type=std_logic lab=fbn}
+C {devices/lab_pin.sym} 700 730 0 0 {name=l210 sig_type=std_logic lab=basep}
+C {sg13g2_pr/rsil.sym} 900 700 0 0 {name=RFNN
+w=2e-6
+l=113.565e-6
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 900 670 0 0 {name=l211 sig_type=std_logic lab=fbn}
+C {devices/lab_pin.sym} 900 730 0 0 {name=l212 sig_type=std_logic lab=basen}
+T {CFP, CFN, RFPP to RFNN: 400 ohm from each collector to both bases, DC-blocked by 2 pF} 240 400 0 0 0.2 0.2 {}
+T {The differential feedback cancels and leaves a 200 ohm shunt a side, the common-mode feedback adds} 240 420 0 0 0.2 0.2 {}
+T {and damps common mode, so the base shunts can stay light (mu 1.05 at fast_xcap)} 240 440 0 0 0.2 0.2 {}
