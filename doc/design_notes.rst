@@ -7,7 +7,10 @@ Stage cells
 -----------
 
 Common-mode mu below 1
-   The first stage cells had their base shunts and collector snubbers to ground and to vcc, and reached a least mu of 0.23 (stage 3, common mode, 1 GHz, stability bench at tt). Differential mu was 0.66 to 0.85. The cause is that the cross-coupled neutralization capacitors add to Cbc in common mode, and a resistor to a rail can never give a side more common-mode loss than differential loss. The fix is a resistor pair across the bases and another across the collectors, each with a large decoupled midpoint (5 pF was not enough: mu 0.58 at 1 GHz), a heavy base load on stage 3 (12 ohm a side) and a small series resistor in each base. The least mu is now 1.041, at fast_xcap. A wider tail resistor (1.6 ohm) only raised stage-3 common-mode mu from 0.885 to 0.946 and cost Vce headroom, so it was not kept.
+   The first stage cells had their base shunts and collector snubbers to ground and to vcc, and reached a least mu of 0.23 (stage 3, common mode, 1 GHz, stability bench at tt). Differential mu was 0.66 to 0.85. The cause is that the cross-coupled neutralization capacitors add to Cbc in common mode, and a resistor to a rail can never give a side more common-mode loss than differential loss. The fix is a resistor pair across the bases and another across the collectors, each with a large decoupled midpoint (5 pF was not enough: mu 0.58 at 1 GHz), a heavy base load on stage 3 (12 ohm a side) and a small series resistor in each base. That cell reached a least mu of 1.041, at fast_xcap. The heavy stage-3 base load is no longer needed since stages 2 and 3 carry common-mode feedback (see the next note). A wider tail resistor (1.6 ohm) only raised stage-3 common-mode mu from 0.885 to 0.946 and cost Vce headroom, so it was not kept.
+
+Common-mode damping that loads the stage ahead
+   The 12 ohm stage-3 base shunts held common-mode mu above 1 but took much of stage 2's output (see "Gain change at the 6 dBm drive"). A resistor between the base-shunt and snubber midpoints does nothing, because behind 20 pF and 5 pF neither midpoint swings. Stages 2 and 3 now carry resistive feedback laid out like the neutralization: an rsil from each collector to both bases, the same side and the opposite side, in equal values, behind one cap_cmim at each collector. The differential feedback cancels and leaves a plain shunt of half the branch value at each base and collector, while the common-mode feedback adds and lowers the common-mode gain and input impedance. Stage 3 has 400 ohm branches behind 2 pF with 36 ohm base shunts and a 400 ohm snubber a side. Stage 2 has 800 ohm branches behind 1 pF with 60 ohm base shunts and a 400 ohm snubber a side. The least mu at fast_xcap is 1.046 (stage 2, common mode, 32 GHz), and stage 3 reads 1.061 differential and 1.053 common mode there. Over the five corners the least is 1.037, at slow_hot (stage 2, common mode, 13.5 GHz), all from the stability bench on the schematic. With stage-3 base shunts of 60 and 120 ohm the common-mode mu falls to 1.043 and 1.018 with 400 ohm branches, and to 0.987 and 0.940 with 800 ohm branches.
 
 No operating point at slow_hot in the stability bench
    The bench's own servo had a gain of 1e5 with no bound, put about 800 V on the bases in the first Newton step, and the self-heating model returned NaN. The bench servo is now bounded by tanh between 0.55 and 1.15 V.
@@ -133,7 +136,85 @@ A second series of attempts resized the MCRs from each variant's own stage Y par
      - -0.91 and -0.96, slow_cold -1.00 and -1.07
      - 1.005 and 1.018
 
-None of these was kept, so the cells are those of attempt 1. Stage 3 compresses by about 0.5 dB on its own at its present bias and load, so the drivers would have to stay within about 0.2 dB together, which the remaining 6 mW of the DC power limit cannot buy with class-A drivers. The next step is a loss that acts on common mode alone, so that 18 ohm stage-3 base shunts can stand. The symmetrical resistor pairs of the stage cell cannot give it, and each stage cell must stay unconditionally stable on its own, so it needs another element in the cell.
+None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own at its present bias and load, so the drivers would have to stay within about 0.5 dB together, which the remaining 6 mW of the DC power limit cannot buy with class-A drivers. The symmetrical resistor pairs of the stage cell cannot give a loss that acts on common mode alone, and each stage cell must stay unconditionally stable on its own, so the third series adds such an element to the cell: DC-blocked rsil feedback from each collector to both bases (see "Common-mode damping that loads the stage ahead" under "Stage cells"). Every attempt passed the stability bench at fast_xcap before it was driven. gain_delta_db comes from a scratch copy of the drive bench that also splits the compression by stage (its total equals the drive bench's figure), first with the MCR values of attempt 1 and then with the MCRs sized again by `make mcr` from the variant's own stage Y parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - gain_delta_db, attempt-1 MCRs
+     - gain_delta_db, own MCRs
+     - mu_min
+   * - 17
+     - stage 3: feedback 400 ohm a branch behind 2 pF, base shunts 36 ohm, snubber 400 ohm a side
+     - tt -0.90, slow_hot -1.28
+     - tt -1.04, slow_hot -1.53
+     - 1.052
+   * - 18
+     - as 17, and stage 2: feedback 800 ohm a branch behind 1 pF, base shunts 60 ohm, snubber 400 ohm a side
+     - tt -0.75, slow_hot -1.12
+     - tt -0.90, slow_hot -1.43, slow_cold -0.97
+     - 1.046
+   * - 19
+     - as 18, and stage 1: feedback 1000 ohm a branch behind 1 pF, snubber 400 ohm a side
+     - tt -0.73, slow_hot -1.09
+     - tt -0.89, slow_hot -1.48
+     - 1.046
+   * - 20
+     - as 18 with a lighter stage-3 collector: base shunts 24 ohm, feedback 800 or 600 ohm, snubber 1000 ohm a side
+     - not run
+     - tt -0.94 and -1.25, slow_hot -1.48 and -1.72
+     - 1.018 and 1.037
+   * - 21
+     - as 18 with a stage-3 snubber of 1000 ohm a side
+     - not run
+     - tt -0.95, slow_hot -1.51
+     - 1.046
+
+Two side trials on the cells of attempt 1 did not help. A 10 pF cap_cmim from the stage-3 tail to ground left slow_hot at -1.53 dB, so the second harmonic on the tail is not a cause. A 14 ohm series base resistor in stage 3 (with attempt 18) cut the stage-3 compression by 0.04 dB but cost the drivers 0.28 dB (slow_hot -1.35).
+
+The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.09 dB at best (attempt 19), so the feedback alone does not close the row. It would also need a sizing that keeps the gain ahead of the drivers at the slow corner, or more stage-3 current, which the DC power limit does not allow.
+
+Attempt 18 is kept, with its own MCR values, because it meets every other row checked and improves gain_change at every corner run (drive bench, schematic). Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_delta_db
+     - vce_peak_v
+     - Output balun loss
+   * - tt
+     - -0.90
+     - 1.18
+     - 0.96 dB
+   * - slow_cold
+     - -0.97
+     - 1.13
+     - 1.00 dB
+   * - slow_hot
+     - -1.43
+     - 1.10
+     - 1.00 dB
+   * - fast_cold
+     - -0.74
+     - 1.25
+     - 0.93 dB
+   * - fast_xcap
+     - -0.83
+     - 1.22
+     - 1.00 dB
+   * - ss transistors, bcs passives, 85 C, vcc 0.855 V, vddb 1.14 V
+     - -1.44
+     - 1.14
+     - 0.93 dB
+   * - fast_cold at 85 C, vcc 0.855 V, vddb 1.14 V
+     - -0.90
+     - 1.15
+     - 0.93 dB
+
+The row stays missed at slow_hot and at the hot crossing. Note that the output transformer with its balun now loses 0.96 to 1.00 dB, against 0.84 dB with the MCR4 of attempt 1, because the new stage-3 collector shunt (200 ohm of feedback and 400 ohm of snubber a side) moves MCR4's refinement.
 
 Bias and servo
 --------------
