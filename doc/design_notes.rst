@@ -171,10 +171,20 @@ None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own
      - not run
      - tt -0.95, slow_hot -1.51
      - 1.046
+   * - 22
+     - as 18 with series base resistors of 16 and 30 ohm in stage 1
+     - not run
+     - tt -0.99 and -0.98, slow_hot -1.38 and -1.41
+     - 1.046
+   * - 23
+     - as 18 with the stage-2 tail and replica tail halved (1.6 and 4.8 ohm), then also those of stage 1 (3.2 and 9.6 ohm)
+     - tt -0.70 (both halved), slow_hot -1.07 and -1.03
+     - tt -1.11 and -1.20, slow_hot -1.69 and -1.87
+     - not run
 
 Two side trials on the cells of attempt 1 did not help. A 10 pF cap_cmim from the stage-3 tail to ground left slow_hot at -1.53 dB, so the second harmonic on the tail is not a cause. A 14 ohm series base resistor in stage 3 (with attempt 18) cut the stage-3 compression by 0.04 dB but cost the drivers 0.28 dB (slow_hot -1.35).
 
-The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.09 dB at best (attempt 19), so the feedback alone does not close the row. It would also need a sizing that keeps the gain ahead of the drivers at the slow corner, or more stage-3 current, which the DC power limit does not allow.
+The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.03 dB at best (attempt 23, which also gives up some mismatch degeneration in the drivers), so the cells alone do not close the row. The resized MCRs also vary more between near-identical cells (0.3 to 0.8 dB at slow_hot in attempts 21 to 23) than the cell changes gain, because the sizing lands in one of several near-equal optima (see "MCR sizing sensitive to its input"). It would also need a sizing that keeps the gain ahead of the drivers at the slow corner, or more stage-3 current, which the DC power limit does not allow.
 
 Attempt 18 is kept, with its own MCR values, because it meets every other row checked and improves gain_change at every corner run (drive bench, schematic). Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing.
 
