@@ -136,7 +136,7 @@ A second series of attempts resized the MCRs from each variant's own stage Y par
      - -0.91 and -0.96, slow_cold -1.00 and -1.07
      - 1.005 and 1.018
 
-None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own at its present bias and load, so the drivers would have to stay within about 0.5 dB together, which the remaining 6 mW of the DC power limit cannot buy with class-A drivers. The symmetrical resistor pairs of the stage cell cannot give a loss that acts on common mode alone, and each stage cell must stay unconditionally stable on its own, so the third series adds such an element to the cell: DC-blocked rsil feedback from each collector to both bases (see "Common-mode damping that loads the stage ahead" under "Stage cells"). Every attempt passed the stability bench at fast_xcap before it was driven. gain_delta_db comes from a scratch copy of the drive bench that also splits the compression by stage (its total equals the drive bench's figure), first with the MCR values of attempt 1 and then with the MCRs sized again by `make mcr` from the variant's own stage Y parameters:
+None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own at its present bias and load, so the drivers would have to stay within about 0.5 dB together, which the remaining 6 mW of the DC power limit cannot buy with class-A drivers. The symmetrical resistor pairs of the stage cell cannot give a loss that acts on common mode alone, and each stage cell must stay unconditionally stable on its own, so attempts 17 to 23 add such an element to the cell: DC-blocked rsil feedback from each collector to both bases (see "Common-mode damping that loads the stage ahead" under "Stage cells"). Every attempt passed the stability bench at fast_xcap before it was driven. gain_delta_db comes from a scratch copy of the drive bench that also splits the compression by stage (its total equals the drive bench's figure), first with the MCR values of attempt 1 and then with the MCRs sized again by `make mcr` from the variant's own stage Y parameters:
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +184,9 @@ None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own
 
 Two side trials on the cells of attempt 1 did not help. A 10 pF cap_cmim from the stage-3 tail to ground left slow_hot at -1.53 dB, so the second harmonic on the tail is not a cause. A 14 ohm series base resistor in stage 3 (with attempt 18) cut the stage-3 compression by 0.04 dB but cost the drivers 0.28 dB (slow_hot -1.35).
 
-The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.03 dB at best (attempt 23, which also gives up some mismatch degeneration in the drivers), so the cells alone do not close the row. The resized MCRs also vary more between near-identical cells (0.3 to 0.8 dB at slow_hot in attempts 21 to 23) than the cell changes gain, because the sizing lands in one of several near-equal optima (see "MCR sizing sensitive to its input"). It would also need a sizing that keeps the gain ahead of the drivers at the slow corner, or more stage-3 current, which the DC power limit does not allow.
+The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.03 dB at best (attempt 23, which also gives up some mismatch degeneration in the drivers), so the cells alone do not close the row. Closing it would also need a sizing that keeps the gain ahead of the drivers at the slow corners, or more driver or stage-3 current, which the DC power limit does not allow. The resizing gives back 0.3 to 0.8 dB at slow_hot (attempts 18 and 23), more than the cell changes gain, and its outcome differs widely between near-identical cells, because the sizing lands in one of several near-equal optima (see "MCR sizing sensitive to its input").
 
-Attempt 18 is kept, with its own MCR values, because it meets every other row checked and improves gain_change at every corner run (drive bench, schematic). Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing.
+Attempt 18 is kept, with its own MCR values, because it meets every other row checked and improves gain_change at every corner run. Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing. Attempt 18 reads (drive bench, schematic):
 
 .. list-table::
    :header-rows: 1
