@@ -1,4 +1,5 @@
 * pyrstag bias servo loop gain
+.include design/pyrstag.spice
 
 * supplies and bias inputs
 vcc vcc 0 {vdd}
@@ -11,8 +12,8 @@ vtrim2 trim2_pin 0 {vddb}
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-* bias reference and servos, each loop opened at the non-inverting input
-xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb 0 pa_bias_ref
+* the top level's core, each servo loop opened at the non-inverting input
+xdut rfin rfout vcc vddb 0 iref en trim2 trim1 trim0 rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pyrstag_core
 xservo1 inp1 vcc vb1 ib1 en_op enb_op vddb 0 pa_servo
 xservo2 inp2 vcc vb2 ib2 en_op enb_op vddb 0 pa_servo
 xservo3 inp3 vcc vb3 ib3 en_op enb_op vddb 0 pa_servo
@@ -28,24 +29,9 @@ lbreak3 rep3 inp3 1e6
 cbreak3 inp3 inject3 1
 vinject3 inject3 0 dc 0 ac 0
 
-* signal chain with its base lines, terminated in 50 ohm
+* 50 ohm ports
 rsource rfin 0 50
-xmcr1 rfin b1p b1n vb1 0 pa_mcr1
-xstage1 b1p b1n c1p c1n vb1 rep1 vcc 0 pa_stage1
-xmcr2 c1p c1n b2p b2n vcc vb2 0 pa_mcr2
-xstage2 b2p b2n c2p c2n vb2 rep2 vcc 0 pa_stage2
-xmcr3 c2p c2n b3p b3n vcc vb3 0 pa_mcr3
-xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
-xmcr4 c3p c3n rfout vcc 0 pa_mcr4
 rload rfout 0 50
-
-* base-line and replica wire loads, as in the top level
-xwire_vb1 vb1 0 cparasitic c=30f
-xwire_vb2 vb2 0 cparasitic c=40f
-xwire_vb3 vb3 0 cparasitic c=60f
-xwire_rep1 rep1 0 cparasitic c=20f
-xwire_rep2 rep2 0 cparasitic c=20f
-xwire_rep3 rep3 0 cparasitic c=30f
 
 * start the operating point near the regulated state
 .nodeset v(vb1)=0.88 v(vb2)=0.88 v(vb3)=0.9 v(rep1)={vdd} v(rep2)={vdd} v(rep3)={vdd}

@@ -1,12 +1,11 @@
 * pyrstag top level
 
-.subckt pyrstag rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
+* chain, bias reference and wire loads, without the servos
+.subckt pyrstag_core rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
++ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op
 
-* bias reference and servos
+* bias reference
 xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb gnd pa_bias_ref
-xservo1 rep1 vcc vb1 ib1 en_op enb_op vddb gnd pa_servo
-xservo2 rep2 vcc vb2 ib2 en_op enb_op vddb gnd pa_servo
-xservo3 rep3 vcc vb3 ib3 en_op enb_op vddb gnd pa_servo
 
 * signal chain
 xmcr1 rfin b1p b1n vb1 gnd pa_mcr1
@@ -27,13 +26,9 @@ xw_b2p b2p gnd cparasitic c=5f
 xw_b2n b2n gnd cparasitic c=5f
 xw_c2p c2p gnd cparasitic c=5f
 xw_c2n c2n gnd cparasitic c=5f
-* stage 3 nets span the 48-unit rows
-xw_b3p b3p gnd cparasitic c=12f
-xw_b3n b3n gnd cparasitic c=12f
-xw_c3p c3p gnd cparasitic c=15f
-xw_c3n c3n gnd cparasitic c=15f
 xw_rfin rfin gnd cparasitic c=10f
 xw_rfout rfout gnd cparasitic c=10f
+
 * base lines and replica nodes run from the bias corner to each stage
 xw_vb1 vb1 gnd cparasitic c=30f
 xw_vb2 vb2 gnd cparasitic c=40f
@@ -41,4 +36,20 @@ xw_vb3 vb3 gnd cparasitic c=60f
 xw_rep1 rep1 gnd cparasitic c=20f
 xw_rep2 rep2 gnd cparasitic c=20f
 xw_rep3 rep3 gnd cparasitic c=30f
+
+* stage 3 nets span the 48-unit rows; these go once pa_stage3 is extracted
+xw_b3p b3p gnd cparasitic c=12f
+xw_b3n b3n gnd cparasitic c=12f
+xw_c3p c3p gnd cparasitic c=15f
+xw_c3n c3n gnd cparasitic c=15f
+.ends pyrstag_core
+
+.subckt pyrstag rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
+xcore rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
++ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pyrstag_core
+
+* one servo a stage
+xservo1 rep1 vcc vb1 ib1 en_op enb_op vddb gnd pa_servo
+xservo2 rep2 vcc vb2 ib2 en_op enb_op vddb gnd pa_servo
+xservo3 rep3 vcc vb3 ib3 en_op enb_op vddb gnd pa_servo
 .ends pyrstag
