@@ -5,7 +5,7 @@
 + rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op
 
 * bias reference
-xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb gnd pa_bias_ref
+xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb gnd vcc pa_bias_ref
 
 * signal chain
 xmcr1 rfin b1p b1n vb1 gnd pa_mcr1
