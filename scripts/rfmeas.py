@@ -113,6 +113,24 @@ def fall_below(time, value, edge, limit, stop):
     return float(time[np.nonzero(high)[0][-1] + 1] - edge)
 
 
+def dip_after_reaching(time, value, edge, target, fraction):
+    """Deepest fall below fraction times target once value has first reached it after edge.
+
+    Returns the fall as a fraction of target, 1 - least / target, or 0 when value never
+    drops below that level again.
+    """
+    if target <= 0:
+        raise MeasureError(f"dip target {target:.4g} is not positive")
+    level = fraction * target
+    reached = np.nonzero((time >= edge) & (value >= level))[0]
+    if reached.size == 0:
+        raise MeasureError(f"value never reaches {fraction:.0%} of {target:.4g} after {edge:.4g} s")
+    least = float(value[reached[0]:].min())
+    if least >= level:
+        return 0.0
+    return 1.0 - least / target
+
+
 def dbm(power_w):
     """Power in dBm."""
     if power_w <= 0:

@@ -8,6 +8,7 @@ import rfmeas
 
 ON_BAND = 0.05
 OFF_FRACTION = 0.01
+DIP_FRACTION = 0.9
 LEAST_RECORD_AFTER_RISE = 2e-6
 
 
@@ -36,6 +37,7 @@ def measure(columns):
 
     off = rfmeas.fall_below(time, current, fall, OFF_FRACTION * reference, rise)
     on = rfmeas.settle_after(time, current, rise, reference, ON_BAND)
+    dip = rfmeas.dip_after_reaching(time, current, rise, reference, DIP_FRACTION)
     after = current[time >= rise]
     off_window = (time >= fall + 0.8 * (rise - fall)) & (time <= rise)
     return {
@@ -44,6 +46,7 @@ def measure(columns):
         "on_ns": on * 1e9,
         "settle_ns": max(off, on) * 1e9,
         "overshoot_pct": (after.max() - reference) / reference * 100.0,
+        "dip_pct": dip * 100.0,
         "off_current_ua": float(np.max(np.abs(current[off_window]))) * 1e6,
     }
 
