@@ -13,10 +13,10 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * the top level's core, each servo loop opened at the non-inverting input
-xdut rfin rfout vcc vddb 0 iref en trim2 trim1 trim0 rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pyrstag_core
-xservo1 inp1 vcc vb1 ib1 en_op enb_op vddb 0 pa_servo
-xservo2 inp2 vcc vb2 ib2 en_op enb_op vddb 0 pa_servo
-xservo3 inp3 vcc vb3 ib3 en_op enb_op vddb 0 pa_servo
+xdut rfin rfout vcc vddb 0 iref en trim2 trim1 trim0 rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pre pyrstag_core
+xservo1 inp1 vcc vb1 ib1 en_op enb_op vddb 0 pre pa_servo
+xservo2 inp2 vcc vb2 ib2 en_op enb_op vddb 0 pre pa_servo
+xservo3 inp3 vcc vb3 ib3 en_op enb_op vddb 0 pre pa_servo
 
 * break: the inductor closes the loop at DC, the capacitor injects above a few Hz
 lbreak1 rep1 inp1 1e6

@@ -2,10 +2,10 @@
 
 * chain, bias reference and wire loads, without the servos
 .subckt pyrstag_core rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
-+ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op
++ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pre
 
 * bias reference
-xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb gnd vcc pa_bias_ref
+xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 vb3 vddb gnd vcc pre pa_bias_ref
 
 * signal chain
 xmcr1 rfin b1p b1n vb1 gnd pa_mcr1
@@ -46,10 +46,10 @@ xw_c3n c3n gnd cparasitic c=15f
 
 .subckt pyrstag rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
 xcore rfin rfout vcc vddb gnd iref en trim2 trim1 trim0
-+ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pyrstag_core
++ rep1 rep2 rep3 vb1 vb2 vb3 ib1 ib2 ib3 en_op enb_op pre pyrstag_core
 
 * one servo a stage
-xservo1 rep1 vcc vb1 ib1 en_op enb_op vddb gnd pa_servo
-xservo2 rep2 vcc vb2 ib2 en_op enb_op vddb gnd pa_servo
-xservo3 rep3 vcc vb3 ib3 en_op enb_op vddb gnd pa_servo
+xservo1 rep1 vcc vb1 ib1 en_op enb_op vddb gnd pre pa_servo
+xservo2 rep2 vcc vb2 ib2 en_op enb_op vddb gnd pre pa_servo
+xservo3 rep3 vcc vb3 ib3 en_op enb_op vddb gnd pre pa_servo
 .ends pyrstag

@@ -13,8 +13,10 @@ C {ipin.sym} 480 -160 0 0 {name=p5 lab=en}
 C {ipin.sym} 600 -160 0 0 {name=p6 lab=enb}
 C {iopin.sym} 720 -160 0 0 {name=p7 lab=vddb}
 C {iopin.sym} 840 -160 0 0 {name=p8 lab=gnd}
+C {ipin.sym} 960 -160 0 0 {name=p9 lab=pre}
 T {Two-stage Miller op-amp with split-tail degeneration and dead-zone slew boost.} 0 -420 0 0 0.3 0.3 {}
 T {en low: x and y to vddb, bias line to gnd; the output then sources nothing.} 0 -460 0 0 0.3 0.3 {}
+T {pre high (replica pre-bias): the degeneration is shorted, so x reaches its operating point before the hand-over and the Miller capacitor does not kick the base line.} 0 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 70 120 50 {lab=ib}
 C {lab_pin.sym} 120 50 0 0 {name=l1 sig_type=std_logic lab=ib}
@@ -213,3 +215,13 @@ C {lab_pin.sym} 1800 790 0 0 {name=l77 sig_type=std_logic lab=gnd}
 N 1800 740 1820 740 {lab=gnd}
 C {lab_pin.sym} 1820 740 0 0 {name=l78 sig_type=std_logic lab=gnd}
 T {off: bias line to gnd, sink off} 1720 810 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 740 0 0 {name=MBY l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2220 710 2220 690 {lab=sp}
+C {lab_pin.sym} 2220 690 0 0 {name=l79 sig_type=std_logic lab=sp}
+N 2180 740 2160 740 {lab=pre}
+C {lab_pin.sym} 2160 740 0 1 {name=l80 sig_type=std_logic lab=pre}
+N 2220 770 2220 790 {lab=sn}
+C {lab_pin.sym} 2220 790 0 0 {name=l81 sig_type=std_logic lab=sn}
+N 2220 740 2240 740 {lab=gnd}
+C {lab_pin.sym} 2240 740 0 0 {name=l82 sig_type=std_logic lab=gnd}
+T {degeneration bypass during pre-bias, about 1k: the input pair integrates the small pre-bias error 50 times faster} 2140 810 0 0 0.18 0.18 {}
