@@ -161,3 +161,66 @@ PMOS cascode and start-up
 
 Start-up time
    The first cut settled in 1077 ns at slow_cold and 1308 ns at slow_hot (scratch start-up deck), limited by a 190 ns op-amp release, a 0.3 V dip of the base line at release and a slow ramp of 1.2 V/us. The attempts were a replica diode pre-bias with 4 um switches (280 ns, but 60% overshoot at the fast corners), a filter on the mirror gate lines (509 ns, handover before the servo settled), a gradual switch-gate ramp (495 ns, pre-bias too weak), and a stepped release at about 150 ns and 400 ns with strong boost pairs (475 to 618 ns, 6 to 9% overshoot, but 38 degrees of loop margin at fast_cold, because the boost pairs added about 75 uS of small-signal transconductance). The boost pairs are now 1:100 in width, which restores at least 82 degrees of margin, and the startup figure is 542 to 797 ns at the five corners.
+
+Replica source at the supply crossing
+   With vcc at 0.945 V and vddb at 1.14 V the replica PMOS sources have only about 0.195 V. At slow_cold the idle bench read -4.9% of stage-3 current (-9.5% at mean - 3 sigma, 30 samples) and at ff, -40 C with the same supplies -3.0% (-7.8%). The cause is that the reference diode sat at its own Vsg, about 0.5 V, while the outputs had 0.2 to 0.4 V and left saturation at the slow corners. Mismatch takes about 4.5% at 3 sigma, so the mean error must stay within about -3.5 to +3% at the ten corner and supply cases of the icq_error row. Attempts, with the mean icq_error_pct of the idle bench (`signoff sim signoff/pyrstag.toml idle --corner C --at vdd=V --samples 0`, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - No.
+        - Change
+        - icq_error_pct, ten cases
+      * - 1
+        - servo holds the replica collector 50 mV below vcc (20 uA from two bias-diode units through a 2.5 kohm rsil at the op-amp's vcc input)
+        - -2.55 (slow_cold, 0.945 V) to +5.18 (fast_cold, 0.855 V)
+      * - 2
+        - reference drains held at vcc by a PMOS follower whose gate is a diode from vcc at the same density, servo unchanged
+        - +5.54 to +6.22, but +8.36 at slow_hot, 0.945 V
+      * - 3
+        - as 1 and 2 together
+        - +7.33 to +10.57
+      * - 4
+        - as 2, with the level diode 1.5/40 of the follower width, so the reference drains sit about 20 mV under vcc
+        - +3.95 to +5.71
+      * - 5
+        - as 4, with the reference diodes 4.8% wider (9.92 um and 19.8 um a unit)
+        - -0.60 to +1.19
+      * - 6
+        - as 5, with the reference diodes 0.8% wider again (10.0 um and 19.95 um a unit), at the output current density
+        - -1.32 to +0.47; -6.23 (slow_cold, 0.945 V) to +6.45% (fast_cold, 0.855 V) at mean +- 3 sigma, 30 samples
+
+   The 50 mV shift of attempt 1 only moved the outputs further into saturation. Their Vsd still followed vcc against a fixed reference, which cost about 2% of current for every 90 mV of vcc, so the ten cases spanned 7.7%. A reference whose Vsd follows the outputs' cancels that whatever the headroom. Attempt 2 missed at slow_hot because the servo's systematic offset holds the replica collector 11 mV (tt) to 41 mV (slow_hot) below vcc, while the reference drain sat 5 mV above it. A denser level diode places the reference drain between those. The follower gate is taken from vcc and not from the replica node, so it cannot pinch when the replica node swings at start-up. With 30 mismatch samples attempt 5 read -5.54% (slow_cold, 0.945 V) to +7.19% (fast_cold, 0.855 V) at mean +- 3 sigma, with sigma 1.3 to 1.9%, so attempt 6 moves the centre down to share the margin. Each reference leg now runs at the output current density, against 5.6% narrower before. Attempt 6 is kept, and the servo holds the replica collector at vcc as before.
+
+Current dip at the start-up hand-over
+   At tt and the fast corners the stage-3 current reached 90% of its final value about 120 ns after en rose, then fell when the replicas were released from their diode connection about 400 ns after en. With the reference of the previous note, dip_pct read 89% (tt) and 72% (fast_cold) at vcc 0.945 V, and 46% and 23% at 0.855 V. At the slow corners the current stalled near 80% and fell to almost nothing at the same point (startup bench, schematic). The servo output stage was the cause. During the pre-bias the op-amp sees the replica node only 20 to 80 mV above vcc, inside the boost pairs' dead zone, and the degenerated input pair integrates that error at under 1 V/us. Its Miller node x therefore still sat near 1.09 V instead of 0.81 V (tt, vcc 0.945 V) at the hand-over. x then slewed 0.3 V in about 30 ns, and the 5.4 pF Miller capacitor pulled the base line down by 0.12 V. Attempts, from scratch copies of the startup deck at tt and slow_cold with vcc 0.945 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - No.
+        - Change
+        - Least stage-3 current after the hand-over
+      * - 1
+        - weak pull-up (0.5/10 um) and 0.15 pF on the switch gate line, for a slow release
+        - 30 mA (tt), 17 mA (slow_cold), and the hand-over moved to 700 ns
+      * - 2
+        - no pre-bias, servos in charge from their release at 150 ns
+        - the same kick at release took the base line from 0.58 to 0.47 V (tt), and the current then overshot by 15%
+      * - 3
+        - input-pair degeneration bypassed by a 1/4 um NMOS while the replicas are pre-biased
+        - 10 mA (tt), x at 1.05 V at the hand-over
+      * - 4
+        - bypass 4/0.13 um (about 1 kohm)
+        - 28.6 mA (tt), 19.9 mA (slow_cold)
+      * - 5
+        - as 4, hand-over about 520 ns after en (delay capacitor 56 um)
+        - 42.9 mA (tt, a dip of 10.8%), 46.3 mA (slow_cold)
+      * - 6
+        - as 4, hand-over about 600 ns after en (delay capacitor 61 um)
+        - 44.9 mA (tt), no dip below 90% at the ten cases
+
+   Attempt 6 is kept. pa_bias_ref gives the servos a pre flag (high until swg rises), and each servo shorts its input-pair degeneration while it is high, so x reaches its operating point before the hand-over. The bypass is off in normal operation, and the least loop margin moved by less than 3 degrees. The startup bench now also prints dip_pct, the deepest fall below 90% of the final current after it is first reached.
+
+Loop bench and the top level
+   The loop bench wired the chain itself and copied the top level's wire loads, and it had left out the stage-3 and RF-port wire loads. The chain, pa_bias_ref and the wire loads are now the subcircuit pyrstag_core, and pyrstag is that subcircuit with the three servos. The loop bench and the bench fixture both instantiate pyrstag_core and the three servos. The fixture names the servo nets as the top level's hierarchy would (xdut.rep1 and so on), so the benches' probes are unchanged. sparam, idle and drive at tt gave exactly the figures of the unsplit netlist, and the least tt loop margin moved from 95.480 to 95.475 degrees with the added stage-3 wire loads.
