@@ -220,7 +220,86 @@ Current dip at the start-up hand-over
         - as 4, hand-over about 600 ns after en (delay capacitor 61 um)
         - 44.9 mA (tt), no dip below 90% at the ten cases
 
-   Attempt 6 is kept. pa_bias_ref gives the servos a pre flag (high until swg rises), and each servo shorts its input-pair degeneration while it is high, so x reaches its operating point before the hand-over. The bypass is off in normal operation, and the least loop margin moved by less than 3 degrees. The startup bench now also prints dip_pct, the deepest fall below 90% of the final current after it is first reached.
+   Attempt 6 is kept. pa_bias_ref gives the servos a pre flag (high until swg rises), and each servo shorts its input-pair degeneration while it is high, so x reaches its operating point before the hand-over. The bypass is off in normal operation, and the least loop margin moved by less than 3 degrees. At the ten cases the startup bench now reads 410 ns (tt, vcc 0.855 V) to 750 ns (fast_xcap), with dip_pct 0 and at most 8.8% overshoot, and the least loop margin is 82.4 degrees (slow_hot, vcc 0.855 V). At slow_cold with vcc 0.945 V the start-up takes 459 ns, against 974 ns before. The startup bench now also prints dip_pct, the deepest fall below 90% of the final current after it is first reached.
 
 Loop bench and the top level
    The loop bench wired the chain itself and copied the top level's wire loads, and it had left out the stage-3 and RF-port wire loads. The chain, pa_bias_ref and the wire loads are now the subcircuit pyrstag_core, and pyrstag is that subcircuit with the three servos. The loop bench and the bench fixture both instantiate pyrstag_core and the three servos. The fixture names the servo nets as the top level's hierarchy would (xdut.rep1 and so on), so the benches' probes are unchanged. sparam, idle and drive at tt gave exactly the figures of the unsplit netlist, and the least tt loop margin moved from 95.480 to 95.475 degrees with the added stage-3 wire loads.
+
+Crossings
+---------
+
+The bias benches were run once, outside CI, at crossings of the specification's ranges that the locked corners do not hold. Every figure is from the schematic. The idle figures are the nominal icq_error_pct and, where 30 mismatch samples were run, the worst of mean +- 3 sigma. Start-up figures are settle_ns and dip_pct of the startup bench, and the loop figure is the least phase margin of the three servos.
+
+The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, vddb 1.14 V) is not in the locked limits. It was run from /work/bias with a scratch configuration outside the repository that includes /work/bias/signoff/pyrstag.toml and adds only that corner (`signoff sim /work/scratch/bias.toml BENCH --corner slow_xpass_hot`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command (`signoff sim` with these arguments)
+     - Figure
+   * - ff, bcs, 85 C, vcc 0.855 V, vddb 1.14 V
+     - `signoff/pyrstag.toml idle --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
+     - icq_error -0.08%, pdc 73.6 mW
+   * -
+     - `signoff/pyrstag.toml loop --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
+     - 95.1 deg
+   * -
+     - `signoff/pyrstag.toml startup --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
+     - 232 ns, dip 0, overshoot 12.7%
+   * - ss, wcs, -40 C, vcc 0.945 V, vddb 1.14 V
+     - `signoff/pyrstag.toml idle --corner slow_cold --at vdd=0.945 --samples 30`
+     - icq_error -1.32%, -6.23% to +4.04% at 3 sigma
+   * -
+     - `signoff/pyrstag.toml loop --corner slow_cold --at vdd=0.945 --samples 0`
+     - 97.8 deg
+   * -
+     - `signoff/pyrstag.toml startup --corner slow_cold --at vdd=0.945 --samples 0`
+     - 459 ns, dip 0
+   * - ss, wcs, 85 C, vcc 0.945 V, vddb 1.14 V
+     - `signoff/pyrstag.toml idle --corner slow_hot --at vdd=0.945 --samples 30`
+     - icq_error -0.21%, -3.94% to +3.74% at 3 sigma
+   * -
+     - `signoff/pyrstag.toml loop --corner slow_hot --at vdd=0.945 --samples 0`
+     - 82.6 deg
+   * -
+     - `signoff/pyrstag.toml startup --corner slow_hot --at vdd=0.945 --samples 0`
+     - 463 ns, dip 0
+   * - ff, bcs, -40 C, vcc 0.945 V, vddb 1.14 V
+     - `signoff/pyrstag.toml idle --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 30`
+     - icq_error -0.90%, -6.18% to +4.87% at 3 sigma
+   * -
+     - `signoff/pyrstag.toml loop --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 0`
+     - 106.6 deg
+   * -
+     - `signoff/pyrstag.toml startup --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 0`
+     - 591 ns, dip 15.5%
+   * - ff, bcs, 85 C, vcc 0.945 V, vddb 1.14 V
+     - `signoff/pyrstag.toml idle --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 30`
+     - icq_error -0.03%, -4.67% to +4.92% at 3 sigma
+   * -
+     - `signoff/pyrstag.toml loop --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 0`
+     - 91.3 deg
+   * -
+     - `signoff/pyrstag.toml startup --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 0`
+     - 818 ns, dip 63.4%, overshoot 15.7%
+   * - ss MOS with bcs passives, 85 C, vcc 0.855 V
+     - `/work/scratch/bias.toml idle --corner slow_xpass_hot --at vdd=0.855 --samples 0`
+     - icq_error -1.00%, pdc 73.3 mW
+   * - ss MOS with bcs passives, 85 C, vcc 0.945 V
+     - `/work/scratch/bias.toml idle --corner slow_xpass_hot --at vdd=0.945 --samples 0`
+     - icq_error -0.60%, pdc 79.5 mW
+   * - ss MOS with bcs passives, 85 C, both ends of vcc
+     - `/work/scratch/bias.toml loop --corner slow_xpass_hot --samples 0`
+     - 83.0 deg (0.855 V), 81.7 deg (0.945 V)
+   * -
+     - `/work/scratch/bias.toml startup --corner slow_xpass_hot --samples 0`
+     - 417 ns, dip 11.3% (0.855 V); 364 ns, dip 12.4% (0.945 V)
+
+Every row of the specification holds at these crossings. The start-up is not monotonic at three of them, which no row judges.
+
+ff at 85 C with vcc 0.945 V and vddb 1.14 V
+   The stage-3 current falls to 37% of its final value about 560 ns after en rises and overshoots by 15.7% on recovery. The base line sits at 0.837 V there, 108 mV under vcc, so during the pre-bias the replica switch carries more current into the base line than the bases take, the op-amp cannot sink the rest, and x stays near 1.0 V instead of 0.85 V. The hand-over then kicks the base line through the Miller capacitor as before. A slower switch-gate edge (0.5/2 um pull-up) did not help (35% of final, scratch copy of the startup deck). This is open. The pre-bias switch must carry less than the base current plus the 100 uA output sink wherever vcc stands far above the base line, for example with a sink that is switched on by pre, or with a weaker switch once the base line is charged.
+
+ff at -40 C with vcc 0.945 V and vddb 1.14 V, and ss MOS with bcs passives, hot
+   The current dips by 15.5% and 11 to 12% below its final value. At the ss crossing the dip comes during the pre-bias, 150 to 300 ns after en, when the undegenerated input pair moves x down quickly and the Miller capacitor pulls the base line with it. Both are open, with the case above.
