@@ -223,7 +223,7 @@ Current dip at the start-up hand-over
    Attempt 6 is kept. pa_bias_ref gives the servos a pre flag (high until swg rises), and each servo shorts its input-pair degeneration while it is high, so x reaches its operating point before the hand-over. The bypass is off in normal operation, and the least loop margin moved by less than 3 degrees. At the ten cases the startup bench now reads 410 ns (tt, vcc 0.855 V) to 750 ns (fast_xcap), with dip_pct 0 and at most 8.8% overshoot, and the least loop margin is 82.4 degrees (slow_hot, vcc 0.855 V). At slow_cold with vcc 0.945 V the start-up takes 459 ns, against 974 ns before. The startup bench now also prints dip_pct, the deepest fall below 90% of the final current after it is first reached.
 
 Loop bench and the top level
-   The loop bench wired the chain itself and copied the top level's wire loads, and it had left out the stage-3 and RF-port wire loads. The chain, pa_bias_ref and the wire loads are now the subcircuit pyrstag_core, and pyrstag is that subcircuit with the three servos. The loop bench and the bench fixture both instantiate pyrstag_core and the three servos. The fixture names the servo nets as the top level's hierarchy would (xdut.rep1 and so on), so the benches' probes are unchanged. sparam, idle and drive at tt gave exactly the figures of the unsplit netlist, and the least tt loop margin moved from 95.480 to 95.475 degrees with the added stage-3 wire loads.
+   The loop bench wired the chain itself and copied the top level's wire loads, and it had left out the wire loads of the RF nets. The chain, pa_bias_ref and the wire loads are now the subcircuit pyrstag_core, and pyrstag is that subcircuit with the three servos. The loop bench and the bench fixture both instantiate pyrstag_core and the three servos. The fixture names the servo nets as the top level's hierarchy would (xdut.rep1 and so on), so the benches' probes are unchanged. sparam, idle and drive at tt gave exactly the figures of the unsplit netlist, and the least tt loop margin moved from 95.480 to 95.475 degrees with the added RF wire loads (loop bench, tt, vcc 0.945 V).
 
 Crossings
 ---------
