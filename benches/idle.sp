@@ -12,14 +12,14 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(vcc) v(vddb) i(vvcc) i(vvddb) @l.xdut.xmcr2.xtf1.lpa[i] @l.xdut.xmcr2.xtf1.lpb[i] @l.xdut.xmcr3.xtf1.lpa[i] @l.xdut.xmcr3.xtf1.lpb[i] @l.xdut.xmcr4.xtf1.lpa[i] @l.xdut.xmcr4.xtf1.lpb[i]
+save v(vcc) v(vddb) i(vvcc) i(vvddb) @l.xdut.xcore.xmcr2.xtf1.lpa[i] @l.xdut.xcore.xmcr2.xtf1.lpb[i] @l.xdut.xcore.xmcr3.xtf1.lpa[i] @l.xdut.xcore.xmcr3.xtf1.lpb[i] @l.xdut.xcore.xmcr4.xtf1.lpa[i] @l.xdut.xcore.xmcr4.xtf1.lpb[i]
 tran 1n 200n
 
 * average over the last 100 ns
 * stage collector currents from the primary centre-tap windings
-let i1_t = @l.xdut.xmcr2.xtf1.lpb[i] - @l.xdut.xmcr2.xtf1.lpa[i]
-let i2_t = @l.xdut.xmcr3.xtf1.lpb[i] - @l.xdut.xmcr3.xtf1.lpa[i]
-let i3_t = @l.xdut.xmcr4.xtf1.lpb[i] - @l.xdut.xmcr4.xtf1.lpa[i]
+let i1_t = @l.xdut.xcore.xmcr2.xtf1.lpb[i] - @l.xdut.xcore.xmcr2.xtf1.lpa[i]
+let i2_t = @l.xdut.xcore.xmcr3.xtf1.lpb[i] - @l.xdut.xcore.xmcr3.xtf1.lpa[i]
+let i3_t = @l.xdut.xcore.xmcr4.xtf1.lpb[i] - @l.xdut.xcore.xmcr4.xtf1.lpa[i]
 let pdc = v(vcc) * (-i(vvcc)) + v(vddb) * (-i(vvddb))
 meas tran i1 avg i1_t from=100n to=200n
 meas tran i2 avg i2_t from=100n to=200n

@@ -12,12 +12,12 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(en) @l.xdut.xmcr2.xtf1.lpa[i] @l.xdut.xmcr2.xtf1.lpb[i] @l.xdut.xmcr3.xtf1.lpa[i] @l.xdut.xmcr3.xtf1.lpb[i] @l.xdut.xmcr4.xtf1.lpa[i] @l.xdut.xmcr4.xtf1.lpb[i]
+save v(en) @l.xdut.xcore.xmcr2.xtf1.lpa[i] @l.xdut.xcore.xmcr2.xtf1.lpb[i] @l.xdut.xcore.xmcr3.xtf1.lpa[i] @l.xdut.xcore.xmcr3.xtf1.lpb[i] @l.xdut.xcore.xmcr4.xtf1.lpa[i] @l.xdut.xcore.xmcr4.xtf1.lpb[i]
 tran 1n 3.4u 0 2n
 * stage collector currents from the primary centre-tap windings
-let i1_t = @l.xdut.xmcr2.xtf1.lpb[i] - @l.xdut.xmcr2.xtf1.lpa[i]
-let i2_t = @l.xdut.xmcr3.xtf1.lpb[i] - @l.xdut.xmcr3.xtf1.lpa[i]
-let i3_t = @l.xdut.xmcr4.xtf1.lpb[i] - @l.xdut.xmcr4.xtf1.lpa[i]
+let i1_t = @l.xdut.xcore.xmcr2.xtf1.lpb[i] - @l.xdut.xcore.xmcr2.xtf1.lpa[i]
+let i2_t = @l.xdut.xcore.xmcr3.xtf1.lpb[i] - @l.xdut.xcore.xmcr3.xtf1.lpa[i]
+let i3_t = @l.xdut.xcore.xmcr4.xtf1.lpb[i] - @l.xdut.xcore.xmcr4.xtf1.lpa[i]
 let en_v = v(en)
 let i3 = i3_t
 set wr_singlescale

@@ -77,3 +77,73 @@ The plan was reviewed before any design work by readers who had only the specifi
      - A model agreement figure with only an upper limit passes a model with 5 dB too little gain if the figure is signed.
      - model.gain_error_db is the absolute difference between model and transistor gain at 28 GHz, and its measurement will be tested with errors of both signs.
      - model bench (not built yet, listed as open)
+
+Review of the first landing and the revised plan
+------------------------------------------------
+
+The landed schematic was read again with its waveforms at the five corners, the benches were run at crossings that CI did not run, and the revised plan was read once more by an independent reader. Each finding below was checked against the netlists and waveforms. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - serious
+     - vcc and vddb are independent, so at ss, -40 C with vcc 0.945 V and vddb 1.14 V the replica PMOS source has about 0.2 V. Stage 3 then read -4.9%, and -9.5% at mean - 3 sigma (idle bench, 30 samples, schematic).
+     - The replica source is kept in saturation at that headroom (see the design notes, section Bias and servo). The icq_error row runs at both ends of vcc at every corner.
+     - idle bench, icq_error at the ten corner and supply cases
+   * - 15
+     - serious
+     - The gain change at the 6 dBm drive missed at every corner (-1.14 to -1.53 dB, and -1.60 dB with ss transistors and bcs passives, hot). The 12 ohm stage-3 base shunts that hold common-mode mu above 1 take stage 2's output, and no symmetrical resistor network gives common mode more loss than differential mode.
+     - An element that acts on common mode alone inside the stage cell, with at most three more recorded attempts (design notes, section Gain change at the 6 dBm drive).
+     - drive bench at every corner with the extracted power stage; stability bench at fast_xcap
+   * - 16
+     - moderate
+     - After en rose the stage-3 current reached 90% of its final value, then fell by 65 to 72% when the stepped release handed over to the servo. The startup figure passed, because it counts only the last exit from the 5% band.
+     - The turn-on is monotonic once it first reaches 90% of the final current. The startup bench prints the largest later fall below 90% as dip_pct.
+     - startup bench at the ten corner and supply cases, dip_pct; its measurement tests
+   * - 17
+     - moderate
+     - A 0.2% change of the stage Y parameters moved the MCR values by up to a factor of two, because the global search landed in another of several near-equal optima.
+     - A bounded local refinement from the design equations' start on a smooth cost.
+     - MCR test that 0.2% on a stage moves no value by more than 1%; make mcr-check in CI
+   * - 18
+     - minor
+     - The loop bench rewired the chain and copied the top level's wire loads, so a change of the top level could leave it behind.
+     - The chain, the bias reference and the wire loads are one subcircuit (pyrstag_core), which the top level and the loop bench both use. The servos are added above it.
+     - loop bench
+   * - 19
+     - serious
+     - A resistor between the base-shunt and snubber midpoints does nothing for common mode, because behind 20 pF and 5 pF those midpoints carry only 2 to 4% of the common-mode voltage at 22 GHz.
+     - DC-blocked rsil from each collector to both bases in equal values. The differential feedback cancels and the common-mode feedback adds. The old cell stays until the new element passes at fast_xcap.
+     - stability bench at every corner; drive bench
+   * - 20
+     - serious
+     - Rows of 56 units would be about 375 um long, some 45 degrees of line at 28 GHz, which a capacitance-only extraction hides. A tail-bar drop of 1 to 2 mV shifts the main current by 1.5 to 3% against the replica.
+     - A compact block a side with its replica units at the centre, P and N on one emitter bar, buses in the top metals, and a hand estimate of the resistance and inductance that the extraction leaves out (design notes, section Power stage layout).
+     - analog configuration of pa_stage3 (stage3_mu on the extracted stage); idle and drive benches with the extracted stage
+   * - 21
+     - serious
+     - A cascode cannot hold 8 mA in 0.18 V without about eight times the width, and a cascode gate that follows the replica node pinched at start-up.
+     - The single replica source stays in saturation by another means (design notes, section Bias and servo).
+     - idle, loop and startup benches at both ends of vcc
+   * - 22
+     - moderate
+     - One tail bar for every emitter joins the replica emitters to the main tail, which fails LVS and removes the replica's own degeneration.
+     - The replica emitter, base and collector keep their own nets in the layout.
+     - LVS of pa_stage3; the planted layout fault that straps the replica emitters to the tail bar
+   * - 23
+     - moderate
+     - The stage-3 load line is nearly used up. MCR4 loses 1.0 dB already at 46 ohm, and the collector trough near 0.45 V at slow_cold binds before the 1.6 V peak.
+     - No fix counts on a higher load line.
+     - drive bench (gain_change, vce_peak and balun_loss_db) at every corner
+   * - 24
+     - moderate
+     - A change of the replica source moves the loop's plant gain and pole and the start-up pre-bias, but only icq_error ran at the supply crossing.
+     - loop_pm and startup run at both ends of vcc too.
+     - loop and startup benches at the ten corner and supply cases
