@@ -6,9 +6,11 @@ set rtail {40 3.287}
 set rrep  {1 218.593}
 set rrt   {6.667 3.291}
 set rdec  {1 114.130}
-set rbshunt {2 2.154}
-set rsnub {2 41.779}
+set rbshunt {2 9.045}
+set rsnub {2 113.565}
+set rfeed {2 113.565}
 set cneut 6.856
+set cfeed 36.462
 set cccm  57.682
 # CDEC and CBM are drawn as four parallel squares each, because one
 # 115.4 um square breaks MIM.g (5625 um2 at most). LVS adds the areas.
@@ -327,8 +329,6 @@ rect p metal2 46.4 -88.5 [expr {$cx - $h + 0.05}] -87.5
 rect p via2 46.55 -88.4 47.05 -87.6
 rect p metal2 [expr {$cx + $h - 0.05}] -89 165 -87
 stack p 161.5 -90 165 -86 2 7
-rect p metal7 161.5 -90 220.5 -86
-rect p metal7 210.5 -90 220.5 -45.5
 
 set cell [rsil {*}$rrep]
 set h [head [lindex $rrep 1]]
@@ -347,74 +347,140 @@ proc square {w cx cy} {
     rect p via6 [expr {$cx - 4.5}] [expr {$cy - 4.5}] [expr {$cx + 4.5}] [expr {$cy + 4.5}]
     rect p metal7 [expr {$cx - 5}] [expr {$cy - 5}] [expr {$cx + 5}] [expr {$cy + 5}]
 }
-set pitch 60.5
 
-# CBM west of the P block, bottom plates to the gnd bar
-foreach {cx cy} {-46 -41 -106.5 -41 -46 19.5 -106.5 19.5} { square $cbm $cx $cy }
+# CBM west of the P block, bottom plates to the gnd bar. It sits 40 um
+# further out than the feedback column RFPP beside the block needs.
+set west -40
+foreach {cx cy} {-46 -41 -106.5 -41 -46 19.5 -106.5 19.5} { square $cbm [expr {$cx + $west}] $cy }
 foreach cx {-46 -106.5} {
+    set cx [expr {$cx + $west}]
     rect p metal7 [expr {$cx - 5}] -46 [expr {$cx + 5}] 24.5
     rect p metal5 [expr {$cx - 10}] -12 [expr {$cx + 10}] -9.5
     rect p metal5 [expr {$cx - 10}] -80 [expr {$cx + 10}] -70
     stack p [expr {$cx - 10}] -81.5 [expr {$cx + 10}] -76.5 5 7
 }
-rect p metal7 -111.5 -46 -41 -36
-rect p metal5 -77.5 -60 -75 -20
-rect p metal5 -77.5 0 -75 40
+rect p metal7 [expr {-111.5 + $west}] -46 [expr {-41 + $west}] -36
+rect p metal5 [expr {-77.5 + $west}] -60 [expr {-75 + $west}] -20
+rect p metal5 [expr {-77.5 + $west}] 0 [expr {-75 + $west}] 40
+rect p metal7 [expr {-137 + $west}] -82 -137 -76
 
-# RBP and RBN: base shunts to bmid
+# RBP and RBN: base shunts to bmid, top head where the short one had it
+set hs [head [lindex $rbshunt 1]]
+set ys [expr {-23.87 - $hs}]
+set yb [expr {$ys - $hs - 3.4}]
 proc shunt {side} {
-    global rbshunt
-    set cell [rsil {*}$rbshunt]
-    place $side $cell -6 -25
-    set h [head [lindex $rbshunt 1]]
-    rect $side metal2 -7.0 [expr {-25 + $h - 0.05}] -5.1 -16.0
+    global rbshunt hs ys yb
+    place $side [rsil {*}$rbshunt] -6 $ys
+    rect $side metal2 -7.0 [expr {$ys + $hs - 0.05}] -5.1 -16.0
     stack $side -9.0 -18.9 -6.0 -16.0 2 7
-    rect $side metal2 -7.0 -29.5 -5.1 [expr {-25 - $h + 0.05}]
+    rect $side metal2 -7.0 $yb -5.1 [expr {$ys - $hs + 0.05}]
 }
 shunt p
 shunt n
-stack p -9 -31 -5 -28 2 7
-rect p metal7 -45 -31 -5 -28
+stack p -9 [expr {$yb - 1.5}] -5 [expr {$yb + 1.5}] 2 7
+rect p metal7 [expr {-45 + $west}] [expr {$yb - 1.5}] -5 [expr {$yb + 1.5}]
 # bmid from RBN up on metal4, then west along the top edge
-lassign [at n -7.0 -31] bx1 by1
-lassign [at n -5.1 -29.5] bx2 by2
+lassign [at n -5.1 $yb] bx2 by2
 stack p $bx2 $by2 [expr {$bx2 + 2}] [expr {$by2 + 3}] 2 4
 rect p metal4 $bx2 $by2 [expr {$bx2 + 2}] 125
 stack p [expr {$bx2 - 1}] 121 [expr {$bx2 + 2}] 127 4 7
-rect p metal7 -111.5 123 [expr {$bx2 + 2}] 127
-rect p metal7 -111.5 24.5 -101.5 127
-set bmidx $bx2
+rect p metal7 [expr {-111.5 + $west}] 123 [expr {$bx2 + 2}] 127
+rect p metal7 [expr {-111.5 + $west}] 24.5 [expr {-101.5 + $west}] 127
 
-# CCM east of the N block, CDEC beyond it, bottom plates to vcc
-square $cccm 155 20
-foreach {cx cy} {215.5 20 276 20 215.5 -40.5 276 -40.5} { square $cdec $cx $cy }
-rect p metal7 150 15 160 119
-rect p metal7 210.5 -45.5 220.5 25
-rect p metal7 271 -45.5 281 25
-rect p metal7 210.5 15 281 25
-rect p metal7 210.5 -45.5 281 -35.5
-rect p metal5 184 0 186.5 40
-rect p metal5 244.5 0 246.6 40
-rect p metal5 244.5 -30 246.6 0
-rect p metal5 200 -12 230 -9
-rect p metal5 261 -12 291 -9
-label_on p vcc metal5 185 10 185.5 11
+# CCM and CDEC east of the RFNN column, bottom plates to vcc
+set east 50
+set cmx [expr {155 + $east}]
+square $cccm $cmx 20
+set east 60
+foreach {cx cy} {215.5 20 276 20 215.5 -40.5 276 -40.5} { square $cdec [expr {$cx + $east}] $cy }
+foreach {x1 y1 x2 y2} {210.5 -45.5 220.5 25  271 -45.5 281 25  210.5 15 281 25  210.5 -45.5 281 -35.5} {
+    rect p metal7 [expr {$x1 + $east}] $y1 [expr {$x2 + $east}] $y2
+}
+foreach {x1 y1 x2 y2} {244.5 0 246.6 40  244.5 -30 246.6 0  200 -12 230 -9  261 -12 291 -9} {
+    rect p metal5 [expr {$x1 + $east}] $y1 [expr {$x2 + $east}] $y2
+}
+rect p metal5 [expr {$cmx + 29}] 0 [expr {215.5 + $east - 29}] 40
+label_on p vcc metal5 [expr {$cmx + 31}] 10 [expr {$cmx + 31.5}] 11
+rect p metal7 161.5 -90 [expr {220.5 + $east}] -86
+rect p metal7 [expr {210.5 + $east}] -90 [expr {220.5 + $east}] -45.5
 
-# RSP and RSN: collector snubbers to cmid
+# RSP and RSN: collector snubbers to cmid, turned. Each leaves its
+# collector bus on a topmetal2 lead, RSP above the block and RSN below it.
 set cell [rsil {*}$rsnub]
 set h [head [lindex $rsnub 1]]
-place p $cell -7 90
-rect p metal2 -8.9 58.9 -6.1 [expr {90 - $h + 0.05}]
-stack p -9.0 59 -6.0 64 2 7
-rect p metal2 -8.9 [expr {90 + $h - 0.05}] -5.1 118.5
-stack p -9.0 114.5 -5.0 118.5 2 7
-rect p metal7 -10 114.5 160 118.5
-set rsx [expr {2 * $xc + 7}]
-place p $cell $rsx 16
-rect p metal2 [expr {$rsx - 0.9}] -13 [expr {$rsx + 0.9}] [expr {16 - $h + 0.05}]
-stack p [expr {$rsx - 0.5}] -13 [expr {$rsx + 2.1}] -9 2 7
-rect p metal2 [expr {$rsx - 0.9}] [expr {16 + $h - 0.05}] [expr {$rsx + 0.9}] 42
-stack p [expr {$rsx - 0.5}] 38 [expr {$rsx + 3}] 42 2 7
-rect p metal7 [expr {$rsx - 0.5}] 38 155 42
+set sy 117
+set sx [expr {-3.5 + $h}]
+place p $cell $sx $sy 90
+rect p metal7 -9.35 58 -5.35 [expr {$sy + 2}]
+rect p metal2 -7.35 [expr {$sy - 0.9}] [expr {$sx - $h + 0.05}] [expr {$sy + 0.9}]
+stack p -9.35 [expr {$sy - 2}] -5.35 [expr {$sy + 2}] 2 7
+rect p metal2 [expr {$sx + $h - 0.05}] [expr {$sy - 0.9}] [expr {$sx + $h + 4}] [expr {$sy + 0.9}]
+stack p [expr {$sx + $h + 0.3}] [expr {$sy - 2}] [expr {$sx + $h + 4.3}] [expr {$sy + 2}] 2 7
+rect p metal7 [expr {$sx + $h + 0.3}] [expr {$sy - 2}] [expr {$cmx + 5}] [expr {$sy + 2}]
+rect p metal7 [expr {$cmx - 5}] 15 [expr {$cmx + 5}] [expr {$sy + 2}]
+lassign [at n -9.35 58] lx1 ly1
+lassign [at n -5.35 [expr {$sy + 2}]] lx2 ly2
+set ny [expr {2 * $yc - $sy}]
+set nx [expr {$lx1 + 3.5 + $h}]
+place p $cell $nx $ny 90
+rect p metal7 $lx2 $ly2 $lx1 $ly1
+stack p $lx2 [expr {$ny - 2}] $lx1 [expr {$ny + 2}] 2 7
+rect p metal2 [expr {$lx1 - 2}] [expr {$ny - 0.9}] [expr {$nx - $h + 0.05}] [expr {$ny + 0.9}]
+rect p metal2 [expr {$nx + $h - 0.05}] [expr {$ny - 0.9}] [expr {$nx + $h + 4}] [expr {$ny + 0.9}]
+stack p [expr {$nx + $h + 0.3}] [expr {$ny - 2}] [expr {$nx + $h + 4.3}] [expr {$ny + 2}] 2 7
+rect p metal7 [expr {$nx + $h + 0.3}] [expr {$ny - 2}] [expr {$nx + $h + 4.3}] 25
+rect p metal7 [expr {$cmx - 5}] 15 [expr {$nx + $h + 4.3}] 25
+
+# Common-mode feedback: CFP from the collector bus to fbp, then RFPP down
+# the west side to the base bus and RFPP east along the top to the N base
+# bus. The two arms leave one corner and end on topmetal2 straps of equal
+# length, so the same-side and opposite-side paths are mirror images about
+# the corner's diagonal. The N side is the turned copy.
+proc feedback {side} {
+    global rfeed cfeed
+    set reach 60.5
+    set h [head [lindex $rfeed 1]]
+    # strap ends: base bus edge at x = -9.35, N base bus edge at y = 69.1
+    set ybase -12.43
+    set xbase [expr {59.75 - $ybase}]
+    set fx [expr {$xbase - 2 * $reach}]
+    set fy [expr {$ybase + 2 * $reach}]
+    set cell [rsil {*}$rfeed]
+
+    # corner on fbp, arms to the near heads
+    place $side $cell $fx [expr {$fy - $reach}]
+    place $side $cell [expr {$fx + $reach}] $fy 90
+    rect $side metal2 [expr {$fx - 0.9}] [expr {$fy - $reach + $h - 0.05}] [expr {$fx + 0.9}] $fy
+    rect $side metal2 $fx [expr {$fy - 0.9}] [expr {$fx + $reach - $h + 0.05}] [expr {$fy + 0.9}]
+    stack $side [expr {$fx - 1.3}] [expr {$fy - 1.3}] [expr {$fx + 1.3}] [expr {$fy + 1.3}] 2 5
+
+    # same side: far head east to the base bus
+    rect $side metal2 [expr {$fx - 0.9}] [expr {$ybase - 1.1}] [expr {$fx + 0.9}] [expr {$fy - $reach - $h + 0.05}]
+    stack $side [expr {$fx - 1.1}] [expr {$ybase - 1.1}] [expr {$fx + 1.1}] [expr {$ybase + 1.1}] 2 7
+    rect $side metal7 [expr {$fx - 1.1}] [expr {$ybase - 1.1}] -8.35 [expr {$ybase + 1.1}]
+    # opposite side: far head down to the N base bus
+    rect $side metal2 [expr {$fx + $reach + $h - 0.05}] [expr {$fy - 0.9}] [expr {$xbase + 1.1}] [expr {$fy + 0.9}]
+    stack $side [expr {$xbase - 1.1}] [expr {$fy - 1.1}] [expr {$xbase + 1.1}] [expr {$fy + 1.1}] 2 7
+    rect $side metal7 [expr {$xbase - 1.1}] 68.1 [expr {$xbase + 1.1}] [expr {$fy + 1.1}]
+
+    # CFP above the collector bus, top plate down onto it
+    set half [expr {$cfeed / 2}]
+    set cx 20
+    set cy [expr {(65.55 + $fy - 1) / 2}]
+    place $side [cmim $cfeed] $cx $cy
+    rect $side via6 [expr {$cx - 4.5}] [expr {$cy - 4.5}] [expr {$cx + 4.5}] [expr {$cy + 4.5}]
+    rect $side metal7 [expr {$cx - 5}] 58 [expr {$cx + 5}] [expr {$cy + 5}]
+
+    # fbp: bottom plate west on metal5, then along the diagonal to the corner
+    set run 10
+    rect $side metal5 [expr {$fx + $run - 1.3}] [expr {$fy - $run - 1.3}] [expr {$cx - $half + 1}] [expr {$fy - $run + 1.3}]
+    for {set k 0} {$k <= 2 * $run} {incr k} {
+        set d [expr {$k / 2.0}]
+        rect $side metal5 [expr {$fx + $d - 1.3}] [expr {$fy - $d - 1.3}] [expr {$fx + $d + 1.3}] [expr {$fy - $d + 1.3}]
+    }
+}
+feedback p
+feedback n
+
 gds write $out
 quit -noprompt
