@@ -408,15 +408,15 @@ rect p metal7 [expr {210.5 + $east}] -90 [expr {220.5 + $east}] -45.5
 # collector bus on a topmetal2 lead, RSP above the block and RSN below it.
 set cell [rsil {*}$rsnub]
 set h [head [lindex $rsnub 1]]
-set sy 117
+set sy 116
 set sx [expr {-3.5 + $h}]
 place p $cell $sx $sy 90
 rect p metal7 -9.35 58 -5.35 [expr {$sy + 2}]
 rect p metal2 -7.35 [expr {$sy - 0.9}] [expr {$sx - $h + 0.05}] [expr {$sy + 0.9}]
 stack p -9.35 [expr {$sy - 2}] -5.35 [expr {$sy + 2}] 2 7
 rect p metal2 [expr {$sx + $h - 0.05}] [expr {$sy - 0.9}] [expr {$sx + $h + 4}] [expr {$sy + 0.9}]
-stack p [expr {$sx + $h + 0.3}] [expr {$sy - 2}] [expr {$sx + $h + 4.3}] [expr {$sy + 2}] 2 7
-rect p metal7 [expr {$sx + $h + 0.3}] [expr {$sy - 2}] [expr {$cmx + 5}] [expr {$sy + 2}]
+stack p [expr {$sx + $h + 1}] [expr {$sy - 2}] [expr {$sx + $h + 5}] [expr {$sy + 2}] 2 7
+rect p metal7 [expr {$sx + $h + 1}] [expr {$sy - 2}] [expr {$cmx + 5}] [expr {$sy + 2}]
 rect p metal7 [expr {$cmx - 5}] 15 [expr {$cmx + 5}] [expr {$sy + 2}]
 lassign [at n -9.35 58] lx1 ly1
 lassign [at n -5.35 [expr {$sy + 2}]] lx2 ly2
@@ -427,9 +427,9 @@ rect p metal7 $lx2 $ly2 $lx1 $ly1
 stack p $lx2 [expr {$ny - 2}] $lx1 [expr {$ny + 2}] 2 7
 rect p metal2 [expr {$lx1 - 2}] [expr {$ny - 0.9}] [expr {$nx - $h + 0.05}] [expr {$ny + 0.9}]
 rect p metal2 [expr {$nx + $h - 0.05}] [expr {$ny - 0.9}] [expr {$nx + $h + 4}] [expr {$ny + 0.9}]
-stack p [expr {$nx + $h + 0.3}] [expr {$ny - 2}] [expr {$nx + $h + 4.3}] [expr {$ny + 2}] 2 7
-rect p metal7 [expr {$nx + $h + 0.3}] [expr {$ny - 2}] [expr {$nx + $h + 4.3}] 25
-rect p metal7 [expr {$cmx - 5}] 15 [expr {$nx + $h + 4.3}] 25
+stack p [expr {$nx + $h + 1}] [expr {$ny - 2}] [expr {$nx + $h + 5}] [expr {$ny + 2}] 2 7
+rect p metal7 [expr {$nx + $h + 1}] [expr {$ny - 2}] [expr {$nx + $h + 5}] 25
+rect p metal7 [expr {$cmx - 5}] 15 [expr {$nx + $h + 5}] 25
 
 # Common-mode feedback: CFP from the collector bus to fbp, then RFPP down
 # the west side to the base bus and RFPP east along the top to the N base
