@@ -250,32 +250,57 @@ pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` 
 
 .. figure:: pa_stage3_layout.png
 
-   pa_stage3 as drawn, 442.5 by 223.5 um (``make layout-picture``). CBM lies on the left, CCM and CDEC on the right, RDEC and RREP along the bottom.
+   pa_stage3 as drawn, 542.5 by 223.5 um (``make layout-picture``). CBM lies on the left, CCM and CDEC on the right, RDEC and RREP along the bottom. The P feedback network wraps the top left corner of the P block and the N network, its turned copy, the bottom right corner of the N block.
 
 =================  ======================================================================
 Net                Drawn as
 =================  ======================================================================
 outp, outn         metal3/4 collector straps to a topmetal2 bus, 8 by 57 um, on one side
 basep, basen       metal3/4 base straps to a topmetal2 bus on the opposite side
+fbp, fbn           bottom plate of CFP (CFN), a metal5 feed to the corner of the feedback arms
 tail               topmetal2 stripe on every row across both blocks, joined by a spine over RTAIL
 rtail              topmetal1 down each replica column, along the channel to a spine beside RRT
 rep, rbase         metal2 channels beside the blocks and a metal3 bundle in the gap
+cmid               topmetal2 from the far heads of RSP and RSN to CCM
 gnd                topmetal1 plate on the RTAIL and RRT gnd heads, on down to a topmetal2 bar
 =================  ======================================================================
 
-The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``). The schematic columns come from the same bench with ``--schematic``.
+Common-mode feedback
+   CFP sits just above the P collector bus, with its top plate strapped straight down onto the bus. Its bottom plate (fbp) runs on metal5 to a corner beside the P block, from which the two arms leave at right angles: RFPP straight down the west side of the block and RFPN straight along the top to the N base bus. Each far head is joined to its base bus by a topmetal2 strap of 39.5 um, RFPP's eastwards to the west end of the P base bus and RFPN's downwards onto the N base bus. The two arms are therefore mirror images about the diagonal through the corner, and the metal5 feed reaches the corner along that diagonal. CFN, RFNN and RFNP are the turned copy. Every feedback resistor is one straight 113.565 um rsil, so LVS sees the schematic's size exactly.
+
+   The snubbers are 113.565 um long as well and are turned to lie along the block. RSP leaves the west end of the P collector bus on a topmetal2 lead and runs along the top above RFPN, and RSN leaves the east end of the N collector bus on the turned copy of that lead and runs east below the N block. Both far heads join CCM on topmetal2. The feedback columns take the room beside the blocks, so CBM moved 40 um further west, CCM 50 um and CDEC 60 um further east, and the cell grew from 442.5 to 542.5 um in width.
+
+The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS, 28.8 s and 62 s of CPU time for the whole run). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
 
 =========  =============  =============  =========================  =========================
 Corner     mu, extracted  mu, schematic  gmax_dm 28 GHz, extracted  gmax_dm 28 GHz, schematic
 =========  =============  =============  =========================  =========================
-tt         1.042          1.060          23.1 dB                    26.3 dB
-slow_cold  1.041          1.064          22.6 dB                    25.3 dB
-slow_hot   1.040          1.068          18.3 dB                    21.6 dB
-fast_cold  1.041          1.050          27.5 dB                    30.0 dB
-fast_xcap  1.031          1.043          29.5 dB                    31.9 dB
+tt         1.034          1.072          24.8 dB                    29.3 dB
+slow_cold  1.034          1.067          24.9 dB                    29.0 dB
+slow_hot   1.031          1.081          19.5 dB                    23.7 dB
+fast_cold  1.036          1.059          30.5 dB                    34.6 dB
+fast_xcap  1.026          1.054          33.3 dB                    37.9 dB
 =========  =============  =============  =========================  =========================
 
-The extraction adds about 102 fF from each collector and 101 fF from each base to the tail, 57 fF from each to gnd, and 8.5 fF from each collector to its own base. The top level with this extracted stage at tt reads an S21 of 24.49 dB at 28 GHz against 27.12 dB with the schematic (sparam bench), and a gain_delta_db of -1.68 dB against -1.19 dB (drive bench). MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so these figures count part of the wiring twice.
+The extraction (Magic, capacitance only, the netlist that the run above simulates) adds the wiring capacitances below. The P side loses part of its base capacitance to gnd to rbase and rtail, because the replica bundle in the gap runs along the P base bus and the N side has no copy of it. The sum of the base's capacitance to gnd, rbase and rtail is 83.8 fF on the P side and 84.3 fF on the N side.
+
+=====================================  ========  ========
+Wiring capacitance                     P side    N side
+=====================================  ========  ========
+collector to own base                  8.48 fF   8.48 fF
+collector to opposite base             1.11 fF   1.10 fF
+collector to tail                      102.4 fF  102.4 fF
+base to tail                           100.7 fF  100.5 fF
+collector to gnd                       65.5 fF   67.9 fF
+base to gnd                            64.3 fF   68.2 fF
+base to rbase                          13.6 fF   11.9 fF
+fbp, fbn to gnd                        20.0 fF   20.1 fF
+fbp, fbn to own collector (wiring)     3.62 fF   3.62 fF
+=====================================  ========  ========
+
+The feedback arms differ only in what couples to their resistor bodies. RFPN sees 0.48 fF from fbp, mostly from the bottom plate of CFP 2.1 um below it, and 0.31 fF from outp, where the RSP lead crosses it. RFPP sees 0.24 fF from fbp and none from outp, and each arm sees 0.24 fF from its own base. The extracted netlist keeps each rsil body as a floating node, so these couplings reach the circuit only in series with the body's 30 fF to gnd. On silicon the difference of about 0.55 fF is spread along a 400 ohm arm, 0.1 mS at 28 GHz against the branch's 2.5 mS, and only part of it bypasses the arm. You can widen the gap between CFP and RFPN by lengthening the corner's reach, which costs 2 um of base strap on each arm for every um of gap.
+
+Against the schematic the extraction lowers the least mu by 0.023 to 0.050 and gmax_dm at 28 GHz by 4.0 to 4.5 dB. The top-level figures that the previous layout gave (S21 and gain_delta_db with the extracted stage) have not been repeated with the revised cell. MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so such figures count part of the wiring twice.
 
 What the extraction leaves out
    Magic extracts capacitance only. The estimates below take the kit's typical sheet resistances (88 mOhm/sq for metal2 to metal5, 18 for topmetal1, 11 for topmetal2), 9 Ohm a cut for via1 to via4, 2.2 Ohm for topvia1 and 1.1 Ohm for topvia2, and lumped partial inductances of the straps and bars.
@@ -287,6 +312,7 @@ What the extraction leaves out
    tail stripes to the spine       0.007 Ohm a side    about 5 pH a side    0.9 Ohm at 28 GHz against 1/gm of 1.1 Ohm
    collector straps and bus        0.14 Ohm a side     25 to 30 pH a side   about 0.05 dB of loss; retunes MCR4
    base straps and bus             0.14 Ohm a side     25 to 30 pH a side   small beside RBSP; retunes MCR3
+   feedback base straps            0.2 Ohm an arm      about 40 pH an arm   equal on every arm, beside 400 Ohm
    ==============================  ==================  ===================  =============================================
 
    The main units see a mean drop of 1.2 mV from their emitters to RTAIL (0.8 mV in each unit's via stack, 0.2 mV along the stripes and 0.2 mV down the spine at 48 mA). The replica units see 2.8 mV to RRT (0.5 mV in their via stacks, 0.7 mV down the topmetal1 column strap, 0.5 to 0.8 mV along the channel, 0.4 to 0.8 mV along the spine in the gap, and 0.3 mV across to the shared gnd head). The replica emitters therefore sit about 1.6 mV above the main ones, and the servo raises the main current by about 2.5% (1.55% a mV, from Vt plus the 38 mV RTAIL drop). The emitter inductance of about 5 pH a side is the largest omission: at 28 GHz it is close to 1/gm of a side, so it lowers the stage gain and adds several ohms to the input resistance of each side. You must confirm it with an RL or EM extraction of the tail bar before the MCRs are sized from this stage.
@@ -305,3 +331,6 @@ Emitter via stacks
 
 Topvia2 stacks narrower than 1.9 um
    Magic writes no topvia2 cut into a via region under 1.9 um, so narrow stacks left the RBN lead and the RTAIL tail head open in LVS. Every stack up to topmetal2 is now at least 2.1 um wide.
+
+Snubber stacks against the resistor heads
+   The first drawing of the long snubbers put the via stack 0.3 um beyond the far head of each, and the kit's deck found four M2.b notches between stack and head. The RSP stack also came 1.5 um from the topmetal1 of the bmid stack above it (TM1.b, 1.64 um). The stacks now start 1 um beyond the heads, and RSP lies 1 um lower.
