@@ -348,8 +348,7 @@ proc square {w cx cy} {
     rect p metal7 [expr {$cx - 5}] [expr {$cy - 5}] [expr {$cx + 5}] [expr {$cy + 5}]
 }
 
-# CBM west of the P block, bottom plates to the gnd bar. It sits 40 um
-# further out than the feedback column RFPP beside the block needs.
+# CBM west of RFPP, bottom plates to the gnd bar
 set west -40
 foreach {cx cy} {-46 -41 -106.5 -41 -46 19.5 -106.5 19.5} { square $cbm [expr {$cx + $west}] $cy }
 foreach cx {-46 -106.5} {
@@ -432,10 +431,10 @@ rect p metal7 [expr {$nx + $h + 1}] [expr {$ny - 2}] [expr {$nx + $h + 5}] 25
 rect p metal7 [expr {$cmx - 5}] 15 [expr {$nx + $h + 5}] 25
 
 # Common-mode feedback: CFP from the collector bus to fbp, then RFPP down
-# the west side to the base bus and RFPP east along the top to the N base
-# bus. The two arms leave one corner and end on topmetal2 straps of equal
+# the west side to the base bus and RFPN east along the top to the N base
+# bus. Both arms leave one corner and end on topmetal2 straps of equal
 # length, so the same-side and opposite-side paths are mirror images about
-# the corner's diagonal. The N side is the turned copy.
+# the corner's diagonal and their differential feedback still cancels.
 proc feedback {side} {
     global rfeed cfeed
     set reach 60.5
