@@ -270,7 +270,7 @@ Common-mode feedback
 
    The snubbers are 113.565 um long as well and are turned to lie along the block. RSP leaves the west end of the P collector bus on a topmetal2 lead and runs along the top above RFPN, and RSN leaves the east end of the N collector bus on the turned copy of that lead and runs east below the N block. Both far heads join CCM on topmetal2. The feedback columns take the room beside the blocks, so CBM moved 40 um further west, CCM 50 um and CDEC 60 um further east, and the cell grew from 442.5 to 542.5 um in width.
 
-The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS, 28.8 s and 62 s of CPU time for the whole run). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
+The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS in 27.7 s, with 63 s of CPU time). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
 
 =========  =============  =============  =========================  =========================
 Corner     mu, extracted  mu, schematic  gmax_dm 28 GHz, extracted  gmax_dm 28 GHz, schematic
