@@ -51,8 +51,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
-# stage Y parameters at tt, then the MCR values from them
-stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/netlist/pa_stage3.spice
+# the drawn power stage as the sign-off extracts it
+build/extracted/pa_stage3.spice: layout build/netlist/pa_stage3.spice
+	signoff extract signoff/pyrstag_stage3.toml pa_stage3
+
+# stage Y parameters at tt, with the extracted power stage, then the MCR values from them
+stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/extracted/pa_stage3.spice
 	bash scripts/stage_y.sh
 
 mcr: stage-y

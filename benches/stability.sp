@@ -17,6 +17,12 @@ xwcp outp 0 cparasitic c={cwc}
 xwcn outn 0 cparasitic c={cwc}
 .ends stab_fixture
 
+* fixture of a drawn stage, whose wiring comes with its extracted netlist
+.subckt drawn_fixture inp inn outp outn vbase rep vcc inom=8m rct=250 a1p=0 a1n=0 a2p=0 a2n=0
+xbias inp inn outp outn vbase rep vcc stage_fixture inom={inom} rct={rct}
++ a1p={a1p} a1n={a1n} a2p={a2p} a2n={a2n}
+.ends drawn_fixture
+
 * stage 1: 6 mA, replica 2 mA, R_ct 1000 ohm
 xs1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc 0 pa_stage1
 xf1d1 b1d1p b1d1n c1d1p c1d1n vb1d1 r1d1 vcc stab_fixture inom=2m rct=1000 cwb=4f cwc=4f a1p=0.5 a1n=-0.5
@@ -39,13 +45,13 @@ xf2c2 b2c2p b2c2n c2c2p c2c2n vb2c2 r2c2 vcc stab_fixture inom=4m rct=500 cwb=5f
 
 * stage 3: 48 mA, replica 8 mA, R_ct 250 ohm
 xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 pa_stage3
-xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc stab_fixture inom=8m rct=250 cwb=12f cwc=15f a1p=0.5 a1n=-0.5
+xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc drawn_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
 xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 pa_stage3
-xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc stab_fixture inom=8m rct=250 cwb=12f cwc=15f a2p=0.5 a2n=-0.5
+xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc drawn_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
 xs3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc 0 pa_stage3
-xf3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc stab_fixture inom=8m rct=250 cwb=12f cwc=15f a1p=1 a1n=1
+xf3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc drawn_fixture inom=8m rct=250 a1p=1 a1n=1
 xs3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc 0 pa_stage3
-xf3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc stab_fixture inom=8m rct=250 cwb=12f cwc=15f a2p=1 a2n=1
+xf3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc drawn_fixture inom=8m rct=250 a2p=1 a2n=1
 
 .control
 set num_threads=1

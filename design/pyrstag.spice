@@ -36,12 +36,6 @@ xw_vb3 vb3 gnd cparasitic c=60f
 xw_rep1 rep1 gnd cparasitic c=20f
 xw_rep2 rep2 gnd cparasitic c=20f
 xw_rep3 rep3 gnd cparasitic c=30f
-
-* stage 3 nets span the 48-unit rows; these go once pa_stage3 is extracted
-xw_b3p b3p gnd cparasitic c=12f
-xw_b3n b3n gnd cparasitic c=12f
-xw_c3p c3p gnd cparasitic c=15f
-xw_c3n c3n gnd cparasitic c=15f
 .ends pyrstag_core
 
 .subckt pyrstag rfin rfout vcc vddb gnd iref en trim2 trim1 trim0

@@ -6,7 +6,7 @@ pyrstag stage Y parameters, differential mode, typical corner
 .lib cornerMOSlv.lib mos_tt
 .include ../netlist/pa_stage1.spice
 .include ../netlist/pa_stage2.spice
-.include ../netlist/pa_stage3.spice
+.include ../extracted/pa_stage3.spice
 .param vdd=0.9 vddb=1.2
 .temp 27
 .option reltol=1e-4
