@@ -184,9 +184,9 @@ None of attempts 2 to 16 was kept. Stage 3 compresses by about 0.5 dB on its own
 
 Two side trials on the cells of attempt 1 did not help. A 10 pF cap_cmim from the stage-3 tail to ground left slow_hot at -1.53 dB, so the second harmonic on the tail is not a cause. A 14 ohm series base resistor in stage 3 (with attempt 18) cut the stage-3 compression by 0.04 dB but cost the drivers 0.28 dB (slow_hot -1.35).
 
-The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.03 dB at best (attempt 23, which also gives up some mismatch degeneration in the drivers), so the cells alone do not close the row. Closing it would also need a sizing that keeps the gain ahead of the drivers at the slow corners, or more driver or stage-3 current, which the DC power limit does not allow. The resizing gives back 0.3 to 0.8 dB at slow_hot (attempts 18 and 23), more than the cell changes gain, and its outcome differs widely between near-identical cells, because the sizing lands in one of several near-equal optima (see "MCR sizing sensitive to its input").
+The feedback does what it was meant to do. With the MCRs of attempt 1, attempt 18 brings the stage-2 compression at slow_hot from -0.78 to -0.38 dB. The MCRs sized for the variant give some of it back, because the sizing holds the least gain of its corner model at 25 dB and trades any gain above that for flatness. The resized chains of attempts 18 and 19 keep 20.0 and 19.3 dB at 28 GHz at slow_hot against 22.2 dB for attempt 1, so more drive reaches stage 1, which then compresses by 0.53 dB there. Stage 3 alone compresses by 0.44 to 0.58 dB at tt and slow_hot in these attempts. Even with the attempt-1 MCRs, slow_hot stays at -1.03 dB at best (attempt 23, which also gives up some mismatch degeneration in the drivers), so the cells alone do not close the row. Closing it would also need a sizing that keeps the gain ahead of the drivers at the slow corners, or more driver or stage-3 current, which the DC power limit does not allow. The resizing gives back 0.3 to 0.8 dB at slow_hot (attempts 18 and 23), more than the cell changes gain. These attempts were sized by the earlier global search, whose outcome differed widely between near-identical cells (see "MCR sizing sensitive to its input").
 
-Attempt 18 is kept, with its own MCR values, because it meets every other row checked and improves gain_change at every corner run. Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing. Attempt 18 reads (drive bench, schematic):
+Attempt 18 is kept because it meets every other row checked and improves gain_change at every corner run. Attempt 1 read -1.19 dB at tt, -1.53 dB at slow_hot, -1.60 dB at the crossing of ss transistors with bcs passives and -1.16 dB at the hot, low-supply fast crossing. Attempt 18, with the MCRs that the global search sized for it, read (drive bench, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +388,23 @@ The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, 
      - 417 ns, dip 11.3% (0.855 V); 364 ns, dip 12.4% (0.945 V)
 
 Every row of the specification holds at these crossings. The start-up is not monotonic at three of them, which no row judges.
+
+The stage cells and the MCRs were run once at the two crossings that bear on them, with the extracted power stage (sparam, stability and drive benches, sized MCRs as committed). The ss crossing uses a scratch configuration outside the repository that includes signoff/pyrstag.toml and adds the corner slow_xpass_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command (`signoff sim` with these arguments, bench B)
+     - Figures
+   * - ss MOS and HBT wcs with bcs passives, 85 C, vcc 0.855 V, vddb 1.14 V
+     - `/work/scratch/main_x.toml B --corner slow_xpass_hot --samples 0`
+     - S21 at least 18.39 dB, ripple 1.56 dB, mu at least 1.042, gain_delta_db -1.79 dB, vce_peak 1.14 V
+   * - ff, bcs, 85 C, vcc 0.855 V, vddb 1.14 V
+     - `signoff/pyrstag.toml B --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
+     - S21 at least 24.51 dB, ripple 1.42 dB, mu at least 1.035, gain_delta_db -1.19 dB, vce_peak 1.14 V
+
+Every row holds there but gain_change, which misses as it does at the locked corners (see "Gain change at the 6 dBm drive").
 
 ff at 85 C with vcc 0.945 V and vddb 1.14 V
    The stage-3 current falls to 37% of its final value about 560 ns after en rises and overshoots by 15.7% on recovery. The base line sits at 0.837 V there, 108 mV under vcc, so during the pre-bias the replica switch carries more current into the base line than the bases take, the op-amp cannot sink the rest, and x stays near 1.0 V instead of 0.85 V. The hand-over then kicks the base line through the Miller capacitor as before. A slower switch-gate edge (0.5/2 um pull-up) did not help (35% of final, scratch copy of the startup deck). This is open. The pre-bias switch must carry less than the base current plus the 100 uA output sink wherever vcc stands far above the base line, for example with a sink that is switched on by pre, or with a weaker switch once the base line is charged.
