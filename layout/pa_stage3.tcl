@@ -24,6 +24,9 @@ set cols 7
 set rows 8
 set repcol 3
 set gap 24.0
+# collector and base strap widths
+set strap_c 1.6
+set strap_b 0.8
 
 set pdk $env(PDK_ROOT)/ihp-sg13g2
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/pa_stage3.gds"}]
@@ -104,22 +107,24 @@ proc label_on {side name layer x1 y1 x2 y2} {
 # metal3/4 strap on one outer track, the base to one on the other, and the
 # emitter straight up, to the topmetal2 tail bar (main units) or to the
 # topmetal1 rtail strap of the column (replica units). With sx = -1 the
-# collector and base tracks swap.
-proc unit {side x y kind sx} {
+# collector and base tracks swap. Each track is given by the distances of
+# its inner and outer edges from the unit's centre.
+proc unit {side x y kind sx ctrack btrack} {
+    lassign $ctrack ci co
+    lassign $btrack bi bo
     place $side npn13G2 $x $y
-    # collector
-    rect $side metal1 [expr {$x - 0.9}] [expr {$y + 1.05}] [expr {$x + 0.9}] [expr {$y + 2.9}]
-    rect $side metal2 [expr {$x - $sx * 3.05}] [expr {$y + 1.5}] [expr {$x + $sx * 0.9}] [expr {$y + 2.9}]
-    rect $side via1 [expr {$x - 0.75}] [expr {$y + 1.6}] [expr {$x + 0.75}] [expr {$y + 2.75}]
-    rect $side via2 [expr {$x - $sx * 2.95}] [expr {$y + 1.6}] [expr {$x - $sx * 1.55}] [expr {$y + 2.8}]
-    # base
-    rect $side metal1 [expr {$x - 0.9}] [expr {$y - 2.9}] [expr {$x + 0.9}] [expr {$y - 1.05}]
-    rect $side metal2 [expr {$x - $sx * 0.9}] [expr {$y - 2.9}] [expr {$x + $sx * 3.05}] [expr {$y - 1.5}]
-    rect $side via1 [expr {$x - 0.75}] [expr {$y - 2.75}] [expr {$x + 0.75}] [expr {$y - 1.6}]
-    rect $side via2 [expr {$x + $sx * 1.55}] [expr {$y - 2.8}] [expr {$x + $sx * 2.95}] [expr {$y - 1.6}]
-    # emitter: the column strap carries metal3 to metal5, and the topvia
-    # arrays are as tall as the row allows, because each unit's stack is
-    # in series with its emitter
+    # collector and base reach their straps on metal1, so that no metal2
+    # of theirs lies under the emitter strap
+    rect $side metal1 [expr {$x - $sx * $co}] [expr {$y + 1.05}] [expr {$x + $sx * 0.9}] [expr {$y + 2.9}]
+    rect $side metal2 [expr {$x - $sx * $co}] [expr {$y + 1.5}] [expr {$x - $sx * $ci}] [expr {$y + 2.9}]
+    rect $side via1 [expr {$x - $sx * ($co - 0.1)}] [expr {$y + 1.6}] [expr {$x - $sx * ($ci + 0.1)}] [expr {$y + 2.8}]
+    rect $side via2 [expr {$x - $sx * ($co - 0.1)}] [expr {$y + 1.6}] [expr {$x - $sx * ($ci + 0.1)}] [expr {$y + 2.8}]
+    rect $side metal1 [expr {$x - $sx * 0.9}] [expr {$y - 2.9}] [expr {$x + $sx * $bo}] [expr {$y - 1.05}]
+    rect $side metal2 [expr {$x + $sx * $bi}] [expr {$y - 2.9}] [expr {$x + $sx * $bo}] [expr {$y - 1.5}]
+    rect $side via1 [expr {$x + $sx * ($bi + 0.1)}] [expr {$y - 2.8}] [expr {$x + $sx * ($bo - 0.1)}] [expr {$y - 1.6}]
+    rect $side via2 [expr {$x + $sx * ($bi + 0.1)}] [expr {$y - 2.8}] [expr {$x + $sx * ($bo - 0.1)}] [expr {$y - 1.6}]
+    # emitter: the topvia arrays are as tall as the row allows, because
+    # each unit's stack is in series with its emitter
     set top [expr {$kind eq "main" ? 6 : 5}]
     rect $side via2 [expr {$x - 0.8}] [expr {$y - 0.65}] [expr {$x + 0.8}] [expr {$y + 0.65}]
     rect $side via5 [expr {$x - 0.8}] [expr {$y - 1.6}] [expr {$x + 0.8}] [expr {$y + 1.6}]
@@ -141,6 +146,34 @@ proc strap {side xa xb y1 y2 {hi 4}} {
     }
 }
 
+# Tracks of a column's collector and base straps, as distances of their
+# inner and outer edges from the column centre. Neighbouring main columns
+# share one strap centred on their common edge, which keeps it 1.65 um
+# (collector) and 2.05 um (base) from the emitter straps. Base straps are
+# narrow because they carry only base current. Straps beside the replica
+# column keep 0.6 um from its own narrow straps.
+proc tracks {j} {
+    global cols repcol strap_c strap_b
+    set half [expr {$strap_c / 2}]
+    set bhalf [expr {$strap_b / 2}]
+    if {$j == $repcol} { return [list {1.45 2.45} {1.45 2.45}] }
+    set sx [expr {$j % 2 ? -1 : 1}]
+    # neighbour on the collector side and on the base side
+    set cn [expr {$j - $sx}]
+    set bn [expr {$j + $sx}]
+    if {$cn == $repcol} {
+        set ctrack {2.05 3.65}
+    } else {
+        set ctrack [list [expr {3.35 - $half}] [expr {3.35 + $half}]]
+    }
+    if {$bn == $repcol || $bn < 0 || $bn >= $cols} {
+        set btrack [list [expr {3.05 - $strap_b}] 3.05]
+    } else {
+        set btrack [list [expr {3.35 - $bhalf}] [expr {3.35 + $bhalf}]]
+    }
+    return [list $ctrack $btrack]
+}
+
 # One side: 48 main units and 8 replica units in a 7 by 8 block. The
 # replica column sits in the middle, so both share one centroid. Every
 # other column is mirrored, so that neighbouring columns face each other
@@ -154,30 +187,41 @@ proc block {side} {
         set x [expr {$j * $px}]
         set sx [expr {$j % 2 ? -1 : 1}]
         set kind [expr {$j == $repcol ? "replica" : "main"}]
+        lassign [tracks $j] ctrack btrack
+        lassign $ctrack ci co
+        lassign $btrack bi bo
         for {set i 0} {$i < $rows} {incr i} {
-            unit $side $x [expr {$i * $py}] $kind $sx
+            unit $side $x [expr {$i * $py}] $kind $sx $ctrack $btrack
         }
         # emitter strap between the collector and base straps shields one
-        # from the other
-        strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] $y0 $y1 5
+        # from the other. Only metal3 runs the whole column, and metal4 and
+        # metal5 stay on each unit's pad, because the full stack beside the
+        # collector and base straps gave 100 fF from each to the tail.
+        rect $side metal3 [expr {$x - 0.9}] $y0 [expr {$x + 0.9}] $y1
+        for {set i 0} {$i < $rows} {incr i} {
+            set y [expr {$i * $py}]
+            strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] [expr {$y - 1.7}] [expr {$y + 1.7}] 5
+        }
+        set cm [expr {($ci + $co) / 2}]
+        set bm [expr {($bi + $bo) / 2}]
         if {$kind eq "main"} {
             # collector strap to the bus above, base strap to the bus below
-            strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] $y0 [expr {$ytop + 11}]
-            stack $side [expr {min($x - $sx * 3.5, $x - $sx * 0.5)}] [expr {$ytop + 5}] \
-                [expr {max($x - $sx * 3.5, $x - $sx * 0.5)}] [expr {$ytop + 11}] 4 7
-            strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 15}] $y1
-            stack $side [expr {min($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 15}] \
-                [expr {max($x + $sx * 0.5, $x + $sx * 3.5)}] [expr {$ybot - 9}] 4 7
+            strap $side [expr {$x - $sx * $co}] [expr {$x - $sx * $ci}] $y0 [expr {$ytop + 11}]
+            stack $side [expr {$x - $sx * $cm - 1.5}] [expr {$ytop + 5}] \
+                [expr {$x - $sx * $cm + 1.5}] [expr {$ytop + 11}] 4 7
+            strap $side [expr {$x + $sx * $bi}] [expr {$x + $sx * $bo}] [expr {$ybot - 15}] $y1
+            stack $side [expr {$x + $sx * $bm - 1.5}] [expr {$ybot - 15}] \
+                [expr {$x + $sx * $bm + 1.5}] [expr {$ybot - 9}] 4 7
         } else {
             # replica straps run down into the channel below the block
-            strap $side [expr {$x - $sx * 3.05}] [expr {$x - $sx * 1.45}] [expr {$ybot - 2.6}] $y1
-            strap $side [expr {$x + $sx * 1.45}] [expr {$x + $sx * 3.05}] [expr {$ybot - 6.6}] $y1
+            strap $side [expr {$x - $sx * $co}] [expr {$x - $sx * $ci}] [expr {$ybot - 2.6}] $y1
+            strap $side [expr {$x + $sx * $bi}] [expr {$x + $sx * $bo}] [expr {$ybot - 6.6}] $y1
             # rtail: topmetal1 down the column and along the channel to the gap
             rect $side metal6 [expr {$x - 1.2}] [expr {$ybot - 6.9}] [expr {$x + 1.2}] $y1
             set xend [expr {$side eq "p" ? 48.0 : 2 * $::xc - 44.0}]
             rect $side metal6 [expr {$x - 1.2}] [expr {$ybot - 6.9}] $xend [expr {$ybot - 2.9}]
-            rect $side via2 [expr {$x - $sx * 2.95}] [expr {$ybot - 2.4}] [expr {$x - $sx * 1.55}] [expr {$ybot - 1.6}]
-            rect $side via2 [expr {$x + $sx * 1.55}] [expr {$ybot - 6.4}] [expr {$x + $sx * 2.95}] [expr {$ybot - 5.6}]
+            rect $side via2 [expr {$x - $sx * ($co - 0.1)}] [expr {$ybot - 2.4}] [expr {$x - $sx * ($ci + 0.1)}] [expr {$ybot - 1.6}]
+            rect $side via2 [expr {$x + $sx * ($bi + 0.1)}] [expr {$ybot - 6.4}] [expr {$x + $sx * ($bo - 0.1)}] [expr {$ybot - 5.6}]
         }
     }
     # collector bus above and base bus below, in topmetal2
