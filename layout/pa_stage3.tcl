@@ -113,13 +113,16 @@ proc unit {side x y kind sx ctrack btrack} {
     lassign $ctrack ci co
     lassign $btrack bi bo
     place $side npn13G2 $x $y
-    # collector and base reach their straps on metal1, so that no metal2
-    # of theirs lies under the emitter strap
-    rect $side metal1 [expr {$x - $sx * $co}] [expr {$y + 1.05}] [expr {$x + $sx * 0.9}] [expr {$y + 2.9}]
+    # collector and base reach their straps on metal1, kept to 0.45 um
+    # under the emitter strap, because every um2 there is capacitance to
+    # the tail
+    rect $side metal1 [expr {$x - $sx * $co}] [expr {$y + 1.05}] [expr {$x - $sx * 1.1}] [expr {$y + 2.9}]
+    rect $side metal1 [expr {$x - $sx * 1.1}] [expr {$y + 1.05}] [expr {$x + $sx * 0.9}] [expr {$y + 1.5}]
     rect $side metal2 [expr {$x - $sx * $co}] [expr {$y + 1.5}] [expr {$x - $sx * $ci}] [expr {$y + 2.9}]
     rect $side via1 [expr {$x - $sx * ($co - 0.1)}] [expr {$y + 1.6}] [expr {$x - $sx * ($ci + 0.1)}] [expr {$y + 2.8}]
     rect $side via2 [expr {$x - $sx * ($co - 0.1)}] [expr {$y + 1.6}] [expr {$x - $sx * ($ci + 0.1)}] [expr {$y + 2.8}]
-    rect $side metal1 [expr {$x - $sx * 0.9}] [expr {$y - 2.9}] [expr {$x + $sx * $bo}] [expr {$y - 1.05}]
+    rect $side metal1 [expr {$x + $sx * 1.1}] [expr {$y - 2.9}] [expr {$x + $sx * $bo}] [expr {$y - 1.05}]
+    rect $side metal1 [expr {$x - $sx * 0.9}] [expr {$y - 1.5}] [expr {$x + $sx * 1.1}] [expr {$y - 1.05}]
     rect $side metal2 [expr {$x + $sx * $bi}] [expr {$y - 2.9}] [expr {$x + $sx * $bo}] [expr {$y - 1.5}]
     rect $side via1 [expr {$x + $sx * ($bi + 0.1)}] [expr {$y - 2.8}] [expr {$x + $sx * ($bo - 0.1)}] [expr {$y - 1.6}]
     rect $side via2 [expr {$x + $sx * ($bi + 0.1)}] [expr {$y - 2.8}] [expr {$x + $sx * ($bo - 0.1)}] [expr {$y - 1.6}]
