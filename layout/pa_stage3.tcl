@@ -203,7 +203,7 @@ proc block {side} {
         rect $side metal3 [expr {$x - 0.9}] $y0 [expr {$x + 0.9}] $y1
         for {set i 0} {$i < $rows} {incr i} {
             set y [expr {$i * $py}]
-            strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] [expr {$y - 1.7}] [expr {$y + 1.7}] 5
+            strap $side [expr {$x - 0.9}] [expr {$x + 0.9}] [expr {$y - 2.4}] [expr {$y + 2.4}] 5
         }
         set cm [expr {($ci + $co) / 2}]
         set bm [expr {($bi + $bo) / 2}]
