@@ -398,7 +398,7 @@ ff at -40 C with vcc 0.945 V and vddb 1.14 V, and ss MOS with bcs passives, hot
 Power stage layout
 ------------------
 
-pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` runs to write build/layout/pa_stage3.gds. Each side is a block of 7 by 8 npn13G2 cells from the kit's sg13g2_pr.gds, abutted at 6.7 by 7.11 um. The middle column holds the side's 8 replica units, so the replica shares the centroid of the 48 main units. The N block is the P block turned by 180 degrees about the centre of the stage, with 24 um between the blocks, so the collector bus of one side and the base bus of the other end at the same edge of the gap, where CNP and CNN join them with short leads. Every other column is mirrored, so that neighbouring columns face collector strap to collector strap and base strap to base strap, and an emitter strap in each column lies between its collector and base straps. The sizes of all resistors and capacitors are variables at the top of the script.
+pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` runs to write build/layout/pa_stage3.gds. Each side is a block of 7 by 8 npn13G2 cells from the kit's sg13g2_pr.gds, abutted at 6.7 by 7.11 um. The middle column holds the side's 8 replica units, so the replica shares the centroid of the 48 main units. The N block is the P block turned by 180 degrees about the centre of the stage, with 24 um between the blocks, so the collector bus of one side and the base bus of the other end at the same edge of the gap, where CNP and CNN join them with short leads. Every other column is mirrored, so that neighbouring main columns share one collector strap or one base strap on their common edge, and an emitter strap in each column lies between its collector and base straps. The sizes of all resistors and capacitors are variables at the top of the script.
 
 .. figure:: pa_stage3_layout.png
 
@@ -407,8 +407,8 @@ pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` 
 =================  ======================================================================
 Net                Drawn as
 =================  ======================================================================
-outp, outn         metal3/4 collector straps to a topmetal2 bus, 8 by 57 um, on one side
-basep, basen       metal3/4 base straps to a topmetal2 bus on the opposite side
+outp, outn         1.6 um metal3/4 collector straps to a topmetal2 bus, 8 by 57 um
+basep, basen       0.8 um metal3/4 base straps to a topmetal2 bus on the opposite side
 fbp, fbn           bottom plate of CFP (CFN), a metal5 feed to the corner of the feedback arms
 tail               topmetal2 stripe on every row across both blocks, joined by a spine over RTAIL
 rtail              topmetal1 down each replica column, along the channel to a spine beside RRT
@@ -422,37 +422,38 @@ Common-mode feedback
 
    The snubbers are 113.565 um long as well and are turned to lie along the block. RSP leaves the west end of the P collector bus on a topmetal2 lead and runs along the top above RFPN, and RSN leaves the east end of the N collector bus on the turned copy of that lead and runs east below the N block. Both far heads join CCM on topmetal2. The feedback columns take the room beside the blocks, so CBM moved 40 um further west, CCM 50 um and CDEC 60 um further east, and the cell grew from 442.5 to 542.5 um in width.
 
-The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS in 27.7 s, with 63 s of CPU time). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
+The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS in 28.4 s, with 61 s of CPU time). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
 
 =========  =============  =============  =========================  =========================
 Corner     mu, extracted  mu, schematic  gmax_dm 28 GHz, extracted  gmax_dm 28 GHz, schematic
 =========  =============  =============  =========================  =========================
-tt         1.034          1.072          24.8 dB                    29.3 dB
-slow_cold  1.034          1.067          24.9 dB                    29.0 dB
-slow_hot   1.031          1.081          19.5 dB                    23.7 dB
-fast_cold  1.036          1.059          30.5 dB                    34.6 dB
-fast_xcap  1.026          1.054          33.3 dB                    37.9 dB
+tt         1.042          1.072          27.1 dB                    29.3 dB
+slow_cold  1.042          1.067          27.0 dB                    29.0 dB
+slow_hot   1.039          1.081          21.6 dB                    23.7 dB
+fast_cold  1.044          1.059          32.6 dB                    34.6 dB
+fast_xcap  1.030          1.054          35.9 dB                    37.9 dB
 =========  =============  =============  =========================  =========================
 
-The extraction (Magic, capacitance only, the netlist that the run above simulates) adds the wiring capacitances below. The P side loses part of its base capacitance to gnd to rbase and rtail, because the replica bundle in the gap runs along the P base bus and the N side has no copy of it. The sum of the base's capacitance to gnd, rbase and rtail is 83.8 fF on the P side and 84.3 fF on the N side.
+The extraction (Magic, capacitance only, the netlist that the run above simulates, also written alone by ``signoff extract signoff/pyrstag_stage3.toml pa_stage3``) adds the wiring capacitances below, each the sum over the capacitors between the two nets in build/extracted/pa_stage3.spice. The P side loses part of its base capacitance to gnd to rbase and rtail, because the replica bundle in the gap runs along the P base bus and the N side has no copy of it. The sum of the base's capacitance to gnd, rbase and rtail is 80.6 fF on the P side and 81.0 fF on the N side.
 
 =====================================  ========  ========
 Wiring capacitance                     P side    N side
 =====================================  ========  ========
-collector to own base                  8.48 fF   8.48 fF
-collector to opposite base             1.11 fF   1.10 fF
-collector to tail                      102.4 fF  102.4 fF
-base to tail                           100.7 fF  100.5 fF
-collector to gnd                       65.5 fF   67.9 fF
-base to gnd                            64.3 fF   68.2 fF
-base to rbase                          13.6 fF   11.9 fF
-fbp, fbn to gnd                        20.0 fF   20.1 fF
-fbp, fbn to own collector (wiring)     3.62 fF   3.62 fF
+collector to own base                  2.97 fF   2.97 fF
+collector to opposite base             1.12 fF   1.10 fF
+collector to tail                      39.9 fF   39.9 fF
+base to tail                           33.6 fF   33.4 fF
+collector to gnd                       69.0 fF   71.3 fF
+base to gnd                            67.7 fF   71.3 fF
+base to rbase                          8.14 fF   6.35 fF
+collector to rep                       10.0 fF   10.0 fF
+fbp, fbn to gnd                        20.1 fF   20.2 fF
+fbp, fbn to own collector (wiring)     3.52 fF   3.52 fF
 =====================================  ========  ========
 
 The feedback arms differ only in what couples to their resistor bodies. RFPN sees 0.48 fF from fbp, mostly from the bottom plate of CFP 2.1 um below it, and 0.31 fF from outp, where the RSP lead crosses it. RFPP sees 0.24 fF from fbp and none from outp, and each arm sees 0.24 fF from its own base. The extracted netlist keeps each rsil body as a floating node, so these couplings reach the circuit only in series with the body's 30 fF to gnd. On silicon the difference of about 0.55 fF is spread along a 400 ohm arm, 0.1 mS at 28 GHz against the branch's 2.5 mS, and only part of it bypasses the arm. You can widen the gap between CFP and RFPN by lengthening the corner's reach, which costs 2 um of base strap on each arm for every um of gap.
 
-Against the schematic the extraction lowers the least mu by 0.023 to 0.050 and gmax_dm at 28 GHz by 4.0 to 4.5 dB. The top-level figures that the previous layout gave (S21 and gain_delta_db with the extracted stage) have not been repeated with the revised cell. MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so such figures count part of the wiring twice.
+Against the schematic the extraction lowers the least mu by 0.015 to 0.042 and gmax_dm at 28 GHz by 2.0 to 2.2 dB. The top-level figures that the previous layout gave (S21 and gain_delta_db with the extracted stage) have not been repeated with the revised cell. MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so such figures count part of the wiring twice.
 
 What the extraction leaves out
    Magic extracts capacitance only. The estimates below take the kit's typical sheet resistances (88 mOhm/sq for metal2 to metal5, 18 for topmetal1, 11 for topmetal2), 9 Ohm a cut for via1 to via4, 2.2 Ohm for topvia1 and 1.1 Ohm for topvia2, and lumped partial inductances of the straps and bars.
@@ -460,17 +461,37 @@ What the extraction leaves out
    ==============================  ==================  ===================  =============================================
    Path                            Resistance          Inductance           Effect
    ==============================  ==================  ===================  =============================================
-   emitter stack of a main unit    1.6 Ohm             (small)              0.8 mV at 0.5 mA, 0.033 Ohm a side
+   emitter stack of a main unit    1.8 Ohm             (small)              0.9 mV at 0.5 mA, 0.038 Ohm a side
    tail stripes to the spine       0.007 Ohm a side    about 5 pH a side    0.9 Ohm at 28 GHz against 1/gm of 1.1 Ohm
-   collector straps and bus        0.14 Ohm a side     25 to 30 pH a side   about 0.05 dB of loss; retunes MCR4
-   base straps and bus             0.14 Ohm a side     25 to 30 pH a side   small beside RBSP; retunes MCR3
+   collector straps and bus        0.21 Ohm a side     25 to 30 pH a side   about 0.07 dB of loss; retunes MCR4
+   base straps and bus             0.40 Ohm a side     25 to 30 pH a side   small beside RBSP; retunes MCR3
    feedback base straps            0.2 Ohm an arm      about 40 pH an arm   equal on every arm, beside 400 Ohm
    ==============================  ==================  ===================  =============================================
 
-   The main units see a mean drop of 1.2 mV from their emitters to RTAIL (0.8 mV in each unit's via stack, 0.2 mV along the stripes and 0.2 mV down the spine at 48 mA). The replica units see 2.8 mV to RRT (0.5 mV in their via stacks, 0.7 mV down the topmetal1 column strap, 0.5 to 0.8 mV along the channel, 0.4 to 0.8 mV along the spine in the gap, and 0.3 mV across to the shared gnd head). The replica emitters therefore sit about 1.6 mV above the main ones, and the servo raises the main current by about 2.5% (1.55% a mV, from Vt plus the 38 mV RTAIL drop). The emitter inductance of about 5 pH a side is the largest omission: at 28 GHz it is close to 1/gm of a side, so it lowers the stage gain and adds several ohms to the input resistance of each side. You must confirm it with an RL or EM extraction of the tail bar before the MCRs are sized from this stage.
+   The main units see a mean drop of 1.3 mV from their emitters to RTAIL (0.9 mV in each unit's via stack, 0.2 mV along the stripes and 0.2 mV down the spine at 48 mA). The replica units see 2.9 mV to RRT (0.6 mV in their via stacks, 0.7 mV down the topmetal1 column strap, 0.5 to 0.8 mV along the channel, 0.4 to 0.8 mV along the spine in the gap, and 0.3 mV across to the shared gnd head). The replica emitters therefore sit about 1.6 mV above the main ones, and the servo raises the main current by about 2.5% (1.55% a mV, from Vt plus the 38 mV RTAIL drop). The emitter inductance of about 5 pH a side is the largest omission: at 28 GHz it is close to 1/gm of a side, so it lowers the stage gain and adds several ohms to the input resistance of each side. You must confirm it with an RL or EM extraction of the tail bar before the MCRs are sized from this stage.
 
 Collector and base straps side by side
-   The first layout ran the collector strap of one column 0.6 um from the base strap of the next. The extraction gave 57 fF from each collector to its own base, about 0.6 of the transistors' Cbc, so CNP and CNN no longer neutralized it and gmax_dm at 28 GHz fell from 26.3 dB (schematic) to 17.6 dB (extracted, tt, stability bench on pa_stage3). Mirroring every other column brought the coupling to 22 fF, and the emitter strap between the collector and base straps of each column to 8.5 fF, with gmax_dm at 23.2 dB. The emitter strap adds about 50 fF from each collector and base to the tail.
+   The first layout ran the collector strap of one column 0.6 um from the base strap of the next. The extraction gave 57 fF from each collector to its own base, about 0.6 of the transistors' Cbc, so CNP and CNN no longer neutralized it and gmax_dm at 28 GHz fell from 26.3 dB (schematic) to 17.6 dB (extracted, tt, stability bench on pa_stage3). Mirroring every other column brought the coupling to 22 fF, and the emitter strap between the collector and base straps of each column to 8.5 fF, with gmax_dm at 23.2 dB. The emitter strap added about 50 fF from each collector and base to the tail.
+
+Emitter straps beside the collector and base straps
+   Each column still carried its own collector and base straps, 0.55 um from an emitter strap of metal3 to metal5 along the whole column, and each unit reached its straps on metal2 under that emitter strap. The extraction gave about 100 fF from each collector and each base to the tail, against the transistors' own 7 fF. A trial extraction without the topmetal2 tail stripes still gave about 100 fF from each collector to the emitter straps, so the stripes over the straps were not the cause.
+
+   Neighbouring main columns now share one strap on their common edge, 1.6 um wide for the collectors and 0.8 um for the bases, which carry only base current. These straps lie 1.65 um (collector) and 2.05 um (base) from the emitter straps. The two straps beside the replica column keep 0.6 um from its own straps, now 1 um wide, and lie 1.15 um and 1.35 um from their emitter straps. Only metal3 of the emitter strap runs the whole column, as the shield between collector and base, and metal4 and metal5 are a 4.8 um pad under each unit's topmetal1. Collector and base reach their straps on metal1, which is only 0.45 um tall under the emitter strap, and go up at the strap.
+
+   The figures come from ``signoff extract signoff/pyrstag_stage3.toml pa_stage3`` (extracted layout), each the sum over the capacitors between the two nets.
+
+   ==============================  ==================  ==================
+   Wiring capacitance              before, P / N       after, P / N
+   ==============================  ==================  ==================
+   collector to tail               102.4 / 102.4 fF    39.9 / 39.9 fF
+   base to tail                    100.7 / 100.5 fF    33.6 / 33.4 fF
+   collector to gnd                65.5 / 67.9 fF      69.0 / 71.3 fF
+   base to gnd                     64.3 / 68.2 fF      67.7 / 71.3 fF
+   collector to own base           8.48 / 8.48 fF      2.97 / 2.97 fF
+   collector to opposite base      1.11 / 1.10 fF      1.12 / 1.10 fF
+   ==============================  ==================  ==================
+
+   The steps, as collector to tail, base to tail and collector to own base on the P side: the shared straps alone gave 60.5, 53.8 and 6.1 fF. Metal1 instead of metal2 under the emitter strap gave 47.1, 40.3 and 3.3 fF, only metal3 along the column 41.2, 35.2 and 5.3 fF, and the thin metal1 37.7, 31.7 and 3.9 fF. The pads then grew from 3.4 to 4.8 um for more via cuts, which gave the figures above. Leaving out the emitter strap between the units gave 35.8 and 30.5 fF to the tail but 8.8 fF from collector to own base, so the metal3 shield stays. The metal1 runs add 3 to 4 fF to gnd. With the stage extracted again, the least mu rose from 1.026 to 1.030 and gmax_dm at 28 GHz by 2.1 to 2.6 dB at the five corners. The fewer and narrower straps raise the estimated strap resistance to 0.21 Ohm a side for the collectors and 0.40 Ohm for the bases.
 
 Decoupling capacitors above the MIM area limit
    CDEC and CBM are 115.4 um squares in the schematic, 13,321 um2, and MIM.g allows 5625 um2 for one device. Each is drawn as four 57.7 um squares in parallel, which LVS adds up.
@@ -479,7 +500,7 @@ Thin tail, rtail and gnd routes
    The first layout carried the tail on topmetal1, rtail on 1 um metal2 and metal3 lines and gnd on a 3 um metal3/4 lane. The estimate was 70 mV along the gnd lane at 56 mA and about 40 mV along the rtail lines of the N replica at 4 mA, against the 1 to 2 mV that moves the stage current by 1.5 to 3%. The tail is now on topmetal2, rtail and gnd on topmetal1, and RRT lies beside RTAIL on the same gnd head, which carries the gnd port.
 
 Emitter via stacks
-   Each main unit first had a stack of 1.6 by 1.3 um via arrays up to the tail bar, 3.4 to 4.5 Ohm in series with its emitter, or 0.07 to 0.09 Ohm a side (0.5 to 0.8 dB of gain). The emitter straps now carry metal3 to metal5 with via3 and via4 along the whole column, and the topvia arrays are 3.2 um tall, which gives 1.6 Ohm a unit.
+   Each main unit first had a stack of 1.6 by 1.3 um via arrays up to the tail bar, 3.4 to 4.5 Ohm in series with its emitter, or 0.07 to 0.09 Ohm a side (0.5 to 0.8 dB of gain). The emitter straps now carry metal3 to metal5 with via3 and via4 along the whole column, and the topvia arrays are 3.2 um tall, which gave 1.6 Ohm a unit. Since metal4 and metal5 became a pad under each unit (see below), each unit has 30 via3 and 30 via4 cuts of its own instead of about 45 along the strap, and the stack is about 1.8 Ohm.
 
 Topvia2 stacks narrower than 1.9 um
    Magic writes no topvia2 cut into a via region under 1.9 um, so narrow stacks left the RBN lead and the RTAIL tail head open in LVS. Every stack up to topmetal2 is now at least 2.1 um wide.
