@@ -500,7 +500,7 @@ Thin tail, rtail and gnd routes
    The first layout carried the tail on topmetal1, rtail on 1 um metal2 and metal3 lines and gnd on a 3 um metal3/4 lane. The estimate was 70 mV along the gnd lane at 56 mA and about 40 mV along the rtail lines of the N replica at 4 mA, against the 1 to 2 mV that moves the stage current by 1.5 to 3%. The tail is now on topmetal2, rtail and gnd on topmetal1, and RRT lies beside RTAIL on the same gnd head, which carries the gnd port.
 
 Emitter via stacks
-   Each main unit first had a stack of 1.6 by 1.3 um via arrays up to the tail bar, 3.4 to 4.5 Ohm in series with its emitter, or 0.07 to 0.09 Ohm a side (0.5 to 0.8 dB of gain). The emitter straps now carry metal3 to metal5 with via3 and via4 along the whole column, and the topvia arrays are 3.2 um tall, which gave 1.6 Ohm a unit. Since metal4 and metal5 became a pad under each unit (see below), each unit has 30 via3 and 30 via4 cuts of its own instead of about 45 along the strap, and the stack is about 1.8 Ohm.
+   Each main unit first had a stack of 1.6 by 1.3 um via arrays up to the tail bar, 3.4 to 4.5 Ohm in series with its emitter, or 0.07 to 0.09 Ohm a side (0.5 to 0.8 dB of gain). The emitter straps then got metal3 to metal5 with via3 and via4 along the whole column, and the topvia arrays became 3.2 um tall, which gave 1.6 Ohm a unit. Since metal4 and metal5 became a pad under each unit (see below), each unit has 30 via3 and 30 via4 cuts of its own instead of about 45 along the strap, and the stack is about 1.8 Ohm.
 
 Topvia2 stacks narrower than 1.9 um
    Magic writes no topvia2 cut into a via region under 1.9 um, so narrow stacks left the RBN lead and the RTAIL tail head open in LVS. Every stack up to topmetal2 is now at least 2.1 um wide.
