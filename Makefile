@@ -67,11 +67,11 @@ mcr-check: stage-y
 	$(PYTHON) -m mcr.size --stage-y build/mcr/stage_y.csv --out build/mcr/mcr_values.spice
 	$(PYTHON) scripts/compare_params.py design/mcr_values.spice build/mcr/mcr_values.spice
 
-bench: netlist
+bench: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # every bench at tt, with its results table
-results: netlist
+results: netlist layout
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	    echo "running $$bench at $(CORNER)"; \
@@ -84,7 +84,7 @@ results: netlist
 	done > build/results/table.md
 	cat build/results/table.md
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 tests:
@@ -95,4 +95,4 @@ check: netlist layout tests mcr-check
 	bash scripts/signoff_all.sh
 
 clean:
-	rm -rf build/netlist build/signoff build/mcr build/results
+	rm -rf build/netlist build/layout build/extracted build/signoff build/mcr build/results

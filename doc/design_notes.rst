@@ -226,6 +226,11 @@ Attempt 18 is kept because it meets every other row checked and improves gain_ch
 
 The row stays missed at slow_hot and at the hot crossing. Note that the output transformer with its balun now loses 0.96 to 1.00 dB, against 0.84 dB with the MCR4 of attempt 1, because the new stage-3 collector shunt (200 ohm of feedback and 400 ohm of snubber a side) moves MCR4's refinement.
 
+With the drawn power stage
+   The cells of attempt 18 with the extracted pa_stage3, and the MCRs sized from it by the local refinement, read -1.15 dB at tt, -1.21 dB at slow_cold, -1.69 dB at slow_hot, -0.89 dB at fast_cold and -1.01 dB at fast_xcap (drive bench, one `signoff run signoff/pyrstag.toml`, schematic with the extracted power stage). The extraction adds about 73 fF to each stage-3 collector (see "Power stage layout"), so the output MCR with its balun loses 1.21 to 1.39 dB instead of 0.92 to 1.01 dB, and stage 3 must deliver about 0.3 dB more power for the same 6 dBm. The first drawing, with 102 fF from each collector to the tail, read -1.20 dB at tt and -1.79 dB at slow_hot.
+
+   Three recorded attempts after the first landing (17 to 19, and four more, 20 to 23) did not reach 1 dB, so the row stays open with its best figure: -0.74 dB at fast_cold and -1.43 dB at slow_hot on the schematic cell (attempt 18), and -1.69 dB at slow_hot with the drawn stage. The analysis above gives the reason. Stage 3 alone compresses by about 0.5 dB at its class-A bias and load line, the drivers add 0.5 to 0.6 dB at slow_hot where their gain falls, and more driver or stage-3 current does not fit under the 85 mW DC power limit. A stage-3 layout with less collector capacitance, or a class-AB stage 3, would be the next steps.
+
 Bias and servo
 --------------
 
@@ -470,7 +475,7 @@ fbp, fbn to own collector (wiring)     3.52 fF   3.52 fF
 
 The feedback arms differ only in what couples to their resistor bodies. RFPN sees 0.48 fF from fbp, mostly from the bottom plate of CFP 2.1 um below it, and 0.31 fF from outp, where the RSP lead crosses it. RFPP sees 0.24 fF from fbp and none from outp, and each arm sees 0.24 fF from its own base. The extracted netlist keeps each rsil body as a floating node, so these couplings reach the circuit only in series with the body's 30 fF to gnd. On silicon the difference of about 0.55 fF is spread along a 400 ohm arm, 0.1 mS at 28 GHz against the branch's 2.5 mS, and only part of it bypasses the arm. You can widen the gap between CFP and RFPN by lengthening the corner's reach, which costs 2 um of base strap on each arm for every um of gap.
 
-Against the schematic the extraction lowers the least mu by 0.015 to 0.042 and gmax_dm at 28 GHz by 2.0 to 2.2 dB. The top-level figures that the previous layout gave (S21 and gain_delta_db with the extracted stage) have not been repeated with the revised cell. MCR3 and MCR4 are still sized from the schematic stage, and the top level still carries the stage-3 wire-load estimates, so such figures count part of the wiring twice.
+Against the schematic the extraction lowers the least mu by 0.015 to 0.042 and gmax_dm at 28 GHz by 2.0 to 2.2 dB. Every bench of the whole amplifier now simulates this extracted stage, the top level carries no stage-3 wire-load estimates, and the MCRs are sized from the extracted stage's Y parameters (``make mcr``). The extracted stage presents 125 fF and 35.5 ohm at each input and 231 fF and 123 ohm at each output (parallel equivalents at 28.5 and 27 GHz, stage Y deck), against 108 fF and 41.4 ohm at the input and 158 fF and 128 ohm at the output for the schematic cell, whose MCR4 lost 0.92 to 1.01 dB. The output MCR with its balun therefore loses 1.21 to 1.39 dB in band (drive bench, balun_loss_db, five corners), more than the 1 dB that the plan allows it, and stage 3 swings 0.92 of its bias at the 6 dBm drive (sizing prediction). The least S21 is 20.15 dB (slow_hot) and gain_delta_db reads -0.89 to -1.69 dB (one `signoff run signoff/pyrstag.toml`, schematic with the extracted power stage).
 
 What the extraction leaves out
    Magic extracts capacitance only. The estimates below take the kit's typical sheet resistances (88 mOhm/sq for metal2 to metal5, 18 for topmetal1, 11 for topmetal2), 9 Ohm a cut for via1 to via4, 2.2 Ohm for topvia1 and 1.1 Ohm for topvia2, and lumped partial inductances of the straps and bars.
@@ -494,6 +499,8 @@ Emitter straps beside the collector and base straps
    Each column still carried its own collector and base straps, 0.55 um from an emitter strap of metal3 to metal5 along the whole column, and each unit reached its straps on metal2 under that emitter strap. The extraction gave about 100 fF from each collector and each base to the tail, against the transistors' own 7 fF. A trial extraction without the topmetal2 tail stripes still gave about 100 fF from each collector to the emitter straps, so the stripes over the straps were not the cause.
 
    Neighbouring main columns now share one strap on their common edge, 1.6 um wide for the collectors and 0.8 um for the bases, which carry only base current. These straps lie 1.65 um (collector) and 2.05 um (base) from the emitter straps. The two straps beside the replica column keep 0.6 um from its own straps, now 1 um wide, and lie 1.15 um and 1.35 um from their emitter straps. Only metal3 of the emitter strap runs the whole column, as the shield between collector and base, and metal4 and metal5 are a 4.8 um pad under each unit's topmetal1. Collector and base reach their straps on metal1, which is only 0.45 um tall under the emitter strap, and go up at the strap.
+
+   A shared collector strap carries two columns' current, up to 8 mA at its top end, about 2.5 mA/um in each of its metal3 and metal4 layers. That current density was not checked against the kit's electromigration rules, which no tool here reads. If it is too high, a wider strap or metal5 on the upper part of each strap would fix it at some cost in capacitance.
 
    The figures come from ``signoff extract signoff/pyrstag_stage3.toml pa_stage3`` (extracted layout), each the sum over the capacitors between the two nets.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13.
+The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13, and a review of the first landing added findings 14 to 24 below.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The landed schematic was read again with its waveforms at the five corners, the 
    * - 14
      - serious
      - vcc and vddb are independent, so at ss, -40 C with vcc 0.945 V and vddb 1.14 V the replica PMOS source has about 0.2 V. Stage 3 then read -4.9%, and -9.5% at mean - 3 sigma (idle bench, 30 samples, schematic).
-     - The replica source is kept in saturation at that headroom (see the design notes, section Bias and servo). The icq_error row runs at both ends of vcc at every corner.
+     - Each reference PMOS drain is held near vcc by a PMOS follower, so that the mirror ratio holds where the outputs leave saturation. The icq_error row runs at both ends of vcc at every corner.
      - idle bench, icq_error at the ten corner and supply cases
    * - 15
      - serious
@@ -130,7 +130,7 @@ The landed schematic was read again with its waveforms at the five corners, the 
    * - 21
      - serious
      - A cascode cannot hold 8 mA in 0.18 V without about eight times the width, and a cascode gate that follows the replica node pinched at start-up.
-     - The single replica source stays in saturation by another means (design notes, section Bias and servo).
+     - No cascode. The reference leg follows the outputs' drain voltage instead (a PMOS follower from a diode at vcc), and a replica held 50 mV below vcc was tried and dropped (design notes, section Bias and servo).
      - idle, loop and startup benches at both ends of vcc
    * - 22
      - moderate

@@ -5,13 +5,13 @@ cd "$(dirname "$0")/.."
 
 # check the tools of the machine
 missing=()
-for tool in make xschem ngspice signoff git; do
+for tool in make xschem ngspice magic signoff git; do
     command -v "$tool" > /dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: installing ${missing[*]} from Debian"
     apt-get update -q
-    apt-get install -y -q make git ngspice xschem
+    apt-get install -y -q make git ngspice xschem magic
 fi
 for tool in xschem ngspice signoff magic; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not installed"; exit 1; }

@@ -12,28 +12,38 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with wire-load estimates and the lumped transformers), from one `signoff run signoff/pyrstag.toml` of this revision. The typical-corner column is also printed by `make results`. Nothing is drawn or extracted yet, so the rows that name the extracted power stage are judged on the schematic for now.
+Every figure below comes from one `signoff run signoff/pyrstag.toml` of this revision, on the transistors: every block is its schematic with wire-load estimates and the lumped transformers, except the power stage pa_stage3, which is its extracted layout (capacitance only). The typical-corner column is also printed by `make results`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt: S21 at 28 GHz | at least 15 dB | 27.12 dB | (tt only) | met |
-| s21_band: least S21, 24.25 to 29.5 GHz | at least 15 dB | 26.40 dB | 21.00 dB, slow_hot | met |
-| ripple: in-band gain ripple | at most 3 dB | 0.98 dB | 2.16 dB, slow_hot | met |
-| gain_change: gain change at the 6 dBm drive | -1 to +1 dB | -1.19 dB | -1.53 dB, slow_hot | missed, open |
-| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.15 V | 1.22 V, fast_cold | met |
-| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.137 dB | (tt only) | met |
-| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples | -8 to +8% | -3.1 to +5.5% | -3.3 to +6.7%, fast_cold and fast_xcap | met |
-| pdc: DC power, undriven | at most 85 mW | 78.6 mW | (tt only) | met |
-| loop_pm: least servo phase margin | at least 55 deg | 98.1 deg | 82.4 deg, slow_hot | met |
-| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.057 | 1.041, fast_xcap | met |
-| startup: settling after en rises or falls | at most 1000 ns | 654 ns | 797 ns, slow_hot | met |
+| function_tt: S21 at 28 GHz | at least 15 dB | 26.79 dB | (tt only) | met |
+| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.31 dB | 20.15 dB, slow_hot | met |
+| ripple: in-band gain ripple | at most 3 dB | 0.61 dB | 1.24 dB, slow_cold | met |
+| gain_change: gain change at the 6 dBm drive, power stage extracted | -1 to +1 dB | -1.15 dB | -1.69 dB, slow_hot | missed, open (out of reach after three attempts) |
+| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.18 V | 1.26 V, fast_cold | met |
+| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.179 dB | (tt only) | met |
+| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.5 to +3.9% | -5.7%, slow_cold at vcc 0.945 V; +5.2%, fast_cold and fast_xcap at vcc 0.855 V | met |
+| pdc: DC power, undriven | at most 85 mW | 77.2 mW | (tt only) | met |
+| loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.1 deg | 81.9 deg, slow_hot at vcc 0.855 V | met |
+| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.042 | 1.030, fast_xcap | met |
+| startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 676 ns | 750 ns, fast_xcap at vcc 0.855 V | met |
 | model_gain: model against transistors at 28 GHz | at most 1 dB | not built | | open |
-| pae (stretch): peak PAE of the drive sweep | at least 18% | 16.7% | (tt only) | missed, stretch |
-| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.16 deg | (tt only) | missed, stretch |
+| pae (stretch): peak PAE of the drive sweep | at least 18% | 16.0% | (tt only) | missed, stretch |
+| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.10 deg | (tt only) | missed, stretch |
 
-Other typical-corner figures of the same run: the stage currents are 6.06, 12.13 and 48.60 mA (idle bench), vddb draws 15.40 mA, and the input return loss is at least 10.6 dB in band (sparam bench). At the 6 dBm drive, the output is 5.80 dBm for an available input of -20.13 dBm, and the output transformer with its balun loses 0.84 dB (drive bench). Start-up overshoots by 8.0% and the off-state stage-3 current is 6.6 uA (startup bench). The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
+Other figures of the same run: at tt the stage currents are 5.96, 11.92 and 47.75 mA (idle bench) and vddb draws 15.14 mA. The input return loss is at least 12.6 dB in band at every corner (sparam bench). At the 6 dBm drive the output transformer with its balun loses 1.28 dB at tt and up to 1.39 dB at the other corners (drive bench, balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 8.7%, and the off-state stage-3 current is at most 23 uA (slow_hot). The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
 
-The sweep bench serves a row of the typical corner only, so `signoff run` runs it at tt. It was also run once at the other four corners (`signoff sim signoff/pyrstag.toml sweep --corner C --samples 0`, schematic): the peak PAE is 15.7% at slow_cold, 12.6% at slow_hot, 18.8% at fast_cold and 19.4% at fast_xcap.
+The drawn power stage has its own configuration of kind analog, signoff/pyrstag_stage3.toml. Its last `signoff run` ends in SIGNOFF PASS: the kit's DRC deck finds no error, LVS matches the schematic, and the extracted stage alone meets its row at every corner.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| stage3_mu: least mu of the extracted pa_stage3, differential and common mode, 1 to 60 GHz | at least 1 | 1.042 | 1.030, fast_xcap | met |
+
+The cell is 542.5 by 223.5 um (doc/pa_stage3_layout.png, made by `make layout-picture`). The design notes record its floorplan, its extracted capacitances and the resistance and inductance that the extraction leaves out.
+
+The sweep bench serves a row of the typical corner only, so `signoff run` runs it at tt. On the first revision, with the schematic power stage, it was also run once at the other four corners (`signoff sim signoff/pyrstag.toml sweep --corner C --samples 0`): the peak PAE was 15.7% at slow_cold, 12.6% at slow_hot, 18.8% at fast_cold and 19.4% at fast_xcap. Those runs were not repeated for this revision.
+
+The crossings of the specification's ranges that CI does not run were run once and are recorded in the design notes (section Crossings) with their commands.
 
 ## Set-up and use
 
@@ -41,10 +51,10 @@ Two commands do all the set-up on a fresh machine. Both install what the flow us
 
 | Command | What it does |
 |---|---|
-| `make setup results` | netlists every cell and runs every bench at the typical corner, then prints the results table (build/results/table.md) |
-| `bash .ci/run` | the tests: netlists, the measurement and MCR tests (`make tests`), then `signoff run` on each configuration in signoff/ |
+| `make setup results` | netlists every cell, draws the power stage, and runs every bench at the typical corner, then prints the results table (build/results/table.md) |
+| `bash .ci/run` | the tests: netlists and the drawn power stage, the measurement and MCR tests (`make tests`), a fresh MCR sizing against the committed values, then `signoff run` on each configuration in signoff/ |
 
-The flow needs these tools on the machine: xschem, ngspice 45, make, Python 3.11 or later, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI passes on it. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
+The flow needs these tools on the machine: xschem, ngspice 45, Magic, make, Python 3.11 or later, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI passes on it. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
 
 While you work on one block, run one bench at one corner:
 
@@ -73,36 +83,38 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 |---|---|
 | xschem/ | leaf cells: pa_stage1 to pa_stage3, pa_mcr1 to pa_mcr4, pa_servo, pa_bias_ref |
 | design/pa_tf.spice | lumped transformer model (Q = 15 at 28 GHz, loss without DC) |
-| design/pyrstag.spice | top level with wire-load estimates |
+| design/pyrstag.spice | top level: pyrstag_core (chain, bias reference, wire-load estimates) and the three servos |
 | design/mcr_values.spice | MCR values, generated by `make mcr` (mcr/size.py) and committed |
 | mcr/ | MCR design equations and sizing in numpy and scikit-rf |
+| layout/pa_stage3.tcl | Magic script that draws the power stage (`make layout` writes build/layout/pa_stage3.gds) |
 | benches/ | ngspice testbenches that signoff runs |
 | scripts/ | post-processing of the transient benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (the whole amplifier, kind models, and the drawn power stage, kind analog), the locked limits and the pending list |
+| tests/ | measurement and MCR tests, their input cases, and the planted faults (tests/faults/) |
+| doc/ | design review, design notes and the picture of the drawn power stage |
 
 ## Open work
 
 signoff/pending lists every row and part that is not met or not built yet, each with its reason. The main open parts are these:
 
-- The real-number SystemVerilog model and its bench. Its agreement figure, model.gain_error_db, will be the absolute difference between the model's and the transistors' gain at 28 GHz, so that a model with too much or too little gain fails the same limit. Its measurement will be tested with errors of both signs.
-- The drawn and extracted power stage (Magic Tcl, replica units in common centroid with the main arrays), and the configuration of kind analog that judges it.
-- The planted faults (two in circuits, one in the layout).
+- The real-number SystemVerilog model, its bench and the planted fault that must move its figure. Its agreement figure, model.gain_error_db, will be the larger absolute difference between the model's and the transistors' gain at 28 GHz, small-signal and at the 6 dBm drive, so that a model with too much or too little gain fails the same limit.
 - The datasheet.
-- The crossings of the specification's ranges that are run once outside CI.
+- gain_change, which misses at four of the five corners, by up to 0.69 dB (slow_hot), and stands as out of reach after three recorded attempts, with its analysis in the design notes.
+
+The planted faults in place are a servo compensation slip, which the loop bench must catch (loop_pm), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
 ## Run time
 
-CPU seconds of each bench at tt, one run each on this machine (user time of `signoff sim ... --corner tt --samples 0`):
+CPU seconds of each bench at tt, one run each on this machine (user time of `signoff sim signoff/pyrstag.toml BENCH --corner tt --samples 0`, with the extracted power stage). loop, idle and startup run at both ends of vcc, so their figure covers two simulations.
 
 | Bench | CPU seconds |
 |---|---|
-| sparam | 4.5 |
+| sparam | 5.2 |
 | stability | 29 |
-| loop | 3.6 |
-| idle | 5.0 |
-| startup | 21 |
-| drive (one 2.5 ns transient at 28 GHz, with its .ac) | 46 |
-| sweep (one 10 ns amplitude-ramped transient) | 138 |
+| loop (two supply cases) | 22 |
+| idle (two supply cases) | 7.8 |
+| startup (two supply cases) | 47 |
+| drive (one 2.5 ns transient at 28 GHz, with its .ac) | 50 |
+| sweep (one 10 ns amplitude-ramped transient) | 164 |
 
-The whole `signoff run`, with five corners, 30 mismatch samples of sparam at tt and 30 of idle at each corner, took 6 minutes 18 seconds on 8 cores (25.7 CPU minutes). `bash .ci/run` adds the set-up, the netlists, the tests and a fresh MCR sizing (about 2 minutes). The whole CI run, in a fresh clone with an empty HOME on 8 cores, took 8 minutes 45 seconds (30.1 CPU minutes), well under the 30 minutes aimed at. On 2 cores it would take about 15 minutes.
+The whole `signoff run signoff/pyrstag.toml`, with five corners, 30 mismatch samples of sparam at tt, 30 of idle at each of the ten corner and supply cases and the planted servo fault, took 8 minutes 37 seconds with six jobs on 8 cores (38.4 CPU minutes). `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) takes about one CPU minute.
