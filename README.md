@@ -118,3 +118,5 @@ CPU seconds of each bench at tt, one run each on this machine (user time of `sig
 | sweep (one 10 ns amplitude-ramped transient) | 164 |
 
 The whole `signoff run signoff/pyrstag.toml`, with five corners, 30 mismatch samples of sparam at tt, 30 of idle at each of the ten corner and supply cases and the planted servo fault, took 8 minutes 37 seconds with six jobs on 8 cores (38.4 CPU minutes). `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) takes about one CPU minute.
+
+The whole CI run (`bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME, on 8 cores) took 10 minutes 45 seconds, under the 30 minutes aimed at: about 2 minutes of set-up, netlists, layout and tests (54 tests), a fresh MCR sizing, then both sign-off runs. On 2 cores it would take about 25 minutes.
