@@ -99,12 +99,12 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - idle bench, icq_error at the ten corner and supply cases
    * - 15
      - serious
-     - The gain change at the 6 dBm drive missed at every corner (-1.14 to -1.53 dB, and -1.60 dB with ss transistors and bcs passives, hot). The 12 ohm stage-3 base shunts that hold common-mode mu above 1 take stage 2's output, and no symmetrical resistor network gives common mode more loss than differential mode.
+     - The gain change at the 6 dBm drive missed at every corner (-1.14 to -1.53 dB, and -1.60 dB with ss transistors and bcs passives, hot; drive bench, first landing, schematic). The 12 ohm stage-3 base shunts that hold common-mode mu above 1 take stage 2's output, and no symmetrical resistor network gives common mode more loss than differential mode.
      - An element that acts on common mode alone inside the stage cell, with at most three more recorded attempts (design notes, section Gain change at the 6 dBm drive).
      - drive bench at every corner with the extracted power stage; stability bench at fast_xcap
    * - 16
      - moderate
-     - After en rose the stage-3 current reached 90% of its final value, then fell by 65 to 72% when the stepped release handed over to the servo. The startup figure passed, because it counts only the last exit from the 5% band.
+     - After en rose the stage-3 current reached 90% of its final value, then fell by 65 to 72% when the stepped release handed over to the servo (startup bench waveforms at tt and the fast corners, first landing, schematic). The startup figure passed, because it counts only the last exit from the 5% band.
      - The turn-on is monotonic once it first reaches 90% of the final current. The startup bench prints the largest later fall below 90% as dip_pct.
      - startup bench at the ten corner and supply cases, dip_pct; its measurement tests
    * - 17
@@ -119,17 +119,17 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - loop bench
    * - 19
      - serious
-     - A resistor between the base-shunt and snubber midpoints does nothing for common mode, because behind 20 pF and 5 pF those midpoints carry only 2 to 4% of the common-mode voltage at 22 GHz.
+     - A resistor between the base-shunt and snubber midpoints does nothing for common mode, because behind 20 pF and 5 pF those midpoints carry only 2 to 4% of the common-mode voltage at 22 GHz (review of the landed stage cells, schematic).
      - DC-blocked rsil from each collector to both bases in equal values. The differential feedback cancels and the common-mode feedback adds. The old cell stays until the new element passes at fast_xcap.
      - stability bench at every corner; drive bench
    * - 20
      - serious
-     - Rows of 56 units would be about 375 um long, some 45 degrees of line at 28 GHz, which a capacitance-only extraction hides. A tail-bar drop of 1 to 2 mV shifts the main current by 1.5 to 3% against the replica.
+     - Rows of 56 units would be about 375 um long, some 45 degrees of line at 28 GHz, which a capacitance-only extraction hides. A tail-bar drop of 1 to 2 mV shifts the main current by 1.5 to 3% against the replica (hand calculation).
      - A compact block a side with its replica units at the centre, P and N on one emitter bar, buses in the top metals, and a hand estimate of the resistance and inductance that the extraction leaves out (design notes, section Power stage layout).
      - analog configuration of pa_stage3 (stage3_mu on the extracted stage); idle and drive benches with the extracted stage
    * - 21
      - serious
-     - A cascode cannot hold 8 mA in 0.18 V without about eight times the width, and a cascode gate that follows the replica node pinched at start-up.
+     - A cascode cannot hold 8 mA in 0.18 V without about eight times the width (hand calculation), and a cascode gate that follows the replica node pinched at start-up.
      - No cascode. The reference leg follows the outputs' drain voltage instead (a PMOS follower from a diode at vcc), and a replica held 50 mV below vcc was tried and dropped (design notes, section Bias and servo).
      - idle, loop and startup benches at both ends of vcc
    * - 22
@@ -139,7 +139,7 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - LVS of pa_stage3; the planted layout fault that straps the replica emitters to the tail bar
    * - 23
      - moderate
-     - The stage-3 load line is nearly used up. MCR4 loses 1.0 dB already at 46 ohm, and the collector trough near 0.45 V at slow_cold binds before the 1.6 V peak.
+     - The stage-3 load line is nearly used up. MCR4 loses 1.0 dB already at 46 ohm (MCR sizing, design notes on the gain change), and the collector trough near 0.45 V at slow_cold binds before the 1.6 V peak (drive bench waveforms, first landing, schematic).
      - No fix counts on a higher load line.
      - drive bench (gain_change, vce_peak and balun_loss_db) at every corner
    * - 24
