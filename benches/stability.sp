@@ -1,4 +1,4 @@
-pyrstag stage stability, differential and common mode, 1 to 60 GHz
+pyrstag stage stability, differential and common mode, 1 to 150 GHz
 
 * supplies
 vvcc vcc 0 dc {vdd}
@@ -75,12 +75,17 @@ foreach s 1 2 3
 end
 set stages_biased = "$&biased"
 
-ac lin 237 1e9 60e9
+* 0.25 GHz steps, so point 108 is 28 GHz and point 236 is 60 GHz
+ac lin 597 1e9 150e9
 
 * Mode two-ports from the short-circuit currents of the four copies of each
 * stage (d1, d2: differential drive at the bases, then the collectors; c1, c2:
 * the same in common mode), then mu by Edwards-Sinsky
 let mu_min = 1e9
+let mu_min_150 = 1e9
+let mu_min_150_at_ghz = 0
+let mu_min_150_stage = 0
+set worst_mode = none
 let measured = 0
 foreach s 1 2 3
   let dm_z0 = 100
@@ -109,18 +114,31 @@ foreach s 1 2 3
     let s12 = -2*a12/den
     let s21 = -2*a21/den
     let delta = s11*s22 - s12*s21
-    let mu = (1 - mag(s11)^2)/(mag(s22 - delta*conj(s11)) + mag(s12*s21))
-    let mu_low = vecmin(real(mu))
+    let mu = real((1 - mag(s11)^2)/(mag(s22 - delta*conj(s11)) + mag(s12*s21)))
+
+    * least mu to 60 GHz and to 150 GHz, with their frequencies
+    let mu_low = vecmin(mu[0,236])
+    let mu_top = vecmin(mu)
     let at = 0
+    let top_at = 0
     let k = 0
     while k < length(mu)
-      if real(mu[k]) = mu_low
-        let at = real(frequency[k])/1e9
+      if k < 237
+        if mu[k] = mu_low
+          let at = real(frequency[k])/1e9
+        end
+      end
+      if mu[k] = mu_top
+        let top_at = real(frequency[k])/1e9
       end
       let k = k + 1
     end
     let mu_s{$s}_{$mode} = mu_low
     let mu_s{$s}_{$mode}_at_ghz = at
+    let mu150_s{$s}_{$mode} = mu_top
+    let mu150_s{$s}_{$mode}_at_ghz = top_at
+
+    * maximum available or stable gain at 28 GHz
     let s11_28 = s11[108]
     let s22_28 = s22[108]
     let loop_28 = mag(s12[108]*s21[108])
@@ -130,28 +148,44 @@ foreach s 1 2 3
       let gmax = gmax*(kr - sqrt(kr^2 - 1))
     end
     let gmax_s{$s}_{$mode}_28g_db = db(gmax)
-    print mu_s{$s}_{$mode} mu_s{$s}_{$mode}_at_ghz gmax_s{$s}_{$mode}_28g_db
+    print mu_s{$s}_{$mode} mu_s{$s}_{$mode}_at_ghz mu150_s{$s}_{$mode} mu150_s{$s}_{$mode}_at_ghz gmax_s{$s}_{$mode}_28g_db
+
+    * count the figures that are numbers
     if mu_low > -1e9
       if mu_low < 1e9
+        let measured = measured + 1
+      end
+    end
+    if mu_top > -1e9
+      if mu_top < 1e9
         let measured = measured + 1
       end
     end
     if mu_low < mu_min
       let mu_min = mu_low
     end
+    if mu_top < mu_min_150
+      let mu_min_150 = mu_top
+      let mu_min_150_at_ghz = top_at
+      let mu_min_150_stage = $s
+      set worst_mode = $mode
+    end
   end
 end
 
-* Report zero unless all six figures are numbers and every replica sat at
+* Report zero unless all twelve figures are numbers and every replica sat at
 * its nominal current, so that a broken run can never pass.
 if $stages_biased < 3
   echo "stability: a stage is not at its nominal bias"
   let mu_min = 0
+  let mu_min_150 = 0
 end
-if measured < 6
+if measured < 12
   echo "stability: a mu figure is not a number"
   let mu_min = 0
+  let mu_min_150 = 0
 end
-print mu_min
+print mu_min mu_min_150 mu_min_150_at_ghz mu_min_150_stage
+echo "stability: least mu to 150 GHz in stage $&mu_min_150_stage, mode $worst_mode"
 .endc
 .end

@@ -1,4 +1,4 @@
-pyrstag power stage stability, differential and common mode, 1 to 60 GHz
+pyrstag power stage stability, differential and common mode, 1 to 150 GHz
 
 * supplies
 vvcc vcc 0 dc {vdd}
@@ -35,7 +35,8 @@ foreach copy d1 d2 c1 c2
 end
 set copies_biased = "$&biased"
 
-ac lin 237 1e9 60e9
+* 0.25 GHz steps, so point 108 is 28 GHz and point 236 is 60 GHz
+ac lin 597 1e9 150e9
 
 * Mode two-ports from the short-circuit currents of the four copies, then
 * mu by Edwards-Sinsky
@@ -50,6 +51,9 @@ let cm_y21 = -i(v.xf3c1.v2p) - i(v.xf3c1.v2n)
 let cm_y12 = -i(v.xf3c2.v1p) - i(v.xf3c2.v1n)
 let cm_y22 = -i(v.xf3c2.v2p) - i(v.xf3c2.v2n)
 let mu_min = 1e9
+let mu_min_150 = 1e9
+let mu_min_150_at_ghz = 0
+set worst_mode = none
 let measured = 0
 foreach mode dm cm
   let z0 = {$mode}_z0
@@ -63,45 +67,73 @@ foreach mode dm cm
   let s12 = -2*a12/den
   let s21 = -2*a21/den
   let delta = s11*s22 - s12*s21
-  let mu = (1 - mag(s11)^2)/(mag(s22 - delta*conj(s11)) + mag(s12*s21))
-  let mu_low = vecmin(real(mu))
+  let mu = real((1 - mag(s11)^2)/(mag(s22 - delta*conj(s11)) + mag(s12*s21)))
+
+  * least mu to 60 GHz and to 150 GHz, with their frequencies
+  let mu_low = vecmin(mu[0,236])
+  let mu_top = vecmin(mu)
   let at = 0
+  let top_at = 0
   let k = 0
   while k < length(mu)
-    if real(mu[k]) = mu_low
-      let at = real(frequency[k])/1e9
+    if k < 237
+      if mu[k] = mu_low
+        let at = real(frequency[k])/1e9
+      end
+    end
+    if mu[k] = mu_top
+      let top_at = real(frequency[k])/1e9
     end
     let k = k + 1
   end
   let mu_{$mode} = mu_low
   let mu_{$mode}_at_ghz = at
+  let mu150_{$mode} = mu_top
+  let mu150_{$mode}_at_ghz = top_at
+
+  * maximum available or stable gain at 28 GHz
   let gmax = mag(s21[108]/s12[108])
   let kr = (1 - mag(s11[108])^2 - mag(s22[108])^2 + mag(delta[108])^2)/(2*mag(s12[108]*s21[108]))
   if kr > 1
     let gmax = gmax*(kr - sqrt(kr^2 - 1))
   end
   let gmax_{$mode}_28g_db = db(gmax)
-  print mu_{$mode} mu_{$mode}_at_ghz gmax_{$mode}_28g_db
+  print mu_{$mode} mu_{$mode}_at_ghz mu150_{$mode} mu150_{$mode}_at_ghz gmax_{$mode}_28g_db
+
+  * count the figures that are numbers
   if mu_low > -1e9
     if mu_low < 1e9
+      let measured = measured + 1
+    end
+  end
+  if mu_top > -1e9
+    if mu_top < 1e9
       let measured = measured + 1
     end
   end
   if mu_low < mu_min
     let mu_min = mu_low
   end
+  if mu_top < mu_min_150
+    let mu_min_150 = mu_top
+    let mu_min_150_at_ghz = top_at
+    set worst_mode = $mode
+  end
 end
 
-* Report zero unless both figures are numbers and every copy sat at its
+* Report zero unless all four figures are numbers and every copy sat at its
 * nominal current, so that a broken run can never pass.
 if $copies_biased < 4
   echo "stage3_stability: a copy is not at its nominal bias"
   let mu_min = 0
+  let mu_min_150 = 0
 end
-if measured < 2
+if measured < 4
   echo "stage3_stability: a mu figure is not a number"
   let mu_min = 0
+  let mu_min_150 = 0
 end
-print mu_min
+print mu_min mu_min_150 mu_min_150_at_ghz
+echo "stage3_stability: least mu to 150 GHz in mode $worst_mode"
 .endc
 .end
