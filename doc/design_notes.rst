@@ -12,6 +12,21 @@ Common-mode mu below 1
 Common-mode damping that loads the stage ahead
    The 12 ohm stage-3 base shunts held common-mode mu above 1 but took much of stage 2's output (see "Gain change at the 6 dBm drive"). A resistor between the base-shunt and snubber midpoints does nothing, because behind 20 pF and 5 pF neither midpoint swings. Stages 2 and 3 now carry resistive feedback laid out like the neutralization: an rsil from each collector to both bases, the same side and the opposite side, in equal values, behind one cap_cmim at each collector. The differential feedback cancels and leaves a plain shunt of half the branch value at each base and collector, while the common-mode feedback adds and lowers the common-mode gain and input impedance. Stage 3 has 400 ohm branches behind 2 pF with 36 ohm base shunts and a 400 ohm snubber a side. Stage 2 has 800 ohm branches behind 1 pF with 60 ohm base shunts and a 400 ohm snubber a side. The least mu at fast_xcap is 1.046 (stage 2, common mode, 32 GHz), and stage 3 reads 1.061 differential and 1.053 common mode there. Over the five corners the least is 1.037, at slow_hot (stage 2, common mode, 13.5 GHz), all from the stability bench on the schematic. With stage-3 base shunts of 60 and 120 ohm the common-mode mu falls to 1.043 and 1.018 with 400 ohm branches, and to 0.987 and 0.940 with 800 ohm branches.
 
+Stability above the sweep
+   The stability benches first swept 1 to 60 GHz, and the differential mu of every stage was least at the 60 GHz edge, so a crossing above it could not be seen. Both benches now sweep 1 to 150 GHz in the same 0.25 GHz steps. mu_min is still the least over 1 to 60 GHz, which the stage_mu and stage3_mu rows judge, and mu_min_150 is the least over the whole sweep, printed with its frequency, stage and mode. No stage falls below 1 up to 150 GHz at any corner. The least of every stage is differential and lies at 149 to 150 GHz, where mu is still falling slowly, while the common-mode least of stages 1 and 2 stays at its place below 60 GHz. The table gives each stage's least mu to 150 GHz with its frequency in GHz, from ``signoff sim signoff/pyrstag.toml stability --corner C --samples 0`` (schematic stages 1 and 2, extracted pa_stage3).
+
+   =========  ===================  ================  ================  ================
+   Corner     mu_min, 1 to 60 GHz  stage 1 to 150    stage 2 to 150    stage 3 to 150
+   =========  ===================  ================  ================  ================
+   tt         1.039                1.072, 149.75     1.033, 149.75     1.012, 149.75
+   slow_cold  1.039                1.074, 149.75     1.035, 149.5      1.013, 150
+   slow_hot   1.036                1.068, 150        1.034, 149.75     1.012, 150
+   fast_cold  1.041                1.086, 149        1.034, 149.75     1.013, 150
+   fast_xcap  1.028                1.066, 150        1.025, 150        1.008, 150
+   =========  ===================  ================  ================  ================
+
+   The extracted pa_stage3 alone (``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0``) gives the same stage-3 figures within 0.001. A scratch copy of both decks swept to 300 GHz at fast_xcap kept every stage above 1, with the least at 1.005 (stage 3, differential, 297 GHz). The wider sweep raises the CPU time of the whole bench at tt from 21 to 36 s and at slow_hot from 43 to 55 s, and that of the stage-3 bench at tt from 4.7 to 7.0 s.
+
 No operating point at slow_hot in the stability bench
    The bench's own servo had a gain of 1e5 with no bound, put about 800 V on the bases in the first Newton step, and the self-heating model returned NaN. The bench servo is now bounded by tanh between 0.55 and 1.15 V.
 
