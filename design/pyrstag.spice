@@ -10,11 +10,14 @@ xbias iref en trim2 trim1 trim0 rep1 rep2 rep3 ib1 ib2 ib3 en_op enb_op vb1 vb2 
 * signal chain
 xmcr1 rfin b1p b1n vb1 gnd pa_mcr1
 xstage1 b1p b1n c1p c1n vb1 rep1 vcc gnd pa_stage1
-xmcr2 c1p c1n b2p b2n vcc vb2 gnd pa_mcr2
+xmcr2 c1p c1n b2p b2n vcc vb2 gnd ct2 pa_mcr2
 xstage2 b2p b2n c2p c2n vb2 rep2 vcc gnd pa_stage2
-xmcr3 c2p c2n b3p b3n vcc vb3 gnd pa_mcr3
+xmcr3 c2p c2n b3p b3n vcc vb3 gnd ct3 pa_mcr3
 xstage3 b3p b3n c3p c3n vb3 rep3 vcc gnd pa_stage3
 xmcr4 c3p c3n rfout vcc gnd pa_mcr4
+
+* drive detector lifting the stage-2 and stage-3 bases
+xboost c2p c2n ct2 vb2 ct3 vb3 ib3 vddb gnd pa_boost
 
 * wire loads until the blocks are drawn
 * RF nets: about 40 um of top metal between an MCR port and its array

@@ -106,8 +106,8 @@ class Mcr:
 
 
 CELL_PORTS = {1: ["rfin", "outp", "outn", "vbase", "gnd"],
-              2: ["inp", "inn", "outp", "outn", "vcc", "vbase", "gnd"],
-              3: ["inp", "inn", "outp", "outn", "vcc", "vbase", "gnd"],
+              2: ["inp", "inn", "outp", "outn", "vcc", "vbase", "gnd", "ct"],
+              3: ["inp", "inn", "outp", "outn", "vcc", "vbase", "gnd", "ct"],
               4: ["inp", "inn", "rfout", "vcc", "gnd"]}
 RF_PORTS = {"rfin", "outp", "outn", "inp", "inn", "rfout"}
 

@@ -13,6 +13,7 @@ C {devices/opin.sym} 0 90 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} 0 120 0 0 {name=p5 lab=vcc}
 C {devices/ipin.sym} 0 150 0 0 {name=p6 lab=vbase}
 C {devices/iopin.sym} 0 180 0 0 {name=p7 lab=gnd}
+C {devices/iopin.sym} 0 210 0 0 {name=p8 lab=ct}
 C {pa_tf.sym} 240 0 0 0 {name=TF1 l1=\{mcr3_l1\} l2=\{mcr3_l2\} k=\{mcr3_k\}}
 C {devices/lab_pin.sym} 200 -40 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l2 lab=vcc}
