@@ -2,9 +2,9 @@
 
 # Device sizes in um, as in the schematic
 set rbs   {10 10.153}
-set rtail {40 3.287}
+set rtail {72 6.95}
 set rrep  {1 218.593}
-set rrt   {6.667 3.291}
+set rrt   {12 6.95}
 set rdec  {1 114.130}
 set rbshunt {2 9.045}
 set rsnub {2 113.565}
@@ -252,49 +252,65 @@ for {set i 0} {$i < $rows} {incr i} {
     set y [expr {$i * $py}]
     rect p metal7 -3.35 [expr {$y - 2.5}] $xr [expr {$y + 2.5}]
 }
-rect p metal7 [expr {$xc - 1}] -2.5 [expr {$xc + 3}] [expr {($rows - 1) * $py + 2.5}]
-label_on p tail metal7 [expr {$xc}] [expr {$yc - 1}] [expr {$xc + 2}] [expr {$yc + 1}]
 
-# RTAIL lies under the spine, turned so that its 40 um width runs along
-# the bars. Tail head west, gnd head east. The tail stack leaves the top
-# of the head free for the RRT gnd crossing.
+# RTAIL fills the gap from under the CNN plate to the N replica lines,
+# turned so that its 72 um width runs along the bars: the heads need 200
+# contacts for 60 mA at 0.3 mA each. Tail head west, gnd head east, each
+# with its stack straight over the head. Under the CNN plate at the bottom
+# the tail stack keeps to metal2 and metal3, which holds its coupling to
+# basep near 1 fF, and topmetal1 stops short of the N rtail channel.
 set cell [rsil {*}$rtail]
-set rx [expr {$xc + 4}]
-place p $cell $rx $yc 90
 set h [head [lindex $rtail 1]]
 set hw [expr {[lindex $rtail 0] / 2 - 0.1}]
-rect p metal2 [expr {$rx - $h - 2.85}] [expr {$yc - $hw}] [expr {$rx - $h + 0.05}] [expr {$yc + $hw}]
-stack p [expr {$rx - $h - 2.75}] [expr {$yc - $hw}] [expr {$rx - $h - 0.6}] [expr {$yc + 4}] 2 7
-rect p metal2 [expr {$rx + $h - 0.05}] [expr {$yc - $hw}] [expr {$rx + $h + 3.3}] [expr {$yc + $hw}]
-set gx1 [expr {$rx + $h + 0.6}]
-set gx2 [expr {$rx + $h + 3.2}]
-stack p $gx1 [expr {$yc - $hw}] $gx2 [expr {$yc + $hw}] 2 6
+# The gnd stack is narrow and keeps 2.4 um from the N block's base strap,
+# which runs beside it for 57 um: 0.45 um off it added 10 fF from basen
+# to gnd. The top of the head ends 0.27 um short of the N rep line.
+set rx [expr {64.3 - $h}]
+set ty 18.4
+set yb -10.2
+set yt 54.0
+place p $cell $rx $ty 90
+set tx1 [expr {$rx - $h - 0.34}]
+set tx2 [expr {$rx - $h + 1.81}]
+set gx1 [expr {$rx + $h - 0.05}]
+set gx2 [expr {$rx + $h + 1.15}]
+stack p $tx1 [expr {$ty - $hw}] $tx2 [expr {$ty + $hw}] 2 3
+stack p $tx1 -11.0 $tx2 $yt 3 4
+stack p $tx1 $yb $tx2 $yt 4 5
+stack p $gx1 [expr {$ty - $hw}] $gx2 [expr {$ty + $hw}] 2 5
+stack p $gx1 [expr {$ty - $hw}] $gx2 $yt 5 6
 
-# gnd: a topmetal1 plate on the RTAIL gnd head, on down to the gnd bar.
-# The gnd port is here, so that RTAIL and RRT share one reference.
-set gp1 [expr {$gx1 - 0.25}]
-set gp2 [expr {2 * $xc - ($cols - 1) * $px - 2.8}]
-rect p metal6 $gp1 -81.5 $gp2 [expr {$yc + $hw}]
-label_on p gnd metal6 $gp1 [expr {$yc - 1}] $gp2 [expr {$yc + 1}]
-
-# RRT beside RTAIL, turned: rtail head west onto the topmetal1 rtail
-# spine in the gap, gnd head east across RTAIL on metal3 to metal5.
+# RRT beside RTAIL at the block centre, so that both replica halves see
+# the same rtail run. Same length as RTAIL and a sixth of its width, so
+# that their ratio holds at every corner. rtail head west onto the
+# topmetal1 rtail spine, gnd head east across RTAIL on topmetal1.
 set cell [rsil {*}$rrt]
-set ry [expr {$yc + 13}]
-set tx [expr {$rx - $h - 6.6}]
-place p $cell $tx $ry 90
 set hr [head [lindex $rrt 1]]
 set wr [expr {[lindex $rrt 0] / 2 - 0.1}]
-rect p metal2 47.6 [expr {$ry - $wr}] [expr {$tx - $hr + 0.05}] [expr {$ry + $wr}]
-stack p 47.6 [expr {$ry - $wr}] 49.6 [expr {$ry + $wr}] 2 6
-rect p metal2 [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] [expr {$tx + $hr + 0.8}] [expr {$ry + $wr}]
-stack p [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] [expr {$tx + $hr + 0.8}] [expr {$ry + $wr}] 2 3
-foreach k {3 4 5} {
-    rect p metal$k [expr {$tx + $hr - 0.05}] [expr {$ry - $wr}] $gx2 [expr {$ry + $wr}]
-}
-foreach k {3 4} {
-    rect p via$k [expr {$gx1 + 0.1}] [expr {$ry - $wr + 0.1}] [expr {$gx2 - 0.1}] [expr {$ry + $wr - 0.1}]
-}
+set ry $yc
+set rrx [expr {48.0 + $hr}]
+place p $cell $rrx $ry 90
+stack p [expr {$rrx - $hr - 0.34}] [expr {$ry - $wr}] [expr {$rrx - $hr + 1.66}] [expr {$ry + $wr}] 2 6
+stack p [expr {$rrx + $hr - 0.05}] [expr {$ry - $wr}] [expr {$rrx + $hr + 1.45}] [expr {$ry + $wr}] 2 6
+
+# gnd: a topmetal1 plate on the RTAIL gnd head, on down to the gnd bar,
+# with the RRT crossing. The gnd port is here, so that RTAIL and RRT
+# share one reference.
+set gp1 [expr {$tx2 + 0.25 + 1.65}]
+set gp2 [expr {2 * $xc - ($cols - 1) * $px - 2.8}]
+rect p metal6 $gp1 -89.75 $gp2 [expr {$yt + 0.25}]
+label_on p gnd metal6 $gp1 [expr {$yc - 1}] $gp2 [expr {$yc + 1}]
+rect p metal6 [expr {$rrx + $hr - 0.3}] [expr {$ry - $wr - 0.25}] $gp2 [expr {$ry + $wr + 0.25}]
+
+# The tail stack leaves a gap in its topmetal1 for the RRT gnd crossing.
+# Under the gap the head's current runs along metal2 to metal5, and the
+# spine carries the stripes' current past it.
+set gap1 [expr {$ry - $wr - 0.25 - 1.65 - 0.25}]
+set gap2 [expr {$ry + $wr + 0.25 + 1.65 + 0.25}]
+stack p $tx1 $yb $tx2 $gap1 5 7
+stack p $tx1 $gap2 $tx2 $yt 5 7
+rect p metal7 [expr {$tx1 - 0.9}] $yb [expr {$tx2 + 0.9}] $yt
+label_on p tail metal7 $tx1 [expr {$yc - 1}] $tx2 [expr {$yc + 1}]
 
 # Cross-coupled capacitors in the gap, one at each end: CNN joins the
 # P base bus to the N collector bus, and CNP is its turned copy.
@@ -362,9 +378,10 @@ label_on p rep metal3 46.5 -60 47.1 -59
 rect p metal6 44.0 [expr {$ybot - 6.9}] 48.0 [expr {2 * $yc - $ybot + 6.9}]
 label_on p rtail metal6 44.5 [expr {$yc - 1}] 47.5 [expr {$yc + 1}]
 
-# gnd bar and the substrate tie under it
+# gnd bar and the substrate tie under it. The plate meets the bar on 18
+# topvia2 cuts over RDEC, because 4 under the bar alone allow only 40 mA.
 rect p metal7 -137 -82 [expr {$gp2 - 0.5}] -76
-stack p [expr {$gp1 + 0.25}] -81.5 [expr {$gp2 - 0.5}] -76.5 6 7
+stack p [expr {$gp1 + 0.25}] -89.5 [expr {$gp2 - 0.5}] -76.5 6 7
 rect p psubdiff 2.0 -85.2 28 -83.8
 rect p psubdiffcont 2.2 -85.0 27.8 -84.0
 rect p metal1 2.0 -85.2 28 -81.5

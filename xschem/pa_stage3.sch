@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 520 -570 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -600 0 0 {name=l32 sig_type=std_logic lab=gnd}
 T {QP, QN: 48 units a side, 24 mA a side at 500 uA a unit} 240 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 700 -600 0 0 {name=RTAIL
-w=40e-6
-l=3.287e-6
+w=72e-6
+l=6.95e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -62,7 +62,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 700 -630 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 700 -570 0 0 {name=l36 sig_type=std_logic lab=gnd}
-T {RTAIL: 0.8 ohm, 38 mV at 48 mA, degenerates DC and common mode only} 730 -640 0 0 0.2 0.2 {}
+T {RTAIL: 0.8 ohm, 38 mV at 48 mA, degenerates DC and common mode only; 72 um wide for 0.3 mA a head contact at 60 mA} 730 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -350 0 0 {name=QR[15:0]
 model=npn13G2
 spiceprefix=X
@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 200 -380 0 0 {name=l45 sig_type=std_logic lab=vbase}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l46 sig_type=std_logic lab=rbase}
 T {RREP: 1524 ohm = (250 ohm R_ct + RBSP/2) x 96/16, same base drop as the main arrays} -100 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 500 -350 0 0 {name=RRT
-w=6.667e-6
-l=3.291e-6
+w=12e-6
+l=6.95e-6
 model=rsil
 body=gnd
 spiceprefix=X
@@ -93,7 +93,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l49 sig_type=std_logic lab=rtail}
 C {devices/lab_pin.sym} 500 -320 0 0 {name=l50 sig_type=std_logic lab=gnd}
-T {RRT: 4.8 ohm = RTAIL x 96/16, same emitter drop} 530 -390 0 0 0.2 0.2 {}
+T {RRT: 4.8 ohm = RTAIL x 96/16, same emitter drop; same length, a sixth of the width} 530 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 700 -350 0 0 {name=RDEC
 w=1e-6
 l=114.130e-6
