@@ -213,6 +213,13 @@ proc block {side} {
             # strap carries two columns' current, 8 mA or more, against
             # 2 mA/um in each of metal3 to metal5.
             strap $side [expr {$x - $sx * $co}] [expr {$x - $sx * $ci}] $y0 [expr {$ytop + 11}] 5
+            # a shared strap widens to 3 um from the top unit up, where it
+            # carries 16 units' current, 10 mA at a stage current of 60 mA
+            set cn [expr {$j - $sx}]
+            if {$cn >= 0 && $cn < $cols && $cn != $repcol} {
+                strap $side [expr {$x - $sx * $cm - 1.5}] [expr {$x - $sx * $cm + 1.5}] \
+                    [expr {($rows - 1) * $py + 1.6}] [expr {$ytop + 11}] 5
+            }
             stack $side [expr {$x - $sx * $cm - 1.5}] [expr {$ytop + 5}] \
                 [expr {$x - $sx * $cm + 1.5}] [expr {$ytop + 11}] 4 7
             strap $side [expr {$x + $sx * $bi}] [expr {$x + $sx * $bo}] [expr {$ybot - 15}] $y1
