@@ -444,14 +444,14 @@ pa_stage3 is drawn by layout/pa_stage3.tcl, a Magic script that ``make layout`` 
 =================  ======================================================================
 Net                Drawn as
 =================  ======================================================================
-outp, outn         1.6 um metal3/4 collector straps to a topmetal2 bus, 8 by 57 um
+outp, outn         1.6 um metal3 to metal5 collector straps, shared ones 3 um above the top row, to a topmetal2 bus, 8 by 57 um
 basep, basen       0.8 um metal3/4 base straps to a topmetal2 bus on the opposite side
 fbp, fbn           bottom plate of CFP (CFN), a metal5 feed to the corner of the feedback arms
 tail               topmetal2 stripe on every row across both blocks, joined by a spine over RTAIL
 rtail              topmetal1 down each replica column, along the channel to a spine beside RRT
 rep, rbase         metal2 channels beside the blocks and a metal3 bundle in the gap
 cmid               topmetal2 from the far heads of RSP and RSN to CCM
-gnd                topmetal1 plate on the RTAIL and RRT gnd heads, on down to a topmetal2 bar
+gnd                topmetal1 plate on the RTAIL gnd head, with a topmetal1 crossing from RRT, on down to a topmetal2 bar
 =================  ======================================================================
 
 Common-mode feedback
@@ -459,38 +459,38 @@ Common-mode feedback
 
    The snubbers are 113.565 um long as well and are turned to lie along the block. RSP leaves the west end of the P collector bus on a topmetal2 lead and runs along the top above RFPN, and RSN leaves the east end of the N collector bus on the turned copy of that lead and runs east below the N block. Both far heads join CCM on topmetal2. The feedback columns take the room beside the blocks, so CBM moved 40 um further west, CCM 50 um and CDEC 60 um further east, and the cell grew from 442.5 to 542.5 um in width.
 
-The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS in 27 s, with 54 s of CPU time). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
+The drawn stage passes the kit's DRC deck and matches its schematic, and the extracted stage meets stage3_mu at every corner (stability bench on pa_stage3 alone, ``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS in 39 s, with 86 s of CPU time). The schematic columns come from the same bench with ``signoff sim signoff/pyrstag_stage3.toml stability --corner C --samples 0 --schematic``. Every mu figure below is the least of the differential and common-mode mu, which is differential and at 60 GHz at every corner for the extracted stage.
 
 =========  =============  =============  =========================  =========================
 Corner     mu, extracted  mu, schematic  gmax_dm 28 GHz, extracted  gmax_dm 28 GHz, schematic
 =========  =============  =============  =========================  =========================
 tt         1.039          1.072          27.0 dB                    29.3 dB
 slow_cold  1.039          1.067          26.9 dB                    29.0 dB
-slow_hot   1.036          1.081          21.5 dB                    23.7 dB
+slow_hot   1.036          1.082          21.5 dB                    23.7 dB
 fast_cold  1.041          1.059          32.5 dB                    34.6 dB
-fast_xcap  1.028          1.054          35.9 dB                    37.9 dB
+fast_xcap  1.027          1.054          35.9 dB                    37.9 dB
 =========  =============  =============  =========================  =========================
 
-The extraction (Magic, capacitance only, the netlist that the run above simulates, also written alone by ``signoff extract signoff/pyrstag_stage3.toml pa_stage3``) adds the wiring capacitances below, each the sum over the capacitors between the two nets in build/extracted/pa_stage3.spice. The P side loses part of its base capacitance to gnd to rbase and rtail, because the replica bundle in the gap runs along the P base bus and the N side has no copy of it. The sum of the base's capacitance to gnd, rbase and rtail is 80.6 fF on the P side and 81.0 fF on the N side.
+The extraction (Magic, capacitance only, the netlist that the run above simulates, also written alone by ``signoff extract signoff/pyrstag_stage3.toml pa_stage3``) adds the wiring capacitances below, each the sum over the capacitors between the two nets in build/extracted/pa_stage3.spice. The P side loses part of its base capacitance to gnd to rbase and rtail, because the replica bundle in the gap runs along the P base bus and the N side has no copy of it. The sum of the base's capacitance to gnd, rbase and rtail is 80.4 fF on the P side and 81.2 fF on the N side.
 
 =====================================  ========  ========
 Wiring capacitance                     P side    N side
 =====================================  ========  ========
 collector to own base                  3.17 fF   3.17 fF
 collector to opposite base             1.12 fF   1.10 fF
-collector to tail                      48.6 fF   48.6 fF
-base to tail                           33.6 fF   33.4 fF
-collector to gnd                       75.1 fF   77.3 fF
-base to gnd                            67.7 fF   71.3 fF
+collector to tail                      48.9 fF   49.4 fF
+base to tail                           34.4 fF   33.4 fF
+collector to gnd                       75.3 fF   77.3 fF
+base to gnd                            67.4 fF   71.5 fF
 base to rbase                          8.14 fF   6.35 fF
 collector to rep                       10.9 fF   10.9 fF
 fbp, fbn to gnd                        20.1 fF   20.2 fF
-fbp, fbn to own collector (wiring)     3.52 fF   3.52 fF
+fbp, fbn to own collector (wiring)     3.53 fF   3.53 fF
 =====================================  ========  ========
 
 The feedback arms differ only in what couples to their resistor bodies. RFPN sees 0.48 fF from fbp, mostly from the bottom plate of CFP 2.1 um below it, and 0.31 fF from outp, where the RSP lead crosses it. RFPP sees 0.24 fF from fbp and none from outp, and each arm sees 0.24 fF from its own base. The extracted netlist keeps each rsil body as a floating node, so these couplings reach the circuit only in series with the body's 30 fF to gnd. On silicon the difference of about 0.55 fF is spread along a 400 ohm arm, 0.1 mS at 28 GHz against the branch's 2.5 mS, and only part of it bypasses the arm. You can widen the gap between CFP and RFPN by lengthening the corner's reach, which costs 2 um of base strap on each arm for every um of gap.
 
-Against the schematic the extraction lowers the least mu by 0.018 to 0.045 and gmax_dm at 28 GHz by 2.0 to 2.3 dB. Every bench of the whole amplifier now simulates this extracted stage, the top level carries no stage-3 wire-load estimates, and the MCRs are sized from the extracted stage's Y parameters (``make mcr``). The extracted stage presents 125 fF and 35.5 ohm at each input and 239 fF and 123 ohm at each output (parallel equivalents at 28.5 and 27 GHz, stage Y deck), against 108 fF and 41.4 ohm at the input and 158 fF and 128 ohm at the output for the schematic cell, whose MCR4 lost 0.92 to 1.01 dB. The output MCR with its balun therefore loses 1.23 to 1.42 dB in band (drive bench, balun_loss_db, five corners), more than the 1 dB that the plan allows it, and stage 3 swings 0.92 of its bias at the 6 dBm drive (sizing prediction). The least S21 is 20.14 dB (slow_hot) and gain_delta_db reads -0.89 to -1.70 dB (one `signoff run signoff/pyrstag.toml`, schematic with the extracted power stage).
+Against the schematic the extraction lowers the least mu by 0.018 to 0.046 and gmax_dm at 28 GHz by 2.0 to 2.3 dB. Every bench of the whole amplifier now simulates this extracted stage, the top level carries no stage-3 wire-load estimates, and the MCRs are sized from the extracted stage's Y parameters (``make mcr``). The extracted stage presents 125 fF and 35.5 ohm at each input and 239 fF and 123 ohm at each output (parallel equivalents at 28.5 and 27 GHz, stage Y deck), against 108 fF and 41.4 ohm at the input and 158 fF and 128 ohm at the output for the schematic cell, whose MCR4 lost 0.92 to 1.01 dB. The output MCR with its balun therefore loses 1.23 to 1.42 dB in band (drive bench, balun_loss_db, five corners), more than the 1 dB that the plan allows it, and stage 3 swings 0.92 of its bias at the 6 dBm drive (sizing prediction). The least S21 is 20.14 dB (slow_hot) and gain_delta_db reads -0.89 to -1.70 dB (one `signoff run signoff/pyrstag.toml`, schematic with the extracted power stage).
 
 What the extraction leaves out
    Magic extracts capacitance only. The estimates below take the kit's typical sheet resistances (88 mOhm/sq for metal2 to metal5, 18 for topmetal1, 11 for topmetal2), 9 Ohm a cut for via1 to via4, 2.2 Ohm for topvia1 and 1.1 Ohm for topvia2, and lumped partial inductances of the straps and bars.
@@ -546,6 +546,191 @@ Topvia2 stacks narrower than 1.9 um
 
 Snubber stacks against the resistor heads
    The first drawing of the long snubbers put the via stack 0.3 um beyond the far head of each, and the kit's deck found four M2.b notches between stack and head. The RSP stack also came 1.5 um from the topmetal1 of the bmid stack above it (TM1.b, 1.64 um). The stacks now start 1 um beyond the heads, and RSP lies 1 um lower.
+
+Resistor heads and straps at the driven current
+   RTAIL was 40 um wide, with 117 contacts and 97 via1 cuts on each head, and RRT 6.667 um wide, with 19 and 16. At idle a contact carried 0.41 mA on RTAIL and 0.42 mA on RRT, and a via1 cut 0.49 and 0.50 mA, against the 0.3 mA and 0.4 mA that the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum Current Densities) allows. The stage current rises from 48 mA at idle to 56 to 60 mA at the 6 dBm drive, while RRT keeps the replica's 8 mA. A head has the kit cell's single row of cuts, so only the width can raise the count, and every figure below is checked at 60 mA.
+
+   RTAIL is now 72 by 6.95 um and RRT 12 by 6.95 um. With the same length and a sixth of the width, the two keep their ratio at every corner, because the head resistance and the body scale alike. The kit's model gives 0.8005 and 4.7975 ohm at tt (one operating point of a scratch deck), a ratio of 5.99, against 0.8000 and 4.7952 ohm before. RTAIL fills the gap from under CNN up to 0.27 um below the N rep line. Each head has its via stack straight over it. Under the bottom plate of CNN the tail stack keeps to metal2 and metal3, and its topmetal1 stops 1.74 um short of the N rtail channel. RRT lies west of RTAIL at the centre of the blocks, so both replica halves see the same run of rtail, and its gnd head crosses RTAIL on a 12.3 um topmetal1 strap into the gnd plate. The tail stack leaves a 16 um gap in its topmetal1 and topvias under that crossing. There the head's current runs along metal2 to metal5, and the 3.95 um topmetal2 spine carries the current of the two stripes above the gap. The plate meets the gnd bar on 18 topvia2 cuts, against 4 before, which allowed only 40 mA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - No.
+        - Change
+        - Effect (``signoff extract signoff/pyrstag_stage3.toml pa_stage3``)
+      * - 1
+        - gnd stack 2.6 um wide, 0.45 um from the N block's base strap over 57 um; tail stack up to metal4 under CNN
+        - basen to gnd 81.6 fF against 71.3 fF, basep to tail 34.9 fF against 33.6 fF
+      * - 2
+        - gnd stack 1.2 um wide, 2.4 um from that strap; tail stack up to metal3 under CNN
+        - basen to gnd 71.5 fF, basep to tail 34.4 fF; the base capacitance of the two sides, tail included, differs by 0.2 fF as before
+
+   Attempt 2 is kept. The shared collector straps carried 16 units' current on 1.6 um at their top end, 8 mA at idle, 9.3 mA at 56 mA and 10 mA at 60 mA, which is 1.67, 1.94 and 2.08 mA/um in each of metal3 to metal5. Each shared strap now widens to 3 um from the top unit's collector via up to the stack onto the bus. There the emitter straps of both columns stay 0.95 um away, and inside the block a strap carries at most 14 units' current. The wider ends add 0.55 fF to each collector (0.3 fF to tail, 0.2 fF to gnd, extraction with and without them). With the redrawn resistors as well, the sum of the capacitors on outp rises from 146.5 to 147.1 fF and on outn from 147.2 to 148.0 fF. A topmetal1 layer on the strap does not fit, because the emitter pads of the two columns leave 4.46 um between them, less than a 1.64 um line with 1.64 um on each side. The outer strap and the strap beside the replica column carry one column, 5 mA at 60 mA.
+
+   The cuts were counted in build/layout/pa_stage3.gds (``make layout``) with KLayout's Python module, each cut whose centre lies in the element's outline, by a counting script that is not part of the repository. The P side is counted, and the N side is its turned copy. The currents take every head's current as spread evenly over its contacts and a stack's current as shared evenly by its layers, and they take the gnd current out through the gnd bar. A main unit carries 0.5 mA at idle and 0.625 mA at 60 mA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Element
+        - Count or width
+        - Idle (48 mA)
+        - Driven (60 mA)
+        - Limit
+      * - RTAIL contacts, each head
+        - 211
+        - 0.23 mA
+        - 0.28 mA
+        - 0.3 mA
+      * - RTAIL via1 (kit cell), each head
+        - 175
+        - 0.27 mA
+        - 0.34 mA
+        - 0.4 mA
+      * - tail stack via2, via3, via4
+        - 596, 540, 532
+        - 0.09 mA
+        - 0.11 mA
+        - 0.4 mA
+      * - tail stack topvia1, topvia2
+        - 114, 23
+        - 0.42, 2.1 mA
+        - 0.53, 2.6 mA
+        - 1.4, 10 mA
+      * - tail stack metal2 to metal5 under the topmetal1 gap, each way
+        - 4 x 2.15 um
+        - 0.62 mA/um
+        - 0.78 mA/um
+        - 2 mA/um
+      * - tail stack metal2 and metal3 under CNN
+        - 2 x 2.15 um
+        - 1.0 mA/um
+        - 1.26 mA/um
+        - 2 mA/um
+      * - tail spine past the gap, topmetal2
+        - 3.95 um
+        - 1.5 mA/um
+        - 1.9 mA/um
+        - 16 mA/um
+      * - tail stripe, topmetal2, each side of the gap
+        - 5 um
+        - 0.6 mA/um
+        - 0.75 mA/um
+        - 16 mA/um
+      * - main unit emitter: via1 (kit cell), via2, via3, via4
+        - 8, 12, 30, 30
+        - at most 0.06 mA
+        - at most 0.08 mA
+        - 0.4 mA
+      * - main unit emitter: topvia1, topvia2
+        - 8, 2
+        - 0.06, 0.25 mA
+        - 0.08, 0.31 mA
+        - 1.4, 10 mA
+      * - RTAIL gnd stack via2 to via4, topvia1
+        - 350 each, 85
+        - 0.14, 0.56 mA
+        - 0.17, 0.71 mA
+        - 0.4, 1.4 mA
+      * - RRT contacts, each head (8 mA)
+        - 35
+        - 0.23 mA
+        - 0.23 mA
+        - 0.3 mA
+      * - RRT via1 (kit cell), each head
+        - 29
+        - 0.28 mA
+        - 0.28 mA
+        - 0.4 mA
+      * - RRT rtail stack via2 to via4, topvia1
+        - 96 each, 28
+        - 0.08, 0.29 mA
+        - 0.08, 0.29 mA
+        - 0.4, 1.4 mA
+      * - RRT gnd stack via2 to via4, topvia1
+        - 84 each, 14
+        - 0.10, 0.57 mA
+        - 0.10, 0.57 mA
+        - 0.4, 1.4 mA
+      * - RRT gnd crossing, topmetal1
+        - 12.3 um
+        - 0.65 mA/um
+        - 0.65 mA/um
+        - 15 mA/um
+      * - rtail spine, topmetal1, each half
+        - 4 um
+        - 1.0 mA/um
+        - 1.0 mA/um
+        - 15 mA/um
+      * - gnd plate, topmetal1 (RTAIL and RRT)
+        - 7.15 um
+        - 7.8 mA/um
+        - 9.5 mA/um
+        - 15 mA/um
+      * - gnd plate to gnd bar, topvia2
+        - 18
+        - 3.1 mA
+        - 3.8 mA
+        - 10 mA
+      * - gnd bar, topmetal2
+        - 6 um
+        - 9.3 mA/um
+        - 11.3 mA/um
+        - 16 mA/um
+      * - shared collector strap in the block, metal3 to metal5, each
+        - 1.6 um
+        - 1.46 mA/um
+        - 1.82 mA/um
+        - 2 mA/um
+      * - shared collector strap above the top row, metal3 to metal5, each
+        - 3.0 um
+        - 0.89 mA/um
+        - 1.11 mA/um
+        - 2 mA/um
+      * - outer collector strap, metal3 to metal5, each
+        - 1.6 um
+        - 0.83 mA/um
+        - 1.04 mA/um
+        - 2 mA/um
+      * - collector strap end to the bus: via3, via4
+        - 78, 78
+        - 0.10 mA
+        - 0.13 mA
+        - 0.4 mA
+      * - collector strap end to the bus: topvia1, topvia2
+        - 21, 2
+        - 0.38, 4.0 mA
+        - 0.48, 5.0 mA
+        - 1.4, 10 mA
+      * - replica collector strap, metal3 and metal4, each
+        - 1.0 um
+        - 2.0 mA/um
+        - 2.0 mA/um
+        - 2 mA/um
+      * - replica strap to the rep channel, via2
+        - 4
+        - 1.0 mA
+        - 1.0 mA
+        - 0.4 mA
+      * - rep channel, metal2
+        - 1.0 um
+        - 4.0 mA/um
+        - 4.0 mA/um
+        - 2 mA/um
+      * - rep channel to the bundle, via2
+        - 2
+        - 2.0 mA
+        - 2.0 mA
+        - 0.4 mA
+      * - rep bundle, metal3
+        - 0.6 um
+        - 6.7 to 13 mA/um
+        - 6.7 to 13 mA/um
+        - 2 mA/um
+
+   The replica's collector path is open. Its 8 mA enters at the rep pin on the metal3 bundle, so the bundle carries both sides' current below the P channel and one side's above it, and every row from the replica strap onwards is over its limit or at it. The path needs wider rep channels and bundle, more metal layers on them and more via2 cuts at both ends of each channel, which the floorplan of the gap and the channels must make room for.
+
+   The extracted stage was run again (``signoff run signoff/pyrstag_stage3.toml``, SIGNOFF PASS, tables above). The emitter drop estimates under "What the extraction leaves out" come from the earlier RTAIL and RRT and were not worked out again. A fresh MCR sizing from this extraction (``make mcr-check``) moves MCR4's C1 from 8.9 to 9.6 fF (mcr4_c1_side from 2.385 to 2.48 um), beyond the 1% that the check allows, and the stage's output capacitance from 239.3 to 239.6 fF. design/mcr_values.spice and the figures of the whole amplifier were not made again from it.
 
 Real-number model
 -----------------
