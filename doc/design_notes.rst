@@ -246,6 +246,41 @@ With the drawn power stage
 
    Three recorded attempts after the first landing (17 to 19, and four more, 20 to 23) did not reach 1 dB, so the row stays open with its best figure: -0.74 dB at fast_cold and -1.43 dB at slow_hot on the schematic cell (attempt 18), and -1.69 dB at slow_hot with the drawn stage. The analysis above gives the reason. Stage 3 alone compresses by about 0.5 dB at its class-A bias and load line, the drivers add 0.5 to 0.6 dB at slow_hot where their gain falls, and more driver or stage-3 current does not fit under the 85 mW DC power limit. A stage-3 layout with less collector capacitance, or a class-AB stage 3, would be the next steps.
 
+Adaptive bias
+-------------
+
+Mismatch split
+   The idle bench was run with 30 mismatch samples at tt and at slow_hot, at both ends of vcc, on the schematic with the extracted power stage (``signoff sim signoff/pyrstag.toml idle --corner tt --samples 30 --at vdd=0.855``, and likewise for slow_hot and 0.945 V). A scratch copy of each sample's deck was then run again with ``ngspice -b run.sp`` and the same seed, with the mismatch of one device group alone. The other groups took their corner sections without mismatch. The table gives the mean and the sigma of icq_error_pct over the 30 samples, with i3_ma in parentheses, and the root sum of squares of the three groups' sigmas.
+
+   =================  ====================  ====================  ====================  ====================  =============
+   Case               All mismatch          HBT only              MOS only              rsil and cap_cmim     Root sum of
+                                                                                        only                  squares
+   =================  ====================  ====================  ====================  ====================  =============
+   tt, 0.855 V        -0.11 +- 1.32 %       -0.14 +- 1.09 %       -0.15 +- 0.67 %       -0.28 +- 0.12 %       1.29 %
+                      (47.95 +- 0.64 mA)    (47.94 +- 0.53 mA)    (47.93 +- 0.32 mA)    (47.87 +- 0.06 mA)
+   tt, 0.945 V        -0.47 +- 1.35 %       -0.53 +- 1.09 %       -0.54 +- 0.70 %       -0.67 +- 0.12 %       1.30 %
+                      (47.77 +- 0.65 mA)    (47.75 +- 0.52 mA)    (47.74 +- 0.34 mA)    (47.68 +- 0.06 mA)
+   slow_hot, 0.855 V  -0.60 +- 1.11 %       -0.63 +- 0.88 %       -0.63 +- 0.60 %       -0.77 +- 0.13 %       1.07 %
+                      (47.71 +- 0.53 mA)    (47.70 +- 0.42 mA)    (47.70 +- 0.29 mA)    (47.63 +- 0.06 mA)
+   slow_hot, 0.945 V  -0.05 +- 1.17 %       -0.11 +- 0.88 %       -0.10 +- 0.67 %       -0.24 +- 0.13 %       1.11 %
+                      (47.97 +- 0.56 mA)    (47.95 +- 0.42 mA)    (47.95 +- 0.32 mA)    (47.88 +- 0.06 mA)
+   =================  ====================  ====================  ====================  ====================  =============
+
+   The sum of the three groups' variances is 5 to 10% below the variance with all mismatch, which is inside the scatter of 30 samples. The HBT area mismatch gives 62 to 72% of the variance and the MOS of the bias reference and the servos 27 to 36%. The resistors and capacitors give about 1%. Note that the split holds only for the variances. With one group's mismatch off, the same seed hands different draws to the remaining devices, so a sample of a group alone does not correlate with the same sample under all mismatch (correlation within 0.03 of zero for the HBT group).
+
+Electro-thermal loop gain
+   The loop gain of one stage-3 unit is Ic Vce Rth (dVbe/dT) / Vt, with dVbe/dT taken at constant Ic and Vt at the junction temperature. Ic and Vce are those of one N-side main unit (X27 of the extracted stage) in a scratch copy of the idle deck without mismatch, averaged from 100 to 200 ns (``ngspice -b run.sp``, schematic with the extracted power stage). The fast_cold copy is the slow_hot deck with fast_cold's model sections, temperature and supplies. Rth is the kit's model card value for npn13G2, rth = selft 3.26e3 (4/Nx)^0.9 K/W, or 11.35 kK/W for Nx = 1. The card gives rth no temperature term. The unit's thermal node in the same runs reads 4.84 K at tt and 4.52 K at slow_hot, which is this Rth times the unit's dissipation at both temperatures. dVbe/dT comes from two operating points of one npn13G2 (Nx = 1, self-heating off) with the bench's Ic forced into its collector and its Vce held, at the junction temperature plus and minus 1 K. With self-heating on and the ambient moved instead, it differs by less than 0.3%.
+
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+   Corner                     Ic        Vce       Rth           Tj       dVbe/dT      Vt        Loop gain
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+   tt, 27 C, 0.9 V            0.497 mA  0.856 V   11.35 kK/W    31.8 C   -0.839 mV/K  26.28 mV  0.154
+   slow_hot, 85 C, 0.855 V    0.496 mA  0.799 V   11.35 kK/W    89.5 C   -0.863 mV/K  31.25 mV  0.124
+   fast_cold, -40 C, 0.945 V  0.499 mA  0.912 V   11.35 kK/W    -34.8 C  -0.792 mV/K  20.54 mV  0.199
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+
+   The loop gain stays well below 1 at every corner run, and it is highest at the cold corner, where Vt is lowest and Vce highest. The tail and base feed resistors are shared by the 48 units of a side, so they do not ballast one unit against its neighbours. The kit's model has no thermal coupling between instances, so these figures cover a unit's own heating alone.
+
 Bias and servo
 --------------
 
