@@ -17,7 +17,7 @@ xstage3 b3p b3n c3p c3n vb3 rep3 vcc gnd pa_stage3
 xmcr4 c3p c3n rfout vcc gnd pa_mcr4
 
 * drive detector lifting the stage-2 and stage-3 bases
-xboost c2p c2n ct2 vb2 ct3 vb3 ib3 vddb gnd pa_boost
+xboost c2p c2n ct2 ct3 ib3 vddb gnd pa_boost
 
 * wire loads until the blocks are drawn
 * RF nets: about 40 um of top metal between an MCR port and its array
