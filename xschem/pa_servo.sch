@@ -17,6 +17,7 @@ C {ipin.sym} 960 -160 0 0 {name=p9 lab=pre}
 T {Two-stage Miller op-amp with split-tail degeneration and dead-zone slew boost.} 0 -420 0 0 0.3 0.3 {}
 T {en low: x and y to vddb, bias line to gnd; the output then sources nothing.} 0 -460 0 0 0.3 0.3 {}
 T {pre high (replica pre-bias): the degeneration is shorted, so x reaches its operating point before the hand-over and the Miller capacitor does not kick the base line.} 0 -500 0 0 0.3 0.3 {}
+T {pre high and en high: x is clamped near the output PMOS's operating point, so the output stage already conducts when the replica switches open, whichever side of vcc the base line sits.} 0 -540 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 70 120 50 {lab=ib}
 C {lab_pin.sym} 120 50 0 0 {name=l1 sig_type=std_logic lab=ib}
@@ -225,3 +226,83 @@ C {lab_pin.sym} 2220 790 0 0 {name=l81 sig_type=std_logic lab=sn}
 N 2220 740 2240 740 {lab=gnd}
 C {lab_pin.sym} 2240 740 0 0 {name=l82 sig_type=std_logic lab=gnd}
 T {degeneration bypass during pre-bias, about 1k: the input pair integrates the small pre-bias error 50 times faster} 2140 810 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1060 0 0 {name=MKA l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 1030 120 1010 {lab=vddb}
+C {lab_pin.sym} 120 1010 0 0 {name=l83 sig_type=std_logic lab=vddb}
+N 80 1060 60 1060 {lab=k1}
+C {lab_pin.sym} 60 1060 0 1 {name=l84 sig_type=std_logic lab=k1}
+N 120 1090 120 1110 {lab=k1}
+C {lab_pin.sym} 120 1110 0 0 {name=l85 sig_type=std_logic lab=k1}
+N 120 1060 140 1060 {lab=vddb}
+C {lab_pin.sym} 140 1060 0 0 {name=l86 sig_type=std_logic lab=vddb}
+T {clamp reference diode, 1/48 of the output PMOS: about 150 uA in M5 when clamped} 40 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1060 0 0 {name=MKB l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 540 1030 540 1010 {lab=k1}
+C {lab_pin.sym} 540 1010 0 0 {name=l87 sig_type=std_logic lab=k1}
+N 500 1060 480 1060 {lab=vg}
+C {lab_pin.sym} 480 1060 0 1 {name=l88 sig_type=std_logic lab=vg}
+N 540 1090 540 1110 {lab=vg}
+C {lab_pin.sym} 540 1110 0 0 {name=l89 sig_type=std_logic lab=vg}
+N 540 1060 560 1060 {lab=vddb}
+C {lab_pin.sym} 560 1060 0 0 {name=l90 sig_type=std_logic lab=vddb}
+T {level shift, cancels the Vsg of the clamp device} 460 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1060 0 0 {name=MKS l=4u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 960 1030 960 1010 {lab=vg}
+C {lab_pin.sym} 960 1010 0 0 {name=l91 sig_type=std_logic lab=vg}
+N 920 1060 900 1060 {lab=ib}
+C {lab_pin.sym} 900 1060 0 1 {name=l92 sig_type=std_logic lab=ib}
+N 960 1090 960 1110 {lab=ks}
+C {lab_pin.sym} 960 1110 0 0 {name=l93 sig_type=std_logic lab=ks}
+N 960 1060 980 1060 {lab=gnd}
+C {lab_pin.sym} 980 1060 0 0 {name=l94 sig_type=std_logic lab=gnd}
+T {clamp reference, 3.5 uA} 880 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1060 0 0 {name=MKE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1380 1030 1380 1010 {lab=ks}
+C {lab_pin.sym} 1380 1010 0 0 {name=l95 sig_type=std_logic lab=ks}
+N 1340 1060 1320 1060 {lab=pre}
+C {lab_pin.sym} 1320 1060 0 1 {name=l96 sig_type=std_logic lab=pre}
+N 1380 1090 1380 1110 {lab=gnd}
+C {lab_pin.sym} 1380 1110 0 0 {name=l97 sig_type=std_logic lab=gnd}
+N 1380 1060 1400 1060 {lab=gnd}
+C {lab_pin.sym} 1400 1060 0 0 {name=l98 sig_type=std_logic lab=gnd}
+T {clamp reference on while pre is high} 1300 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1060 0 0 {name=MKU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1800 1030 1800 1010 {lab=vddb}
+C {lab_pin.sym} 1800 1010 0 0 {name=l99 sig_type=std_logic lab=vddb}
+N 1760 1060 1740 1060 {lab=pre}
+C {lab_pin.sym} 1740 1060 0 1 {name=l100 sig_type=std_logic lab=pre}
+N 1800 1090 1800 1110 {lab=vg}
+C {lab_pin.sym} 1800 1110 0 0 {name=l101 sig_type=std_logic lab=vg}
+N 1800 1060 1820 1060 {lab=vddb}
+C {lab_pin.sym} 1820 1060 0 0 {name=l102 sig_type=std_logic lab=vddb}
+T {clamp off once pre falls} 1720 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1060 0 0 {name=MKU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2220 1030 2220 1010 {lab=vddb}
+C {lab_pin.sym} 2220 1010 0 0 {name=l103 sig_type=std_logic lab=vddb}
+N 2180 1060 2160 1060 {lab=en}
+C {lab_pin.sym} 2160 1060 0 1 {name=l104 sig_type=std_logic lab=en}
+N 2220 1090 2220 1110 {lab=vg}
+C {lab_pin.sym} 2220 1110 0 0 {name=l105 sig_type=std_logic lab=vg}
+N 2220 1060 2240 1060 {lab=vddb}
+C {lab_pin.sym} 2240 1060 0 0 {name=l106 sig_type=std_logic lab=vddb}
+T {clamp off while the servo is off} 2140 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 1060 0 0 {name=MXC l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2640 1030 2640 1010 {lab=x}
+C {lab_pin.sym} 2640 1010 0 0 {name=l107 sig_type=std_logic lab=x}
+N 2600 1060 2580 1060 {lab=vg}
+C {lab_pin.sym} 2580 1060 0 1 {name=l108 sig_type=std_logic lab=vg}
+N 2640 1090 2640 1110 {lab=xc}
+C {lab_pin.sym} 2640 1110 0 0 {name=l109 sig_type=std_logic lab=xc}
+N 2640 1060 2660 1060 {lab=vddb}
+C {lab_pin.sym} 2660 1060 0 0 {name=l110 sig_type=std_logic lab=vddb}
+T {x clamp, the output PMOS's length: holds x no higher than its operating point while pre is high} 2560 1130 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 1060 0 0 {name=MXS l=4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3060 1030 3060 1010 {lab=xc}
+C {lab_pin.sym} 3060 1010 0 0 {name=l111 sig_type=std_logic lab=xc}
+N 3020 1060 3000 1060 {lab=ib}
+C {lab_pin.sym} 3000 1060 0 1 {name=l112 sig_type=std_logic lab=ib}
+N 3060 1090 3060 1110 {lab=gnd}
+C {lab_pin.sym} 3060 1110 0 0 {name=l113 sig_type=std_logic lab=gnd}
+N 3060 1060 3080 1060 {lab=gnd}
+C {lab_pin.sym} 3080 1060 0 0 {name=l114 sig_type=std_logic lab=gnd}
+T {clamp sink, 30 uA: more than the 20 uA that the mirror can push into x} 2980 1130 0 0 0.18 0.18 {}
