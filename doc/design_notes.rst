@@ -318,6 +318,56 @@ Current dip at the start-up hand-over
 
    Attempt 6 is kept. pa_bias_ref gives the servos a pre flag (high until swg rises), and each servo shorts its input-pair degeneration while it is high, so x reaches its operating point before the hand-over. The bypass is off in normal operation, and the least loop margin moved by less than 3 degrees. At the ten cases the startup bench now reads 410 ns (tt, vcc 0.855 V) to 750 ns (fast_xcap), with dip_pct 0 and at most 8.8% overshoot, and the least loop margin is 82.4 degrees (slow_hot, vcc 0.855 V). At slow_cold with vcc 0.945 V the start-up takes 459 ns, against 974 ns before. The startup bench now also prints dip_pct, the deepest fall below 90% of the final current after it is first reached.
 
+Start-up at the crossings
+   The turn-on was not monotonic at three crossings that CI does not run (section Crossings). dip_pct read 62.0% with ff at 85 C, vcc 0.945 V and vddb 1.14 V, 15.0% with ff at -40 C and the same supplies, and 11.3% and 12.4% with ss MOS, HBT wcs and bcs passives at 85 C at the two ends of vcc (startup bench, schematic). In both cases the servo's Miller node x was far from its operating point when the output stage had to take over. With ff at 85 C the base line sits 108 mV under vcc, and the replica switch, carrying 176 uA, holds the replica node only 71 mV above it. The op-amp therefore sees its input 37 mV low through the whole pre-bias, keeps the output PMOS off, and leaves x near 1.03 V against 0.85 V in operation. When the switches open, the base line loses those 176 uA until x has slewed 0.2 V, and it falls by 72 mV. At the ss crossing the weak point is the op-amp's release about 120 ns after en. x starts at vddb and must fall about 0.45 V before the output PMOS conducts, while the 100 uA output sink is already on and the replica source has only about 0.14 V, so the base line sags. Attempts, from scratch copies of the startup deck with the changed cells (schematic), judged at the ff 85 C crossing and at the ss crossing with vcc 0.855 V unless noted:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - No.
+        - Change
+        - dip_pct, and the lowest later current as a share of the final one
+      * - 1
+        - replica switch gates ramped from the servo release (1 uA from a copy of the stage-3 mirror into 0.5, 1.0 or 1.5 pF) in place of swg
+        - ff 85 C 23.1%, 0 and 0; ss 38.2%, 22.0% and 16.5%, because the switches weaken while x is still slewing from its release
+      * - 2
+        - as 1 with 16 um switches (0.5, 0.7 and 1.5 pF)
+        - ff 85 C 21.0%, 13.2% and 15.9%; ss 21.7%, 13.0% and 0. The slowest ramp had not ended when pre fell
+      * - 3
+        - 16 um switches, gated by swg as before
+        - ss 0, ff 85 C 81.3%
+      * - 4
+        - x clamped while pre is high, at about 100 uA in the output PMOS (1 uA into 5 um reference diodes)
+        - ff 85 C 11.8%, ss 10.4%
+      * - 5
+        - as 4, at about 200 uA
+        - 0 at the four crossing runs and at nine locked cases. At fast_xcap with vcc 0.855 V the transient stopped at 1.12 us (timestep too small), and the overshoot rose to 10.8% (fast_cold, 0.855 V)
+      * - 6
+        - as 4, at about 150 uA, with the clamp's sink limited to 30 uA
+        - 0 at the four crossing runs, but the current fell back to 91.0% (ss, 0.945 V, at release) and 92.9% (ff 85 C, at the hand-over)
+      * - 7
+        - as 6 with 0.5 pF on the clamp's gate line, for a gradual engagement
+        - ss 11.0%
+      * - 8
+        - as 6 with the switch ramp of attempt 1 (1.0 pF)
+        - ss 17.4%
+      * - 9
+        - as 6 with 3 uA into 10 um reference diodes, so that the clamp engages about 15 ns after release
+        - 0 at the four crossing runs; 98.2% (ss, 0.945 V, now at the hand-over) and 92.1% (ff 85 C)
+      * - 10
+        - as 9 with 4 uA, a current-starved swg edge (0.1 and 0.3 pF) and a high-threshold inverter for pre
+        - 0, but settle_ns up to 952 ns (ff 85 C) and 12.8% overshoot (ff -40 C)
+      * - 11
+        - as 9 with 4 uA and a slow clamp release (0.3/4 um pull-up)
+        - 0, 94.9% (ff 85 C), but 12.9% overshoot (ff -40 C)
+      * - 12
+        - as 9 with pre falling a few ns after the switches open (0.5/1 um pull-down and 0.1 pF on pre), with 3, 3.5 and 4 uA
+        - 0 at the fourteen cases; 93.1%, 94.4% and 95.0% (ff 85 C), with 5.3%, 7.6% and 9.8% overshoot (ff -40 C)
+
+   Attempt 12 with 3.5 uA is kept. While pre and en are high, MXC in each servo holds x no higher than a level set by two diode-connected PMOS (MKA, MKB) with 3.5 uA from the servo's bias line. The reference diode is 1/48 of the output PMOS, which then carries about 150 uA at the ff 85 C crossing, against the 178 uA that it supplies there after the hand-over. The output stage therefore conducts from release to hand-over whichever side of vcc the base line sits. Where the op-amp drives x lower, the clamp does nothing. Its sink passes at most 30 uA, more than the 20 uA that the mirror can push into x, and the clamp lets go when pre falls. Without the delay on pre, the clamp and the degeneration bypass let go while the replica node was still 100 mV under vcc, and the op-amp lifted x by 9 mV at that instant (attempt 9 with 4 uA). With 3 uA the delay raised the lowest current at the ff 85 C hand-over from 92.1% (attempt 9) to 93.1% of the final value. The switches are unchanged, and the off-state current moved by at most 0.7 uA.
+
+   At the ten locked cases the startup bench now reads settle_ns 122 ns (fast_xcap, vcc 0.945 V) to 751 ns (fast_xcap, vcc 0.855 V), with dip_pct 0 and an off-state current of at most 22.8 uA (slow_hot, vcc 0.945 V). The overshoot is 4.2% to 10.0% (fast_cold, vcc 0.855 V), against 1.3% to 8.7% before, because the clamp speeds the release where the op-amp drives x down in any case. The least loop margin is 81.9 degrees (slow_hot, vcc 0.855 V), as before. The clamp is off in operation, and the idle bench reads the same figures as before it: a nominal icq_error of -1.37% (slow_cold, vcc 0.945 V) to +0.42% (fast_cold, vcc 0.855 V) at the ten cases. With 30 mismatch samples at those two cases it reads -5.43% to +2.85% and -3.84% to +4.78% at mean +- 3 sigma (`signoff sim signoff/pyrstag.toml idle --corner C --at vdd=V --samples 30`). The previous revision read -5.71% to +3.65% at slow_cold with the same command and the same nominal figure, so the change comes from the mismatch draws of the added devices.
+
 Loop bench and the top level
    The loop bench wired the chain itself and copied the top level's wire loads, and it had left out the wire loads of the RF nets. The chain, pa_bias_ref and the wire loads are now the subcircuit pyrstag_core, and pyrstag is that subcircuit with the three servos. The loop bench and the bench fixture both instantiate pyrstag_core and the three servos. The fixture names the servo nets as the top level's hierarchy would (xdut.rep1 and so on), so the benches' probes are unchanged. sparam, idle and drive at tt gave exactly the figures of the unsplit netlist, and the least tt loop margin moved from 95.480 to 95.475 degrees with the added RF wire loads (loop bench, tt, vcc 0.945 V).
 
@@ -326,7 +376,9 @@ Crossings
 
 The bias benches were run once, outside CI, at crossings of the specification's ranges that the locked corners do not hold. Every figure is from the schematic. The idle figures are the nominal icq_error_pct and, where 30 mismatch samples were run, the worst of mean +- 3 sigma. Start-up figures are settle_ns and dip_pct of the startup bench, and the loop figure is the least phase margin of the three servos.
 
-The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, vddb 1.14 V) is not in the locked limits. It was run from /work/bias with a scratch configuration outside the repository that includes /work/bias/signoff/pyrstag.toml and adds only that corner (`signoff sim /work/scratch/bias.toml BENCH --corner slow_xpass_hot`).
+The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, vddb 1.14 V) is not in the locked limits. It is run from the repository's root with a scratch configuration outside the repository that includes signoff/pyrstag.toml and adds only that corner (`signoff sim /work/scratch/bias.toml BENCH --corner slow_xpass_hot` for the idle rows, `/work/scratch_startup/xpass.toml` in place of it for the start-up and loop rows of this revision).
+
+Every start-up and loop row, and the 30-sample idle row at ss, -40 C, are from the revision that clamps x during the pre-bias (section "Bias and servo", note "Start-up at the crossings"). The other idle rows are from an earlier revision. The clamp is off in operation: with the servo of the revision before it, the loop bench read 89.30 degrees at the ff 85 C crossing with vcc 0.945 V and 96.92 degrees at slow_cold with vcc 0.945 V, against 89.30 and 96.93 degrees now, and the idle bench read the same -1.370% at slow_cold with vcc 0.945 V.
 
 .. list-table::
    :header-rows: 1
@@ -339,46 +391,46 @@ The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, 
      - icq_error -0.08%, pdc 73.6 mW
    * -
      - `signoff/pyrstag.toml loop --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
-     - 95.1 deg
+     - 92.2 deg
    * -
      - `signoff/pyrstag.toml startup --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
-     - 232 ns, dip 0, overshoot 12.7%
+     - 375 ns, dip 0, overshoot 13.0%
    * - ss, wcs, -40 C, vcc 0.945 V, vddb 1.14 V
      - `signoff/pyrstag.toml idle --corner slow_cold --at vdd=0.945 --samples 30`
-     - icq_error -1.32%, -6.23% to +4.04% at 3 sigma
+     - icq_error -1.37%, -5.43% to +2.85% at 3 sigma
    * -
      - `signoff/pyrstag.toml loop --corner slow_cold --at vdd=0.945 --samples 0`
-     - 97.8 deg
+     - 96.9 deg
    * -
      - `signoff/pyrstag.toml startup --corner slow_cold --at vdd=0.945 --samples 0`
-     - 459 ns, dip 0
+     - 685 ns, dip 0
    * - ss, wcs, 85 C, vcc 0.945 V, vddb 1.14 V
      - `signoff/pyrstag.toml idle --corner slow_hot --at vdd=0.945 --samples 30`
      - icq_error -0.21%, -3.94% to +3.74% at 3 sigma
    * -
      - `signoff/pyrstag.toml loop --corner slow_hot --at vdd=0.945 --samples 0`
-     - 82.6 deg
+     - 82.2 deg
    * -
      - `signoff/pyrstag.toml startup --corner slow_hot --at vdd=0.945 --samples 0`
-     - 463 ns, dip 0
+     - 310 ns, dip 0
    * - ff, bcs, -40 C, vcc 0.945 V, vddb 1.14 V
      - `signoff/pyrstag.toml idle --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 30`
      - icq_error -0.90%, -6.18% to +4.87% at 3 sigma
    * -
      - `signoff/pyrstag.toml loop --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 0`
-     - 106.6 deg
+     - 103.1 deg
    * -
      - `signoff/pyrstag.toml startup --corner fast_cold --at vdd=0.945 --at vddb=1.14 --samples 0`
-     - 591 ns, dip 15.5%
+     - 541 ns, dip 0, overshoot 7.6%
    * - ff, bcs, 85 C, vcc 0.945 V, vddb 1.14 V
      - `signoff/pyrstag.toml idle --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 30`
      - icq_error -0.03%, -4.67% to +4.92% at 3 sigma
    * -
      - `signoff/pyrstag.toml loop --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 0`
-     - 91.3 deg
+     - 89.3 deg
    * -
      - `signoff/pyrstag.toml startup --corner fast_cold --at temp=85 --at vdd=0.945 --at vddb=1.14 --samples 0`
-     - 818 ns, dip 63.4%, overshoot 15.7%
+     - 561 ns, dip 0, overshoot 16.0%
    * - ss MOS with bcs passives, 85 C, vcc 0.855 V
      - `/work/scratch/bias.toml idle --corner slow_xpass_hot --at vdd=0.855 --samples 0`
      - icq_error -1.00%, pdc 73.3 mW
@@ -386,13 +438,13 @@ The corner slow_xpass_hot (ss MOS, HBT wcs, resistors and capacitors bcs, 85 C, 
      - `/work/scratch/bias.toml idle --corner slow_xpass_hot --at vdd=0.945 --samples 0`
      - icq_error -0.60%, pdc 79.5 mW
    * - ss MOS with bcs passives, 85 C, both ends of vcc
-     - `/work/scratch/bias.toml loop --corner slow_xpass_hot --samples 0`
-     - 83.0 deg (0.855 V), 81.7 deg (0.945 V)
+     - `/work/scratch_startup/xpass.toml loop --corner slow_xpass_hot --samples 0`
+     - 82.3 deg (0.855 V), 81.2 deg (0.945 V)
    * -
-     - `/work/scratch/bias.toml startup --corner slow_xpass_hot --samples 0`
-     - 417 ns, dip 11.3% (0.855 V); 364 ns, dip 12.4% (0.945 V)
+     - `/work/scratch_startup/xpass.toml startup --corner slow_xpass_hot --at vdd=0.855,0.945 --samples 0`
+     - 410 ns, dip 0, overshoot 12.7% (0.855 V); 386 ns, dip 0 (0.945 V)
 
-Every row of the specification holds at these crossings. The start-up is not monotonic at three of them, which no row judges.
+Every row of the specification holds at these crossings, and the start-up is monotonic at every one of them once the current first reaches 90% of its final value (dip_pct 0).
 
 The stage cells and the MCRs were run once at the two crossings that bear on them, with the extracted power stage (sparam, stability and drive benches, sized MCRs as committed). The ss crossing uses a scratch configuration outside the repository that includes signoff/pyrstag.toml and adds the corner slow_xpass_hot.
 
@@ -411,11 +463,8 @@ The stage cells and the MCRs were run once at the two crossings that bear on the
 
 Every row holds there but gain_change, which misses as it does at the locked corners (see "Gain change at the 6 dBm drive").
 
-ff at 85 C with vcc 0.945 V and vddb 1.14 V
-   The stage-3 current falls to 37% of its final value about 560 ns after en rises and overshoots by 15.7% on recovery. The base line sits at 0.837 V there, 108 mV under vcc, so during the pre-bias the replica switch carries more current into the base line than the bases take, the op-amp cannot sink the rest, and x stays near 1.0 V instead of 0.85 V. The hand-over then kicks the base line through the Miller capacitor as before. A slower switch-gate edge (0.5/2 um pull-up) did not help (35% of final, scratch copy of the startup deck). This is open. The pre-bias switch must carry less than the base current plus the 100 uA output sink wherever vcc stands far above the base line, for example with a sink that is switched on by pre, or with a weaker switch once the base line is charged.
-
-ff at -40 C with vcc 0.945 V and vddb 1.14 V, and ss MOS with bcs passives, hot
-   The current dips by 15.5% and 11 to 12% below its final value. At the ss crossing the dip comes during the pre-bias, 150 to 300 ns after en, when the undegenerated input pair moves x down quickly and the Miller capacitor pulls the base line with it. Both are open, with the case above.
+Start-up at the ff and ss MOS crossings
+   The stage-3 current fell to 38% of its final value at the hand-over with ff at 85 C, vcc 0.945 V and vddb 1.14 V, and by 15.0% with ff at -40 C at the same supplies. With ss MOS and bcs passives at 85 C it dipped by 11 to 12% after the op-amps' release. Each servo now clamps its Miller node during the pre-bias, and the turn-on is monotonic at all three (section "Bias and servo", note "Start-up at the crossings").
 
 Power stage layout
 ------------------

@@ -108,7 +108,7 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 signoff/pending lists every row and part that is not met, each with its reason. Every part of the specification is built. What stays open:
 
 - gain_change, which misses at four of the five corners, by up to 0.70 dB (slow_hot), and stands as out of reach after three recorded attempts, with its analysis in the design notes.
-- The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB), and the start-up dip at three crossings run once outside CI.
+- The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB).
 - The two stretch rows, PAE and phase sigma.
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
