@@ -446,6 +446,22 @@ Every start-up and loop row, and the 30-sample idle row at ss, -40 C, are from t
 
 Every row of the specification holds at these crossings, and the start-up is monotonic at every one of them once the current first reaches 90% of its final value (dip_pct 0).
 
+The startup bench was also run at four more crossings with the clamped servo, each once (`signoff sim signoff/pyrstag.toml startup` with these arguments and `--samples 0`). The revision before it dipped at the ff 85 C crossing with vddb 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arguments
+     - Figure
+   * - `--corner tt --at temp=85 --at vdd=0.945 --at vddb=1.14`
+     - 375 ns, dip 0, overshoot 6.1%
+   * - `--corner tt --at vdd=0.855,0.945 --at vddb=1.14`
+     - 613 ns, dip 0, overshoot 8.2% (0.855 V); 141 ns, dip 0, overshoot 4.6% (0.945 V)
+   * - `--corner fast_cold --at temp=85 --at vdd=0.855,0.945`
+     - 365 ns, dip 0, overshoot 14.9% (0.855 V); 618 ns, dip 0, overshoot 17.3% (0.945 V), against dip 31.2% and overshoot 17.2% before
+   * - `--corner slow_hot --at vddb=1.26 --at vdd=0.855,0.945`
+     - 474 ns, dip 0, overshoot 9.8% (0.855 V); 382 ns, dip 0, overshoot 5.1% (0.945 V)
+
 The stage cells and the MCRs were run once at the two crossings that bear on them, with the extracted power stage (sparam, stability and drive benches, sized MCRs as committed). The ss crossing uses a scratch configuration outside the repository that includes signoff/pyrstag.toml and adds the corner slow_xpass_hot.
 
 .. list-table::
