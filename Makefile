@@ -57,7 +57,7 @@ build/extracted/pa_stage3.spice: layout build/netlist/pa_stage3.spice
 	signoff extract signoff/pyrstag_stage3.toml pa_stage3
 
 # stage Y parameters at tt, with the extracted power stage, then the MCR values from them
-stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/extracted/pa_stage3.spice
+stage-y: build/netlist/pa_stage1.spice build/netlist/pa_stage2.spice build/netlist/pa_boost.spice build/extracted/pa_stage3.spice
 	bash scripts/stage_y.sh
 
 mcr: stage-y

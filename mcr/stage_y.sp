@@ -26,7 +26,7 @@ xf2d1 b2d1p b2d1n c2d1p c2d1n vb2d1 r2d1 vcc stage_fixture inom=4m rct=500 a1p=0
 xs2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc 0 pa_stage2
 xf2d2 b2d2p b2d2n c2d2p c2d2n vb2d2 r2d2 vcc stage_fixture inom=4m rct=500 a2p=0.5 a2n=-0.5
 * drive detector on the stage-2 collectors, undriven, from its own 10 uA bias
-.include ../../design/pa_boost.spice
+.include ../netlist/pa_boost.spice
 vvddb vddb 0 dc {vddb}
 ibias vddb dib 10u
 xmbias dib dib 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
