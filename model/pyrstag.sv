@@ -62,6 +62,28 @@ module pyrstag (
     parameter real AI3_V = UNSET;
     parameter real DIB3_MA = UNSET;
 
+    // drive detector on the stage-2 collectors, feeding the centre taps of
+    // MCR2 and MCR3
+    parameter real B_UA = UNSET;
+    parameter real AB_V = UNSET;
+    parameter real NB = UNSET;
+    parameter real BMAX_UA = UNSET;
+    parameter real SHARE2 = UNSET;
+    parameter real KIDDB = UNSET;
+    parameter real TAUB_NS = UNSET;
+    parameter real KB2_DB_PER_UA = UNSET;
+    parameter real IB2_UA = UNSET;
+    parameter real KPHI2_DEG_PER_UA = UNSET;
+    parameter real IPHI2_UA = UNSET;
+    parameter real KICC2_MA_PER_UA = UNSET;
+    parameter real TAUCT2_NS = UNSET;
+    parameter real KB3_DB_PER_UA = UNSET;
+    parameter real IB3_UA = UNSET;
+    parameter real KPHI3_DEG_PER_UA = UNSET;
+    parameter real IPHI3_UA = UNSET;
+    parameter real KICC3_MA_PER_UA = UNSET;
+    parameter real TAUCT3_NS = UNSET;
+
     // bias, enable and operating range
     parameter real ICC0_MA = UNSET;
     parameter real IDDB_MA = UNSET;
@@ -83,6 +105,11 @@ module pyrstag (
     localparam real TURN_ON_PS = TON_NS > 0.0 ? TON_NS * 1000.0 : 0.0;
     localparam real TURN_OFF_PS = TOFF_NS > 0.0 ? TOFF_NS * 1000.0 : 0.0;
 
+    // The boost lags are stepped at a fixed interval. Each step is the exact
+    // first-order response, so the interval sets the time grain only.
+    localparam real BOOST_STEP_PS = 20.0;
+    localparam real BOOST_SETTLED_UA = 1.0e-6;
+
     bit parameters_checked = 1'b0;
     bit parameters_valid = 1'b0;
     bit powered = 1'b0;
@@ -101,6 +128,11 @@ module pyrstag (
     real chain_q = 0.0;
     real chain_icc_ma = 0.0;
     real chain_iddb_ma = 0.0;
+
+    real sense_amplitude = 0.0;
+    real detector_ua = 0.0;
+    real tap2_ua = 0.0;
+    real tap3_ua = 0.0;
 
     wire active = parameters_valid && powered && !enable_unknown &&
                   !vcc_fault && !vddb_fault && !input_fault;
@@ -149,6 +181,32 @@ module pyrstag (
     // above it, as a class-A stage turns rectifying
     function automatic real drive_share(input real amplitude, input real knee);
         return $sqrt(1.0 + (amplitude / knee) * (amplitude / knee)) - 1.0;
+    endfunction
+
+    // boost current into the MCR3 centre tap against the stage-2 collector
+    // amplitude: B ((a / AB)^N - 1) above AB, at most BMAX
+    function automatic real detector_current(input real amplitude);
+        real current;
+        if (!(amplitude > AB_V))
+            return 0.0;
+        current = B_UA * ($pow(amplitude / AB_V, NB) - 1.0);
+        return current < BMAX_UA ? current : BMAX_UA;
+    endfunction
+
+    // gain or phase change against a centre-tap current: slope at zero,
+    // approaching slope * knee
+    function automatic real tap_change(input real current, input real slope,
+                                       input real knee);
+        return slope * knee * (1.0 - $exp(-current / knee));
+    endfunction
+
+    // one step of a first-order lag, landing on the target once within
+    // BOOST_SETTLED_UA so that a settled boost stops scheduling steps
+    function automatic real lag_step(input real value, input real target,
+                                     input real time_constant_ns);
+        real next;
+        next = target + (value - target) * $exp(-BOOST_STEP_PS / (1000.0 * time_constant_ns));
+        return $abs(next - target) < BOOST_SETTLED_UA ? target : next;
     endfunction
 
     // Icarus rejects function outputs, so the block law is a task.
@@ -251,6 +309,25 @@ module pyrstag (
         require_set(missing, "DICC3_MA", DICC3_MA);
         require_set(missing, "AI3_V", AI3_V);
         require_set(missing, "DIB3_MA", DIB3_MA);
+        require_set(missing, "B_UA", B_UA);
+        require_set(missing, "AB_V", AB_V);
+        require_set(missing, "NB", NB);
+        require_set(missing, "BMAX_UA", BMAX_UA);
+        require_set(missing, "SHARE2", SHARE2);
+        require_set(missing, "KIDDB", KIDDB);
+        require_set(missing, "TAUB_NS", TAUB_NS);
+        require_set(missing, "KB2_DB_PER_UA", KB2_DB_PER_UA);
+        require_set(missing, "IB2_UA", IB2_UA);
+        require_set(missing, "KPHI2_DEG_PER_UA", KPHI2_DEG_PER_UA);
+        require_set(missing, "IPHI2_UA", IPHI2_UA);
+        require_set(missing, "KICC2_MA_PER_UA", KICC2_MA_PER_UA);
+        require_set(missing, "TAUCT2_NS", TAUCT2_NS);
+        require_set(missing, "KB3_DB_PER_UA", KB3_DB_PER_UA);
+        require_set(missing, "IB3_UA", IB3_UA);
+        require_set(missing, "KPHI3_DEG_PER_UA", KPHI3_DEG_PER_UA);
+        require_set(missing, "IPHI3_UA", IPHI3_UA);
+        require_set(missing, "KICC3_MA_PER_UA", KICC3_MA_PER_UA);
+        require_set(missing, "TAUCT3_NS", TAUCT3_NS);
         require_set(missing, "ICC0_MA", ICC0_MA);
         require_set(missing, "IDDB_MA", IDDB_MA);
         require_set(missing, "ICC_OFF_UA", ICC_OFF_UA);
@@ -281,6 +358,19 @@ module pyrstag (
         require_positive(invalid, "AI1_V", AI1_V);
         require_positive(invalid, "AI2_V", AI2_V);
         require_positive(invalid, "AI3_V", AI3_V);
+        require_positive(invalid, "AB_V", AB_V);
+        require_positive(invalid, "NB", NB);
+        require_positive(invalid, "IB2_UA", IB2_UA);
+        require_positive(invalid, "IPHI2_UA", IPHI2_UA);
+        require_positive(invalid, "IB3_UA", IB3_UA);
+        require_positive(invalid, "IPHI3_UA", IPHI3_UA);
+        require_positive(invalid, "TAUB_NS", TAUB_NS);
+        require_positive(invalid, "TAUCT2_NS", TAUCT2_NS);
+        require_positive(invalid, "TAUCT3_NS", TAUCT3_NS);
+        require_not_negative(invalid, "B_UA", B_UA);
+        require_not_negative(invalid, "BMAX_UA", BMAX_UA);
+        require_not_negative(invalid, "SHARE2", SHARE2);
+        require_not_negative(invalid, "KIDDB", KIDDB);
         require_not_negative(invalid, "TAU1_PS", TAU1_PS);
         require_not_negative(invalid, "TAU2_PS", TAU2_PS);
         require_not_negative(invalid, "TAU3_PS", TAU3_PS);
@@ -351,10 +441,15 @@ module pyrstag (
             // compose the three blocks
             block_law(rfin_i, rfin_q, G1_DB, G1_DEG, A1_V, P1, S1,
                       PHI1_DEG, APHI1_V, Q1, stage1_i, stage1_q);
-            block_law(stage1_i, stage1_q, G2_DB, G2_DEG, A2_V, P2, S2,
-                      PHI2_DEG, APHI2_V, Q2, stage2_i, stage2_q);
-            block_law(stage2_i, stage2_q, G3_DB, G3_DEG, A3_V, P3, S3,
-                      PHI3_DEG, APHI3_V, Q3, load_i, load_q);
+            block_law(stage1_i, stage1_q,
+                      G2_DB + tap_change(tap2_ua, KB2_DB_PER_UA, IB2_UA),
+                      G2_DEG + tap_change(tap2_ua, KPHI2_DEG_PER_UA, IPHI2_UA),
+                      A2_V, P2, S2, PHI2_DEG, APHI2_V, Q2, stage2_i, stage2_q);
+            block_law(stage2_i, stage2_q,
+                      G3_DB + tap_change(tap3_ua, KB3_DB_PER_UA, IB3_UA),
+                      G3_DEG + tap_change(tap3_ua, KPHI3_DEG_PER_UA, IPHI3_UA),
+                      A3_V, P3, S3, PHI3_DEG, APHI3_V, Q3, load_i, load_q);
+            sense_amplitude = $hypot(stage2_i, stage2_q);
 
             // add each stage's current under drive
             share1 = drive_share($hypot(rfin_i, rfin_q), AI1_V);
@@ -364,13 +459,41 @@ module pyrstag (
                            DICC3_MA * share3;
             drive_iddb_ma = DIB1_MA * share1 + DIB2_MA * share2 +
                             DIB3_MA * share3;
+
+            // add the boost currents and what the centre taps draw through them
+            drive_icc_ma = drive_icc_ma + KICC2_MA_PER_UA * tap2_ua +
+                           KICC3_MA_PER_UA * tap3_ua;
+            drive_iddb_ma = drive_iddb_ma + 1.0e-3 * KIDDB * (tap2_ua + tap3_ua);
         end
 
         chain_i <= #(CHAIN_DELAY_PS) load_i;
         chain_q <= #(CHAIN_DELAY_PS) load_q;
         chain_icc_ma <= #(CHAIN_DELAY_PS) drive_icc_ma;
         chain_iddb_ma <= #(CHAIN_DELAY_PS) drive_iddb_ma;
-        @(rfin_i, rfin_q);
+        @(rfin_i, rfin_q, tap2_ua, tap3_ua);
+    end
+
+    // Boost lag
+
+    // The detector follows its law of the stage-2 collector amplitude through
+    // TAUB_NS, and each centre tap follows the detector through its own lag.
+    // Block 2 sets its own boost, so every step uses the lagged currents.
+    always begin : boost_lag
+        real detector_target;
+
+        wait (parameters_checked);
+        if (parameters_valid) begin
+            detector_target = powered ? detector_current(sense_amplitude) : 0.0;
+            detector_ua = lag_step(detector_ua, detector_target, TAUB_NS);
+            tap2_ua = lag_step(tap2_ua, SHARE2 * detector_ua, TAUCT2_NS);
+            tap3_ua = lag_step(tap3_ua, detector_ua, TAUCT3_NS);
+            if (detector_ua == detector_target && tap2_ua == SHARE2 * detector_ua &&
+                tap3_ua == detector_ua)
+                @(sense_amplitude, powered);
+            else
+                #(BOOST_STEP_PS);
+        end else
+            @(parameters_valid);
     end
 
     // Fault reports

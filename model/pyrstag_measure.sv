@@ -36,6 +36,11 @@ module pyrstag_measure;
     // timing from the instance's parameters
     real chain_delay_ps = dut.TAU1_PS + dut.TAU2_PS + dut.TAU3_PS;
     real hold_ps = chain_delay_ps + 10.0;
+    // The boost follows the drive through two lags in series, the detector's
+    // and the slower centre tap's: eight of their sum leave 3e-4 of a step.
+    real boost_lag_ps = 1000.0 * (dut.TAUB_NS + (dut.TAUCT2_NS > dut.TAUCT3_NS ?
+                                                  dut.TAUCT2_NS : dut.TAUCT3_NS));
+    real settle_ps = hold_ps + 8.0 * boost_lag_ps;
     real turn_on_ps = dut.TON_NS * 1000.0;
     // give up on a transition after ten enable times
     real give_up_ps = 10.0 * (dut.TON_NS + dut.TOFF_NS) * 1000.0 + 1000.0;
@@ -61,11 +66,11 @@ module pyrstag_measure;
         return $hypot(rfout_i, rfout_q);
     endfunction
 
-    // drive one level and let it through the chain
-    task automatic apply_drive(input real level_dbm);
+    // drive one level and let it through the chain and the boost lags
+    task automatic apply_drive(input real level_dbm, input real wait_ps);
         rfin_i = available_amplitude(level_dbm);
         rfin_q = 0.0;
-        #(hold_ps);
+        #(wait_ps);
     endtask
 
     // wait until the output amplitude is within a tolerance of a target
@@ -108,8 +113,8 @@ module pyrstag_measure;
             $fatal(1, "pyrstag_measure: +drive_dbm=P is missing");
         if (!$value$plusargs("out=%s", out_file))
             $fatal(1, "pyrstag_measure: +out=FILE is missing");
-        $display("pyrstag_measure: vcc %g V, vddb %g V, drive %g dBm, chain delay %g ps",
-                 vcc, vddb, drive_dbm, chain_delay_ps);
+        $display("pyrstag_measure: vcc %g V, vddb %g V, drive %g dBm, chain delay %g ps, settling %g ns",
+                 vcc, vddb, drive_dbm, chain_delay_ps, settle_ps / 1000.0);
 
         // hold en low, then turn the amplifier on
         #(1000.0);
@@ -123,7 +128,7 @@ module pyrstag_measure;
         iddb_ma = 1.0e3 * iddb;
 
         // measure the small-signal gain and phase
-        apply_drive(SMALL_SIGNAL_DBM);
+        apply_drive(SMALL_SIGNAL_DBM, settle_ps);
         if (!(output_amplitude() > 0.0))
             $fatal(1, "pyrstag_measure: no output at %g dBm", SMALL_SIGNAL_DBM);
         gain_db = 20.0 * $log10(output_amplitude() / rfin_i);
@@ -140,7 +145,7 @@ module pyrstag_measure;
         $fdisplay(file, "pin_dbm pout_dbm gain_db phase_deg icc_ma iddb_ma pae_pct");
         for (int step = 0; step < RAMP_STEPS; step++) begin
             pin_dbm = RAMP_START_DBM + RAMP_STEP_DB * step;
-            apply_drive(pin_dbm);
+            apply_drive(pin_dbm, settle_ps);
             pout_dbm = power_dbm(output_amplitude());
             gain_db = pout_dbm - pin_dbm;
             phase_deg = wrap_deg($atan2(rfout_q, rfout_i) * 180.0 / PI -
@@ -156,8 +161,8 @@ module pyrstag_measure;
         $fclose(file);
         $display("pyrstag_measure: wrote %0d steps to %s", RAMP_STEPS, out_file);
 
-        // measure the gain at the one drive level
-        apply_drive(drive_dbm);
+        // measure the gain at the one drive level, settled from the top of the ramp
+        apply_drive(drive_dbm, 3.0 * settle_ps);
         final_amplitude = output_amplitude();
         $display("model_gain_drive_db = %.6g", power_dbm(final_amplitude) - drive_dbm);
         if (!(final_amplitude > 0.0))

@@ -19,6 +19,13 @@ module tb_pyrstag;
     real icc;
     real iddb;
 
+    real known_rfin_i = 0.0;
+    real known_rfout_i;
+    real known_rfout_q;
+    logic known_en = 1'b0;
+    real known_icc;
+    real known_iddb;
+
     real unset_rfout_i;
     real unset_rfout_q;
     real unset_icc;
@@ -38,6 +45,40 @@ module tb_pyrstag;
         .iddb(iddb)
     );
 
+    // A set with known numbers: 10 dB a block, no compression or AM-PM within
+    // reach, and a detector that is clamped at BMAX_UA above 0.2 V, so that
+    // the boost does not depend on block 2's own output.
+    pyrstag #(
+        .G1_DB(10.0), .G1_DEG(0.0), .TAU1_PS(10.0), .A1_V(1.0e3), .P1(1.0), .S1(0.5),
+        .PHI1_DEG(0.0), .APHI1_V(1.0e3), .Q1(2.0), .ICC1_MA(5.0), .DICC1_MA(0.0),
+        .AI1_V(1.0), .DIB1_MA(0.0),
+        .G2_DB(10.0), .G2_DEG(0.0), .TAU2_PS(10.0), .A2_V(1.0e3), .P2(1.0), .S2(0.5),
+        .PHI2_DEG(0.0), .APHI2_V(1.0e3), .Q2(2.0), .ICC2_MA(10.0), .DICC2_MA(0.0),
+        .AI2_V(1.0), .DIB2_MA(0.0),
+        .G3_DB(10.0), .G3_DEG(0.0), .TAU3_PS(10.0), .A3_V(1.0e3), .P3(1.0), .S3(0.5),
+        .PHI3_DEG(0.0), .APHI3_V(1.0e3), .Q3(2.0), .ICC3_MA(40.0), .DICC3_MA(0.0),
+        .AI3_V(1.0), .DIB3_MA(0.0),
+        .B_UA(100.0), .AB_V(0.1), .NB(2.0), .BMAX_UA(200.0), .SHARE2(0.5),
+        .KIDDB(1.5), .TAUB_NS(1.0),
+        .KB2_DB_PER_UA(0.02), .IB2_UA(100.0), .KPHI2_DEG_PER_UA(-0.05), .IPHI2_UA(100.0),
+        .KICC2_MA_PER_UA(0.1), .TAUCT2_NS(2.0),
+        .KB3_DB_PER_UA(0.01), .IB3_UA(200.0), .KPHI3_DEG_PER_UA(-0.02), .IPHI3_UA(400.0),
+        .KICC3_MA_PER_UA(0.12), .TAUCT3_NS(3.0),
+        .ICC0_MA(0.0), .IDDB_MA(15.0), .ICC_OFF_UA(10.0), .IDDB_OFF_UA(100.0),
+        .TON_NS(10.0), .TOFF_NS(10.0),
+        .VCC_MIN(0.855), .VCC_MAX(0.945), .VDDB_MIN(1.14), .VDDB_MAX(1.26)
+    ) known (
+        .rfin_i(known_rfin_i),
+        .rfin_q(0.0),
+        .rfout_i(known_rfout_i),
+        .rfout_q(known_rfout_q),
+        .en(known_en),
+        .vcc(vcc),
+        .vddb(vddb),
+        .icc(known_icc),
+        .iddb(known_iddb)
+    );
+
     pyrstag unset (
         .rfin_i(rfin_i),
         .rfin_q(rfin_q),
@@ -53,6 +94,9 @@ module tb_pyrstag;
     // timing and limits of the instance under test
     real chain_delay_ps = dut.TAU1_PS + dut.TAU2_PS + dut.TAU3_PS;
     real hold_ps = chain_delay_ps + 10.0;
+    real boost_lag_ps = 1000.0 * (dut.TAUB_NS + (dut.TAUCT2_NS > dut.TAUCT3_NS ?
+                                                  dut.TAUCT2_NS : dut.TAUCT3_NS));
+    real settle_ps = hold_ps + 8.0 * boost_lag_ps;
     real turn_on_ps = dut.TON_NS * 1000.0;
     real turn_off_ps = dut.TOFF_NS * 1000.0;
     real small_signal_db = dut.G1_DB + dut.G2_DB + dut.G3_DB;
@@ -278,6 +322,9 @@ module tb_pyrstag;
         real last_icc;
         real last_iddb;
         real peak_gain_db;
+        real peak_pin_dbm;
+        real gains_db[RAMP_STEPS];
+        int peak_step;
         bit power_rises;
         bit gain_falls;
         bit currents_rise;
@@ -286,25 +333,27 @@ module tb_pyrstag;
         gain_falls = 1'b1;
         currents_rise = 1'b1;
         peak_gain_db = -1.0e9;
+        peak_pin_dbm = RAMP_START_DBM;
 
-        // step from -40 to +6 dBm
+        // step from -40 to +6 dBm, each step held until the boost settles
         for (int step = 0; step < RAMP_STEPS; step++) begin
             pin_dbm = RAMP_START_DBM + RAMP_STEP_DB * step;
             drive(pin_dbm, 0.0);
-            #(hold_ps);
+            #(settle_ps);
             pout_dbm = 10.0 * $log10(output_amplitude() * output_amplitude() / 100.0 / 1.0e-3);
             gain_db = pout_dbm - pin_dbm;
-            if (gain_db > peak_gain_db)
+            gains_db[step] = gain_db;
+            if (gain_db > peak_gain_db) begin
                 peak_gain_db = gain_db;
+                peak_pin_dbm = pin_dbm;
+                peak_step = step;
+            end
             if (step == 0) begin
                 first_icc = icc;
                 first_iddb = iddb;
             end else begin
                 if (!(pout_dbm > last_pout_dbm))
                     power_rises = 1'b0;
-                if (gain_db > last_gain_db + 1.0e-9 ||
-                    (small_signal_db - gain_db > 0.1 && !(gain_db < last_gain_db)))
-                    gain_falls = 1'b0;
                 if (icc < last_icc || iddb < last_iddb)
                     currents_rise = 1'b0;
             end
@@ -315,13 +364,72 @@ module tb_pyrstag;
         end
         $display("tb_pyrstag: at +6 dBm %.3f dBm out, gain %.3f dB, icc %.3f mA, iddb %.4f mA",
                  last_pout_dbm, last_gain_db, 1.0e3 * last_icc, 1.0e3 * last_iddb);
+        $display("tb_pyrstag: peak gain %.3f dB at %.1f dBm, %.3f dB over small signal",
+                 peak_gain_db, peak_pin_dbm, peak_gain_db - small_signal_db);
+        for (int step = peak_step + 1; step < RAMP_STEPS; step++)
+            if (!(gains_db[step] < gains_db[step - 1]))
+                gain_falls = 1'b0;
 
         check(power_rises, "ramp: output power rises at every step");
-        check(gain_falls && small_signal_db - last_gain_db > 1.0,
-              "ramp: gain falls at every step once compressed by 0.1 dB");
-        check(peak_gain_db < small_signal_db + 0.01, "ramp: gain never rises above small signal");
+        check(gain_falls && peak_gain_db - last_gain_db > 1.0,
+              "ramp: gain falls at every step after its peak, by over 1 dB at +6 dBm");
         check(currents_rise && last_icc > first_icc && last_iddb > first_iddb,
               "ramp: icc and iddb rise with drive");
+    endtask
+
+    // Expected figures of the known set, from its equations:
+    // below 0.1 V at the stage-2 collectors the boost is off and the gain is
+    // 30 dB. At 0.03 V in the detector is clamped at 200 uA, so I3 = 200 uA
+    // and I2 = 100 uA, and the gain is 30 + 2 (1 - e^-1) + 2 (1 - e^-1) dB,
+    // the phase -5 (1 - e^-1) - 8 (1 - e^-0.5) deg, icc 55 + 0.1 * 100 +
+    // 0.12 * 200 mA and iddb 15 + 1.5 * 300e-3 mA.
+    task automatic test_known_boost();
+        real gain_db;
+        real phase_deg;
+        real expected_db;
+        real expected_deg;
+
+        // drive in the dead zone and turn on
+        known_rfin_i = 0.005;
+        known_en = 1'b1;
+        #(10000.0 + 100000.0);
+        gain_db = 20.0 * $log10($hypot(known_rfout_i, known_rfout_q) / known_rfin_i);
+        check($abs(gain_db - 30.0) < 1.0e-6 && known.detector_ua == 0.0,
+              "boost: 30 dB and no boost below the detector threshold");
+
+        // turn off, drive into the clamp, then time the detector lag after turn-on
+        known_en = 1'b0;
+        #(10000.0 + 100000.0);
+        known_rfin_i = 0.03;
+        #(1000.0);
+        known_en = 1'b1;
+        wait (known.powered);
+        #(1000.0 - 0.5 * known.BOOST_STEP_PS);
+        $display("tb_pyrstag: known detector %.6f uA after 1 ns, expected %.6f uA",
+                 known.detector_ua, 200.0 * (1.0 - $exp(-1.0)));
+        check($abs(known.detector_ua - 200.0 * (1.0 - $exp(-1.0))) < 1.0e-6,
+              "boost: the detector reaches 1 - 1/e of its target after TAUB_NS");
+
+        // settle and compare with the hand figures
+        #(100000.0);
+        gain_db = 20.0 * $log10($hypot(known_rfout_i, known_rfout_q) / known_rfin_i);
+        phase_deg = $atan2(known_rfout_q, known_rfout_i) * 180.0 / PI;
+        expected_db = 30.0 + 4.0 * (1.0 - $exp(-1.0));
+        expected_deg = -5.0 * (1.0 - $exp(-1.0)) - 8.0 * (1.0 - $exp(-0.5));
+        $display("tb_pyrstag: known boost %.6f dB, %.6f deg, icc %.6f mA, iddb %.6f mA",
+                 gain_db, phase_deg, 1.0e3 * known_icc, 1.0e3 * known_iddb);
+        check($abs(gain_db - expected_db) < 1.0e-4,
+              $sformatf("boost: gain %.4f dB at 0.03 V within 1e-4 dB", expected_db));
+        check($abs(phase_deg - expected_deg) < 1.0e-3,
+              $sformatf("boost: phase %.4f deg at 0.03 V within 1e-3 deg", expected_deg));
+        check($abs(known_icc - 89.0e-3) < 1.0e-9 && $abs(known_iddb - 15.45e-3) < 1.0e-9,
+              "boost: icc 89 mA and iddb 15.45 mA with 100 and 200 uA in the centre taps");
+
+        // the boost decays with en low
+        known_en = 1'b0;
+        #(10000.0 + 100000.0);
+        check(known.detector_ua == 0.0 && known.tap2_ua == 0.0 && known.tap3_ua == 0.0,
+              "boost: the centre-tap currents return to 0 with en low");
     endtask
 
     task automatic expect_fault(input string description, input int messages);
@@ -344,8 +452,9 @@ module tb_pyrstag;
 
         nan = $sqrt(-1.0);
         infinity = 1.0 / 0.0;
+        // let the boost land on its target from the top of the ramp
         drive(-20.0, 0.0);
-        #(hold_ps);
+        #(hold_ps + 40.0 * boost_lag_ps);
         normal_amplitude = output_amplitude();
 
         // put NaN on rfin_i
@@ -422,6 +531,7 @@ module tb_pyrstag;
         $display("tb_pyrstag: chain delay %g ps, TON_NS %g, TOFF_NS %g",
                  chain_delay_ps, dut.TON_NS, dut.TOFF_NS);
         test_parameters();
+        test_known_boost();
         test_enable();
         test_small_signal();
         test_delay();

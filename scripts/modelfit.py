@@ -191,3 +191,157 @@ def compression_point(columns):
         return float(values[index - 1] + fraction * (values[index] - values[index - 1]))
 
     return {"op1db_dbm": at(power_out), "ip1db_dbm": at(power_in), "ampm_op1db_deg": at(phase)}
+
+
+def detector_current(amplitude, scale, threshold, exponent, ceiling):
+    """Boost current against the stage-2 collector amplitude: B ((a / AB)^N - 1) above AB, at most BMAX."""
+    ratio = np.maximum(np.asarray(amplitude, dtype=float) / threshold, 1.0)
+    return np.minimum(scale * (ratio ** exponent - 1.0), ceiling)
+
+
+def saturating_change(current, slope, knee):
+    """Change against a centre-tap current: slope at zero, approaching slope * knee."""
+    return slope * knee * (1.0 - np.exp(-np.asarray(current, dtype=float) / knee))
+
+
+def staircase_levels(columns, ends, hold, settled=0.01):
+    """Sense amplitude and settled mean currents at the end of each staircase level.
+
+    Each level is read over its last nanosecond and must differ from the
+    nanosecond before by less than settled times the largest boost current.
+    """
+    time = rfmeas.column(columns, "time")
+    sense = rfmeas.column(columns, "vsense")
+    names = ("itap2", "itap3", "iddb")
+    traces = [rfmeas.column(columns, name) for name in names]
+    window = 1e-9
+    cycles = round(window * FREQUENCY)
+    if len(ends) < 4:
+        raise rfmeas.MeasureError(f"a staircase needs four levels, has {len(ends)}")
+    if hold < 2 * window:
+        raise rfmeas.MeasureError(f"a level held {hold * 1e9:.2f} ns cannot be read over two windows")
+    amplitude, late, early = [], [], []
+    for stop in ends:
+        amplitude.append(abs(rfmeas.fundamental(time, sense, FREQUENCY, stop, cycles)))
+        late.append([rfmeas.window_mean(time, trace, stop - window, stop) for trace in traces])
+        early.append([rfmeas.window_mean(time, trace, stop - 2 * window, stop - window) for trace in traces])
+    late = np.array(late)
+    early = np.array(early)
+    top = np.max(np.abs(late[:, :2]))
+    if not top > 0:
+        raise rfmeas.MeasureError("the staircase draws no boost current")
+    drift = np.max(np.abs(late[:, :2] - early[:, :2]), axis=1)
+    if np.any(drift > settled * top):
+        level = int(np.argmax(drift))
+        raise rfmeas.MeasureError(f"level {level} still moves {drift[level] * 1e6:.2f} uA over its last ns")
+    return {"amplitude": np.array(amplitude), "tap2": late[:, 0], "tap3": late[:, 1], "iddb": late[:, 2]}
+
+
+def step_time_constant(columns, starts, stops, name="itap3", significant=0.05, moved=0.03):
+    """Longest 63% time of the staircase steps into the working range of the boost current.
+
+    A step counts when it ends above significant and moves by more than moved,
+    both as fractions of the largest current, so that the dead zone's slow
+    start does not set the figure.
+    """
+    time = rfmeas.column(columns, "time")
+    trace = rfmeas.column(columns, name)
+    period = 1.0 / FREQUENCY
+    steps = []
+    for start, stop in zip(starts, stops):
+        grid = np.arange(start, stop, period / 4)
+        if grid.size < 8 or start - period < time[0] or stop > time[-1] * (1 + 1e-9):
+            raise rfmeas.MeasureError(f"the step at {start * 1e9:.2f} ns lies outside the record")
+        mean = np.array([rfmeas.window_mean(time, trace, moment - period, moment) for moment in grid])
+        before = rfmeas.window_mean(time, trace, start - period, start)
+        steps.append((grid - start, before, mean))
+    top = max(np.max(np.abs(mean)) for _, _, mean in steps)
+    if not top > 0:
+        raise rfmeas.MeasureError(f"{name} never leaves zero")
+    times = []
+    for offset, before, mean in steps:
+        change = mean[-1] - before
+        if abs(mean[-1]) < significant * top or abs(change) < moved * top:
+            continue
+        reached = np.nonzero((mean - before) / change >= 1 - math.exp(-1))[0]
+        times.append(offset[reached[0]])
+    if not times:
+        raise rfmeas.MeasureError("no step moves the boost current enough to time it")
+    return float(max(times))
+
+
+def fit_detector(levels):
+    """Detector law, the stage-2 share and the bias-supply draw from the staircase levels."""
+    amplitude = np.asarray(levels["amplitude"], dtype=float)
+    tap2 = np.asarray(levels["tap2"], dtype=float)
+    tap3 = np.asarray(levels["tap3"], dtype=float)
+    rise = np.asarray(levels["iddb"], dtype=float)
+    if amplitude.size < 4 or np.any(~np.isfinite(amplitude)) or np.any(np.diff(amplitude) <= 0):
+        raise rfmeas.MeasureError("the staircase needs four or more rising, finite amplitudes")
+    rise = rise - rise[0]
+    top = float(tap3.max())
+    if not top > 0 or tap3[0] > 0.01 * top:
+        raise rfmeas.MeasureError("the boost current must rise from zero at the lowest level")
+    on = np.nonzero(tap3 > 0.01 * top)[0]
+    threshold = 0.8 * float(amplitude[on[0]])
+    scale = 1e6 * np.asarray(tap3)
+    law = least_squares(
+        lambda x: detector_current(amplitude, *x) - scale,
+        [top * 1e6 / 10, threshold, 2.0, top * 1e6],
+        bounds=([1e-3, amplitude[0] * 0.1, 0.5, top * 1e6 * 0.5], [1e5, amplitude[-1], 8.0, top * 1e6 * 2]))
+    total = tap2 + tap3
+    return {
+        "scale_ua": law.x[0], "threshold_v": law.x[1], "exponent": law.x[2], "ceiling_ua": law.x[3],
+        "share2": float(np.dot(tap3, tap2) / np.dot(tap3, tap3)),
+        "iddb_ratio": float(np.dot(total, rise) / np.dot(total, total)),
+        "fit_ua": float(np.max(np.abs(law.fun))),
+    }
+
+
+def fit_tap(currents, gains, supply):
+    """Gain, phase and supply current of a block against its centre-tap current in uA."""
+    currents = np.asarray(currents, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    supply = np.asarray(supply, dtype=float)
+    if currents.size < 4 or currents[0] != 0 or np.any(np.diff(currents) <= 0):
+        raise rfmeas.MeasureError("the centre-tap currents must start at 0 and rise over four values")
+    if gains.size != currents.size or supply.size != currents.size or np.any(gains == 0):
+        raise rfmeas.MeasureError("a centre-tap gain or current is missing")
+    ratio = gains / gains[0]
+    change = 20 * np.log10(np.abs(ratio))
+    shift = np.degrees(np.angle(ratio))
+    top = currents[-1]
+    fits = []
+    for values in (change, shift):
+        guess = values[1] / currents[1]
+        low, high = (-10.0, 10.0)
+        fit = least_squares(lambda x: saturating_change(currents, *x) - values, [guess, top],
+                            bounds=([low, top * 0.01], [high, top * 100]))
+        fits.append(fit)
+    rise = supply - supply[0]
+    return {
+        "gain_slope_db": fits[0].x[0], "gain_knee_ua": fits[0].x[1],
+        "phase_slope_deg": fits[1].x[0], "phase_knee_ua": fits[1].x[1],
+        "supply_slope_a": float(np.dot(currents, rise) / np.dot(currents, currents)),
+        "fit_db": float(np.max(np.abs(fits[0].fun))), "fit_deg": float(np.max(np.abs(fits[1].fun))),
+    }
+
+
+def tap_lag(frequency, impedance):
+    """Low-frequency resistance and single-pole time constant of a centre tap from its impedance."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 4 or np.any(np.diff(frequency) <= 0) or np.any(impedance == 0):
+        raise rfmeas.MeasureError("the centre-tap impedance needs four rising frequencies")
+    resistance = impedance[0].real
+    if not resistance > 0:
+        raise rfmeas.MeasureError(f"the centre tap reads {resistance:.3g} ohm at {frequency[0]:.3g} Hz")
+    if abs(impedance[0].imag) > 0.05 * resistance:
+        raise rfmeas.MeasureError(f"the centre tap is already reactive at {frequency[0]:.3g} Hz")
+    band = np.abs(impedance) >= 0.5 * abs(impedance[0])
+    omega = 2 * math.pi * frequency[band]
+    turn = np.imag(impedance[0] / impedance[band])
+    tau = float(np.dot(omega, turn) / np.dot(omega, omega))
+    if not tau > 0 or np.all(band):
+        raise rfmeas.MeasureError("the centre-tap impedance shows no pole within its frequencies")
+    return float(resistance), tau

@@ -204,3 +204,182 @@ def test_read_row(tmp_path):
         model_bench.read_row(str(path))
     with pytest.raises(model_bench.BenchError):
         model_bench.read_row(str(tmp_path / "missing.txt"))
+
+
+def test_detector_law_values():
+    print("B 10 uA, AB 0.1 V, N 2, ceiling 500 uA: 0 at and below AB, 30 uA at 0.2 V")
+    law = (10.0, 0.1, 2.0, 500.0)
+    assert modelfit.detector_current([0.05, 0.1], *law) == pytest.approx([0.0, 0.0], abs=1e-12)
+    assert float(modelfit.detector_current(0.2, *law)) == pytest.approx(30.0, rel=1e-9)
+    assert float(modelfit.detector_current(0.4, *law)) == pytest.approx(150.0, rel=1e-9)
+    assert float(modelfit.detector_current(10.0, *law)) == pytest.approx(500.0, rel=1e-9)
+
+
+def test_saturating_change_values():
+    print("0.01 dB/uA to 200 uA: 2 (1 - 1/e) dB at 200 uA, 2 dB far above, and a negative slope")
+    assert float(modelfit.saturating_change(0.0, 0.01, 200.0)) == 0.0
+    assert float(modelfit.saturating_change(1e-3, 0.01, 200.0)) == pytest.approx(1e-5, rel=1e-5)
+    assert float(modelfit.saturating_change(200.0, 0.01, 200.0)) == pytest.approx(2 * (1 - math.exp(-1)), rel=1e-9)
+    assert float(modelfit.saturating_change(1e5, 0.01, 200.0)) == pytest.approx(2.0, rel=1e-9)
+    assert float(modelfit.saturating_change(200.0, -0.02, 400.0)) == pytest.approx(-8 * (1 - math.exp(-0.5)), rel=1e-9)
+
+
+DETECTOR = (1.1, 0.076, 3.0, 800.0)
+
+
+def staircase_record(law=DETECTOR, tau=0.8e-9, share=0.35, ratio=1.6, hold=10e-9, drift=0.0):
+    """A detector whose currents follow the law of each level through a first-order lag."""
+    text, steps, ends, length = model_bench.staircase(dict(model_bench.STAIR, hold=hold))
+    fields = text[4:-1].split()
+    corners = np.array([float(value) for value in fields[0::2]])
+    values = np.array([float(value) for value in fields[1::2]])
+    time = np.arange(0.0, length + 0.25e-12, 0.5e-12)
+    envelope = np.interp(time, corners, values)
+    sense = 0.97 * envelope * np.sin(2 * math.pi * FREQUENCY * time)
+    target = np.zeros_like(time)
+    for start, stop in zip(steps, ends):
+        level = np.interp(stop, corners, values) * 0.97
+        target[time >= start] = 1e-6 * float(modelfit.detector_current(level, *law))
+    current = np.zeros_like(time)
+    step = time[1] - time[0]
+    decay = math.exp(-step / tau)
+    for index in range(1, time.size):
+        current[index] = target[index] + (current[index - 1] - target[index]) * decay
+    current = current + drift * np.maximum(time - steps[-1], 0.0)
+    record = {"time": time, "vsense": sense, "itap2": share * current, "itap3": current,
+              "iddb": 31e-6 + ratio * (1 + share) * current}
+    return record, steps, ends
+
+
+def test_staircase_pwl_known():
+    print("three levels from 0.1 to 0.4 V, 5 ns each after 2 ns")
+    text, steps, ends, length = model_bench.staircase(
+        {"levels": 3, "top_v": 0.4, "bottom_v": 0.1, "start": 2e-9, "hold": 5e-9, "edge": 0.2e-9})
+    assert text == "pwl(0 0 2e-09 0 2.2e-09 0.1 7e-09 0.1 7.2e-09 0.2 1.2e-08 0.2 1.22e-08 0.4 1.7e-08 0.4)"
+    assert steps == pytest.approx([2.1e-9, 7.1e-9, 12.1e-9])
+    assert ends == pytest.approx([7e-9, 12e-9, 17e-9])
+    assert length == pytest.approx(17e-9)
+    assert model_bench.tap_currents(1e-4) == ["0", "6.875e-06", "1.375e-05", "2.75e-05", "5.5e-05", "0.00011"]
+
+
+def test_staircase_levels_and_detector_fit_known():
+    print("a detector of 1.1 uA, 0.076 V, N 3, 800 uA ceiling, 0.35 share, 1.6 times (I2 + I3) from vddb")
+    record, steps, ends = staircase_record()
+    levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    assert levels["amplitude"][-1] == pytest.approx(0.97 * model_bench.STAIR["top_v"], rel=1e-3)
+    assert levels["tap3"][-1] == pytest.approx(800e-6, rel=1e-3)
+    fitted = modelfit.fit_detector(levels)
+    assert fitted["share2"] == pytest.approx(0.35, rel=1e-3)
+    assert fitted["iddb_ratio"] == pytest.approx(1.6, rel=1e-3)
+    assert fitted["ceiling_ua"] == pytest.approx(800.0, rel=0.01)
+    probe = np.array([0.1, 0.2, 0.3, 0.5])
+    expected = modelfit.detector_current(probe, *DETECTOR)
+    got = modelfit.detector_current(probe, fitted["scale_ua"], fitted["threshold_v"], fitted["exponent"],
+                                    fitted["ceiling_ua"])
+    assert np.max(np.abs(got - expected)) < 0.02 * 800
+
+
+def test_step_time_constant_known():
+    print("a 0.8 ns lag, and one of 1.6 ns")
+    record, steps, ends = staircase_record(tau=0.8e-9)
+    assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(0.8e-9, abs=0.06e-9)
+    record, steps, ends = staircase_record(tau=1.6e-9)
+    assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(1.6e-9, abs=0.06e-9)
+
+
+def test_staircase_refuses_unsettled_short_or_garbled():
+    print("a last level still drifting 20 uA/ns, a lag too slow for the hold, a record without itap2, and three levels")
+    record, steps, ends = staircase_record(drift=20e-6 / 1e-9)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    record, steps, ends = staircase_record(tau=6e-9)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    record, steps, ends = staircase_record()
+    del record["itap2"]
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    record, steps, ends = staircase_record()
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.staircase_levels(record, ends[:3], model_bench.STAIR["hold"])
+
+
+def test_detector_fit_refuses_bad_levels():
+    print("falling amplitudes, a current that starts on, and no current")
+    levels = {"amplitude": np.array([0.4, 0.3, 0.2, 0.1]), "tap2": np.zeros(4),
+              "tap3": np.array([0, 1e-5, 2e-5, 4e-5]), "iddb": np.zeros(4)}
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_detector(levels)
+    levels["amplitude"] = levels["amplitude"][::-1].copy()
+    levels["tap3"] = np.array([2e-5, 3e-5, 4e-5, 5e-5])
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_detector(levels)
+    levels["tap3"] = np.zeros(4)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_detector(levels)
+
+
+TAP_CURRENTS = np.array([0.0, 50.0, 100.0, 200.0, 400.0, 800.0])
+
+
+def tap_gains(slope_db=0.008, knee_db=240.0, slope_deg=-0.027, knee_deg=700.0, reference=3.0 - 1.0j):
+    change = modelfit.saturating_change(TAP_CURRENTS, slope_db, knee_db)
+    shift = modelfit.saturating_change(TAP_CURRENTS, slope_deg, knee_deg)
+    return reference * 10 ** (change / 20) * np.exp(1j * np.radians(shift))
+
+
+def test_fit_tap_known():
+    print("0.008 dB/uA to 240 uA, -0.027 deg/uA to 700 uA, 0.128 mA/uA")
+    supply = 0.048 + 0.128e-3 * TAP_CURRENTS
+    fitted = modelfit.fit_tap(TAP_CURRENTS, tap_gains(), supply)
+    assert fitted["gain_slope_db"] == pytest.approx(0.008, rel=1e-3)
+    assert fitted["gain_knee_ua"] == pytest.approx(240.0, rel=1e-3)
+    assert fitted["phase_slope_deg"] == pytest.approx(-0.027, rel=1e-3)
+    assert fitted["phase_knee_ua"] == pytest.approx(700.0, rel=1e-3)
+    assert fitted["supply_slope_a"] == pytest.approx(0.128e-3, rel=1e-6)
+    assert fitted["fit_db"] < 1e-4
+    print("the gain falling with the current reads a negative slope")
+    fitted = modelfit.fit_tap(TAP_CURRENTS, tap_gains(slope_db=-0.004), supply)
+    assert fitted["gain_slope_db"] == pytest.approx(-0.004, rel=1e-3)
+
+
+def test_fit_tap_refuses_bad_sweeps():
+    print("no zero current, falling currents, a missing gain and a zero gain")
+    supply = np.full(6, 0.048)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_tap(TAP_CURRENTS + 10, tap_gains(), supply)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_tap(TAP_CURRENTS[::-1], tap_gains(), supply)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_tap(TAP_CURRENTS, tap_gains()[:5], supply)
+    gains = tap_gains()
+    gains[2] = 0
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_tap(TAP_CURRENTS, gains, supply)
+
+
+def tap_impedance(resistance=208.0, tau=5.4e-9):
+    frequency = 10 ** np.arange(4.0, 9.01, 0.2)
+    return frequency, resistance / (1 + 2j * math.pi * frequency * tau)
+
+
+def test_tap_lag_known():
+    print("208 ohm against 26 pF, and 454 ohm with 5.2 ns")
+    frequency, impedance = tap_impedance()
+    resistance, tau = modelfit.tap_lag(frequency, impedance)
+    assert resistance == pytest.approx(208.0, rel=1e-4)
+    assert tau == pytest.approx(5.4e-9, rel=1e-3)
+    frequency, impedance = tap_impedance(454.0, 5.2e-9)
+    assert modelfit.tap_lag(frequency, impedance)[1] == pytest.approx(5.2e-9, rel=1e-3)
+
+
+def test_tap_lag_refuses_bad_records():
+    print("a pole below the first frequency, no pole at all, and three points")
+    frequency, impedance = tap_impedance(tau=1e-4)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.tap_lag(frequency, impedance)
+    frequency, impedance = tap_impedance(tau=1e-13)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.tap_lag(frequency, impedance)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.tap_lag(frequency[:3], impedance[:3])

@@ -39,6 +39,9 @@ xrct3 vb3 ct3 0 rsil w={mcr_rsil_w} l={mcr3_rct_len} m=1 b=0
 xcct3 ct3 0 cap_cmim w={mcr3_cct_side} l={mcr3_cct_side} m=1
 xstage3 ct3 ct3 vcc3 vcc3 vb3 rep3 vcc 0 pa_stage3
 
+* drive detector, undriven, on the stage-2 collector supply
+xboost vcc2 vcc2 ct2 ct3 ib3 vddb 0 pa_boost
+
 * base-line and replica wire loads
 xw_vb1 vb1 0 cparasitic c=30f
 xw_vb2 vb2 0 cparasitic c=40f
@@ -68,7 +71,10 @@ let vbase3 = v(vb3)
 let vrep1 = v(rep1)
 let vrep2 = v(rep2)
 let vrep3 = v(rep3)
-wrdata bias_op.txt icc1 icc2 icc3 icc0 iddb vbase1 vbase2 vbase3 vrep1 vrep2 vrep3
+let vtap2 = v(ct2)
+let vtap3 = v(ct3)
+let vbias3 = v(ib3)
+wrdata bias_op.txt icc1 icc2 icc3 icc0 iddb vbase1 vbase2 vbase3 vrep1 vrep2 vrep3 vtap2 vtap3 vbias3
 
 * en low and high again from the operating point
 save v(en) i(vvcc1) i(vvcc2) i(vvcc3) i(vvcc) i(vvddb)

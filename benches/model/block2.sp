@@ -27,12 +27,15 @@ vacn sourcen driven dc 0 ac 0.5 180
 rsourcep sourcep c1p {rsource_side}
 rsourcen sourcen c1n {rsource_side}
 
+* centre-tap current in place of the drive detector's
+itap2 0 ct2 dc 0 ac 0
+
 * block 2
-xmcr2 c1p c1n b2p b2n vcc vb2 0 pa_mcr2
+xmcr2 c1p c1n b2p b2n vcc vb2 0 ct2 pa_mcr2
 xstage2 b2p b2n c2p c2n vb2 rep2 vcc 0 pa_stage2
 
 * load: the rest of the chain into 50 ohm
-xmcr3 c2p c2n b3p b3n vcc2 vb3 0 pa_mcr3
+xmcr3 c2p c2n b3p b3n vcc2 vb3 0 ct3 pa_mcr3
 xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
 xmcr4 c3p c3n rfout vcc3 0 pa_mcr4
 rload rfout 0 50
@@ -69,6 +72,31 @@ let ratio_28g = input_ratio[1]
 let peak_emf = @INPUT_PEAK@ / ratio_28g
 echo "input ratio at 28 GHz $&ratio_28g"
 alter vpeak dc = $&peak_emf
+
+* small-signal gain and supply current at each centre-tap current
+foreach current @TAP_CURRENTS@
+  alter itap2 dc = $current
+  op
+  let itap = $current
+  let icc = -i(vvcc2)
+  let ib = -i(vvb2)
+  wrdata tap_op_{$current}.txt itap icc ib
+  ac lin 3 27.9e9 28.1e9
+  let gain = (v(c2p) - v(c2n)) / (v(c1p) - v(c1n))
+  let gain_re = real(gain)
+  let gain_im = imag(gain)
+  wrdata tap_ac_{$current}.txt gain_re gain_im
+end
+alter itap2 dc = 0
+
+* centre-tap impedance, the RF sources off
+alter itap2 ac = 1
+alter vacp acmag = 0
+alter vacn acmag = 0
+ac dec 5 1e4 1e9
+let tap_re = real(v(ct2))
+let tap_im = imag(v(ct2))
+wrdata tap_z.txt tap_re tap_im
 
 * ramp
 save v(c1p) v(c1n) v(c2p) v(c2n) i(vvcc2) i(vvb2)

@@ -24,8 +24,11 @@ vacn sourcen driven dc 0 ac 0.5 180
 rsourcep sourcep c2p {rsource_side}
 rsourcen sourcen c2n {rsource_side}
 
+* centre-tap current in place of the drive detector's
+itap3 0 ct3 dc 0 ac 0
+
 * block 3
-xmcr3 c2p c2n b3p b3n vcc vb3 0 pa_mcr3
+xmcr3 c2p c2n b3p b3n vcc vb3 0 ct3 pa_mcr3
 xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
 
 * load: the output MCR with its balun into 50 ohm
@@ -59,6 +62,31 @@ let ratio_28g = input_ratio[1]
 let peak_emf = @INPUT_PEAK@ / ratio_28g
 echo "input ratio at 28 GHz $&ratio_28g"
 alter vpeak dc = $&peak_emf
+
+* small-signal gain and supply current at each centre-tap current
+foreach current @TAP_CURRENTS@
+  alter itap3 dc = $current
+  op
+  let itap = $current
+  let icc = -i(vvcc3)
+  let ib = -i(vvb3)
+  wrdata tap_op_{$current}.txt itap icc ib
+  ac lin 3 27.9e9 28.1e9
+  let gain = v(rfout) / (v(c2p) - v(c2n))
+  let gain_re = real(gain)
+  let gain_im = imag(gain)
+  wrdata tap_ac_{$current}.txt gain_re gain_im
+end
+alter itap3 dc = 0
+
+* centre-tap impedance, the RF sources off
+alter itap3 ac = 1
+alter vacp acmag = 0
+alter vacn acmag = 0
+ac dec 5 1e4 1e9
+let tap_re = real(v(ct3))
+let tap_im = imag(v(ct3))
+wrdata tap_z.txt tap_re tap_im
 
 * ramp
 save v(c2p) v(c2n) v(rfout) i(vvcc3) i(vvb3)
