@@ -778,6 +778,33 @@ model/pyrstag.sv composes three blocks on the complex envelope at 28 GHz. Block 
 
 The model bench (``signoff sim signoff/pyrstag.toml model --corner C``, scripts/model_bench.py with the decks in benches/model/) fits them at each corner. The bias reference with the three servos, each stage fed through its input MCR's centre-tap resistor and capacitor, gives the base-line and replica voltages, the idle currents and the enable times. Each block is then simulated with its input MCR and the rest of the chain as its load down to the 50 ohm balun, biased from ideal sources at those voltages. Its .ac gives the small-signal gain and the group delay. A 10 ns transient whose amplitude rises 40 dB at a constant rate in dB gives the compression, with the output window ending at t compared with the input window ending at t minus the group delay. The fit uses the windows after the first 1 ns. The ramp's top is 1.25 times the block's input at 2 dBm available at rfin, taken through the blocks already fitted. The model is then run in Icarus at the same corner and compared with the whole chain (design/pyrstag.spice) on transistors, small-signal by .ac and once at the drive that the model's own small-signal gain sets for 6 dBm out.
 
+The drive detector (pa_boost) is modelled as a law of its own beside the three blocks. Its current into the MCR3 centre tap depends on the stage-2 collector amplitude a, which is block 2's output, and a share of it goes into the MCR2 centre tap:
+
+- detector: I3 = B ((a / AB)^NB - 1) above AB and 0 below, at most BMAX, with I2 = SHARE2 I3;
+- gain and phase of block 2 and block 3 against their centre-tap current I: KB IB (1 - exp(-I / IB)) in dB and KPHI IPHI (1 - exp(-I / IPHI)) in degrees, each rising at its slope from zero and saturating at slope times knee;
+- supply current: ICC2 and ICC3 rise by KICC2 I2 and KICC3 I3, and vddb by KIDDB (I2 + I3);
+- timing: the detector current follows its law through a first-order lag of TAUB, and each centre-tap current follows the detector through the lag of its own tap (TAUCT2, TAUCT3).
+
+Block 2 sets its own boost, so the model closes that loop through the lags: every 20 ps step of the boost uses the lagged currents, and the output is recomputed when they move. The block ramps run without the detector, so the compression laws are those of the undriven bias. The bench fits the rest in three steps at the same corner:
+
+- pa_boost alone (benches/model/boost.sp) is driven differentially at 28 GHz from vcc through 150 ohm a side, with ct2, ct3 and ib3 held at the bias block's operating point. The open-circuit amplitude steps through 12 levels from 0.06 to 2.0 V, spaced evenly in dB and held 10 ns each. Each level is read over its last nanosecond and must move less than 1% of the largest boost current from the nanosecond before, or the bench fails. TAUB is the longest 63% time of the steps that end above 5% of the largest current and move by more than 3% of it.
+- The .ac of block 2 and block 3 is repeated with an ideal DC current into the centre tap, at 0, 1/16, 1/8, 1/4, 1/2 and 1 times 1.1 times the largest current of the staircase, which gives the gain, phase and supply-current laws.
+- The same decks apply an AC current at the centre tap from 10 kHz to 1 GHz. The tap's resistance is the 10 kHz value and its lag the single-pole fit over the points above half of it. The base lines are held by ideal sources there, so the servos' own response is left out.
+
+The boost figures of the model bench at tt (``signoff sim signoff/pyrstag.toml model --corner tt --samples 0``, schematic with the extracted power stage) are in the table below.
+
+=============================================  ==============================
+Figure                                         tt
+=============================================  ==============================
+largest boost current into ct3                 811 uA, at 1.94 V
+detector threshold AB and exponent NB          0.076 V, 3.08
+detector fit, largest error                    24 uA, at the clamp's knee
+TAUB                                           0.92 ns
+stage-2 tap: slope, knee, lag                  0.040 dB/uA, 209 uA, 5.2 ns
+stage-3 tap: slope, knee, lag                  0.0084 dB/uA, 228 uA, 5.4 ns
+stage-3 supply rise                            0.128 mA per uA
+=============================================  ==============================
+
 Block loaded by an open MCR
    A block loaded by the next stage whose collectors met only the following MCR with an open secondary read the stage-1 node gain 0.36 dB high at tt (.ac, schematic with the extracted power stage). Terminating that MCR in the stage-3 input's parallel RC (35.5 ohm, 125.4 fF) left 0.06 dB, and the whole rest of the chain 0.03 dB, the rest being the ideal base-line sources in place of the servos. Each block now carries the whole rest of the chain as its load.
 
@@ -795,6 +822,18 @@ Slow operating point at slow_hot
 
 Top of the fit
    Fitting only up to 2 dBm available at rfin in place of 6 dBm moved model.gain_error_db at tt from 0.014 to 0.107 dB and saved no time, so the fit covers the whole range that the model's sweep drives.
+
+Boost at high drive
+   Above the comparison drive the fitted laws let the boost run away. Block 2 raises its own output with its boost, and with the detector's exponent of about 3 the loop gain through stage 2 passes 1: in the model's sweep at tt the gain rises 2.2 dB between -18 and -17.5 dBm at rfin as the detector runs into its clamp of about 800 uA, and icc goes from 105 to 167 mA (model bench at tt, model_sweep.txt). The separable laws are not fitted for a stage under both a large drive and a large boost, so this is a hint for the circuit rather than a figure of it. The compression point that the model bench prints (op1db_dbm, 14.9 dBm at tt against 5.4 dBm without the boost) follows from it.
+
+Detector staircase too coarse
+   The first staircase had 8 levels from 0.06 to 2.0 V. Between 0.16 and 0.71 V it held only three points, which the three free parameters of the power law met exactly, and the fit put the threshold at 0.195 V and missed the 10.7 uA at 0.159 V (attempt 1, model bench at tt). With 12 levels the threshold reads 0.076 V, and the fit is within 2 uA below 0.55 V and within 24 uA at the knee of the clamp (attempt 2).
+
+Boost lag read from the clamp
+   Counting every step that moved by more than 1% of the largest current took in the steps between the clamped top levels, where the current sinks by some 15 uA as the detector warms, and TAUB read 2.91 ns (model bench at tt). Only steps that move by more than 3% now count, which gives 0.92 ns, the step from 23 to 62 uA.
+
+Ramp checks of the model testbench
+   The self-checking testbench held each step of its ramp for the chain delay only and checked that the gain never rose above small signal and fell at every step once 0.1 dB compressed. With the boost, the tt set gains up to 3.8 dB over small signal near -17 dBm, after a dip of 0.2 dB near -24 dBm. Each step is now held for the chain delay plus eight times TAUB and the slower centre-tap lag, the gain must fall at every step after its peak, and a second instance with a known set checks the boost law against figures worked out from its equations (30 dB in the dead zone, 32.5285 dB, -6.3084 degrees, 89 mA and 15.45 mA in the clamp, and 1 - 1/e of the clamp current one TAUB after turn-on).
 
 Trim bench and datasheet
 ------------------------

@@ -227,7 +227,8 @@ def test_saturating_change_values():
 DETECTOR = (1.1, 0.076, 3.0, 800.0)
 
 
-def staircase_record(law=DETECTOR, tau=0.8e-9, share=0.35, ratio=1.6, hold=10e-9, drift=0.0):
+def staircase_record(law=DETECTOR, tau=0.8e-9, share=0.35, ratio=1.6, hold=10e-9, drift=0.0, drifting=-1,
+                     slow=None):
     """A detector whose currents follow the law of each level through a first-order lag."""
     text, steps, ends, length = model_bench.staircase(dict(model_bench.STAIR, hold=hold))
     fields = text[4:-1].split()
@@ -237,15 +238,19 @@ def staircase_record(law=DETECTOR, tau=0.8e-9, share=0.35, ratio=1.6, hold=10e-9
     envelope = np.interp(time, corners, values)
     sense = 0.97 * envelope * np.sin(2 * math.pi * FREQUENCY * time)
     target = np.zeros_like(time)
-    for start, stop in zip(steps, ends):
+    lag = np.full_like(time, tau)
+    for number, (start, stop) in enumerate(zip(steps, ends)):
         level = np.interp(stop, corners, values) * 0.97
         target[time >= start] = 1e-6 * float(modelfit.detector_current(level, *law))
+        if slow is not None and number == slow[0]:
+            lag[(time >= start) & (time <= stop)] = slow[1]
     current = np.zeros_like(time)
     step = time[1] - time[0]
-    decay = math.exp(-step / tau)
+    decay = np.exp(-step / lag)
     for index in range(1, time.size):
-        current[index] = target[index] + (current[index - 1] - target[index]) * decay
-    current = current + drift * np.maximum(time - steps[-1], 0.0)
+        current[index] = target[index] + (current[index - 1] - target[index]) * decay[index]
+    start, stop = steps[drifting], ends[drifting]
+    current = current + drift * np.clip(time - start, 0.0, stop - start)
     record = {"time": time, "vsense": sense, "itap2": share * current, "itap3": current,
               "iddb": 31e-6 + ratio * (1 + share) * current}
     return record, steps, ends
@@ -285,13 +290,21 @@ def test_step_time_constant_known():
     assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(0.8e-9, abs=0.06e-9)
     record, steps, ends = staircase_record(tau=1.6e-9)
     assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(1.6e-9, abs=0.06e-9)
+    print("one step of 2 ns among 0.8 ns ones, early in the working range and at its top")
+    for number in (6, 8):
+        record, steps, ends = staircase_record(tau=0.8e-9, slow=(number, 2e-9))
+        assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(2e-9, abs=0.06e-9)
+    print("a slow step in the dead zone does not count")
+    record, steps, ends = staircase_record(tau=0.8e-9, slow=(2, 5e-9))
+    assert modelfit.step_time_constant(record, steps, ends) == pytest.approx(0.8e-9, abs=0.06e-9)
 
 
 def test_staircase_refuses_unsettled_short_or_garbled():
-    print("a last level still drifting 20 uA/ns, a lag too slow for the hold, a record without itap2, and three levels")
-    record, steps, ends = staircase_record(drift=20e-6 / 1e-9)
-    with pytest.raises(rfmeas.MeasureError):
-        modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    print("a middle and a last level drifting 20 uA/ns, a lag too slow for the hold, a record without itap2, and three levels")
+    for level in (5, -1):
+        record, steps, ends = staircase_record(drift=20e-6 / 1e-9, drifting=level)
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
     record, steps, ends = staircase_record(tau=6e-9)
     with pytest.raises(rfmeas.MeasureError):
         modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
