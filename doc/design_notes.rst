@@ -823,6 +823,9 @@ Slow operating point at slow_hot
 Top of the fit
    Fitting only up to 2 dBm available at rfin in place of 6 dBm moved model.gain_error_db at tt from 0.014 to 0.107 dB and saved no time, so the fit covers the whole range that the model's sweep drives.
 
+Chain drive before the boost settles
+   The whole-chain drive deck runs 2.5 ns from the operating point, which the boost cannot follow, so it reads the chain nearly unboosted. At tt it gives 25.92 dB against the model's 26.75 dB, and model.gain_error_db reads 0.83 dB, of which the small-signal part is 0.08 dB (model bench at tt). A scratch copy of the same deck run for 15 ns rose to 26.80 dB and was still rising by 0.036 dB/ns, with the stage-3 centre tap 9.5 mV and vcc's current 6.8 mA above their values at 2.5 ns. An exponential through its gains at 10, 12 and 14 ns gives a time constant of 7.4 ns and a settled gain of about 27.05 dB, an extrapolation that no run has confirmed.
+
 Boost at high drive
    Above the comparison drive the fitted laws let the boost run away. Block 2 raises its own output with its boost, and with the detector's exponent of about 3 the loop gain through stage 2 passes 1: in the model's sweep at tt the gain rises 2.2 dB between -18 and -17.5 dBm at rfin as the detector runs into its clamp of about 800 uA, and icc goes from 105 to 167 mA (model bench at tt, model_sweep.txt). The separable laws are not fitted for a stage under both a large drive and a large boost, so this is a hint for the circuit rather than a figure of it. The compression point that the model bench prints (op1db_dbm, 14.9 dBm at tt against 5.4 dBm without the boost) follows from it.
 
