@@ -791,19 +791,26 @@ Block 2 sets its own boost, so the model closes that loop through the lags: ever
 - The .ac of block 2 and block 3 is repeated with an ideal DC current into the centre tap, at 0, 1/16, 1/8, 1/4, 1/2 and 1 times 1.1 times the largest current of the staircase, which gives the gain, phase and supply-current laws.
 - The same decks apply an AC current at the centre tap from 10 kHz to 1 GHz. The tap's resistance is the 10 kHz value and its lag the single-pole fit over the points above half of it. The base lines are held by ideal sources there, so the servos' own response is left out.
 
-The boost figures of the model bench at tt (``signoff sim signoff/pyrstag.toml model --corner tt --samples 0``, schematic with the extracted power stage) are in the table below.
+The boost figures of the model bench (``signoff sim signoff/pyrstag.toml model --corner C --samples 0``, schematic with the extracted power stage) are in the table below. The other three corners were not run with the boost law.
 
-=============================================  ==============================
-Figure                                         tt
-=============================================  ==============================
-largest boost current into ct3                 811 uA, at 1.94 V
-detector threshold AB and exponent NB          0.076 V, 3.08
-detector fit, largest error                    24 uA, at the clamp's knee
-TAUB                                           0.92 ns
-stage-2 tap: slope, knee, lag                  0.040 dB/uA, 209 uA, 5.2 ns
-stage-3 tap: slope, knee, lag                  0.0084 dB/uA, 228 uA, 5.4 ns
-stage-3 supply rise                            0.128 mA per uA
-=============================================  ==============================
+=============================================  ==============================  ==============================
+Figure                                         tt                              slow_hot
+=============================================  ==============================  ==============================
+largest boost current into ct3                 811 uA, at 1.94 V               542 uA, at 1.93 V
+detector threshold AB and exponent NB          0.076 V, 3.08                   0.221 V, 2.14
+detector fit, largest error                    24 uA                           13 uA
+TAUB                                           0.92 ns                         1.35 ns
+stage-2 tap: slope, knee, lag                  0.040 dB/uA, 209 uA, 5.2 ns     0.035 dB/uA, 183 uA, 6.6 ns
+stage-3 tap: slope, knee, lag                  0.0084 dB/uA, 228 uA, 5.4 ns    0.0062 dB/uA, 248 uA, 6.0 ns
+stage-3 supply rise                            0.128 mA/uA                     0.096 mA/uA
+gain at the comparison drive, model            26.75 dB at -20.79 dBm          20.92 dB at -14.91 dBm
+the same, whole chain after 2.5 ns             25.92 dB                        19.62 dB
+small-signal gain, model and chain             26.77 and 26.85 dB              20.90 and 20.96 dB
+model.gain_error_db                            0.83 dB                         1.30 dB
+CPU time of the bench                          301 s                           616 s
+=============================================  ==============================  ==============================
+
+The drive part of model.gain_error_db is set by the whole-chain drive deck, which stops before the boost settles (see the note below). With the wrong_base_line fault applied to a copy of the tree, the model bench at tt read 3.96 dB (23.98 dB small-signal and 22.79 dB at the drive on the chain, against 26.77 and 26.75 dB in the model).
 
 Block loaded by an open MCR
    A block loaded by the next stage whose collectors met only the following MCR with an open secondary read the stage-1 node gain 0.36 dB high at tt (.ac, schematic with the extracted power stage). Terminating that MCR in the stage-3 input's parallel RC (35.5 ohm, 125.4 fF) left 0.06 dB, and the whole rest of the chain 0.03 dB, the rest being the ideal base-line sources in place of the servos. Each block now carries the whole rest of the chain as its load.

@@ -227,8 +227,8 @@ def test_small_stage_change_gives_small_mcr_change():
 # Python network against the netlisted cell in ngspice
 
 PORTS = {1: ("rfin", "outp outn vbase gnd", [("rfin", "0"), ("outp", "outn")]),
-         2: ("inp inn", "outp outn vcc vbase gnd", [("inp", "inn"), ("outp", "outn")]),
-         3: ("inp inn", "outp outn vcc vbase gnd", [("inp", "inn"), ("outp", "outn")]),
+         2: ("inp inn", "outp outn vcc vbase gnd ct", [("inp", "inn"), ("outp", "outn")]),
+         3: ("inp inn", "outp outn vcc vbase gnd ct", [("inp", "inn"), ("outp", "outn")]),
          4: ("inp inn", "rfout vcc gnd", [("inp", "inn"), ("rfout", "0")])}
 
 
