@@ -142,24 +142,15 @@ def fit_block(amplitude, gain, current, base_current, reference):
     }
 
 
-def drive_gain(columns, cycles=28, settled_db=0.2):
-    """Transducer gain in dB of one drive transient, over whole cycles at its end."""
+def drive_gain(columns, cycles=28):
+    """Transducer gain in dB of one drive transient, over whole cycles at its end.
+
+    The record must end in its continuous-wave steady state (rfmeas.steady_state).
+    """
     time = rfmeas.column(columns, "time")
-    source = rfmeas.column(columns, "vsrc")
-    output = rfmeas.column(columns, "vout")
-    period = 1.0 / FREQUENCY
-    stop = time[-1]
-    source_peak = abs(rfmeas.fundamental(time, source, FREQUENCY, stop, cycles))
-    output_peak = abs(rfmeas.fundamental(time, output, FREQUENCY, stop, cycles))
-    half = cycles // 2
-    early = abs(rfmeas.fundamental(time, output, FREQUENCY, stop - half * period, half))
-    late = abs(rfmeas.fundamental(time, output, FREQUENCY, stop, half))
-    if source_peak <= 0 or early <= 0 or late <= 0:
-        raise rfmeas.MeasureError("no drive or no output at 28 GHz")
-    drift = 20 * math.log10(late / early)
-    if abs(drift) > settled_db:
-        raise rfmeas.MeasureError(f"output still moves {drift:.2f} dB over the window")
-    return 20 * math.log10(2 * output_peak / source_peak)
+    rfmeas.steady_state(columns, FREQUENCY, cycles)
+    return rfmeas.gain_db(time, rfmeas.column(columns, "vsrc"), rfmeas.column(columns, "vout"),
+                          FREQUENCY, time[-1], cycles)
 
 
 def gain_error(model_small_db, chain_small_db, model_drive_db, chain_drive_db):

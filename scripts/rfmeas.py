@@ -131,6 +131,69 @@ def dip_after_reaching(time, value, edge, target, fraction):
     return 1.0 - least / target
 
 
+# A drive preset at its centre taps leaves the self-heating of the stages, coupled
+# through their bias, as its slowest motion (11 ns at tt and slow_hot), so a drift d
+# between half-windows 0.5 ns apart leaves about d * SETTLE_TAU / 0.5 ns to go.
+SETTLE_TAU = 15e-9
+PENDING_DB = 0.05
+
+# Each servo returns its base line to the rest value over hundreds of ns, and the
+# stage-3 base line is worth about 0.05 dB of gain per mV.
+SAG_V = 0.2e-3
+
+
+def gain_db(time, source, output, frequency, stop, cycles):
+    """Transducer gain into a matched load over whole cycles that end at stop."""
+    source_peak = abs(fundamental(time, source, frequency, stop, cycles))
+    output_peak = abs(fundamental(time, output, frequency, stop, cycles))
+    if source_peak <= 0 or output_peak <= 0:
+        raise MeasureError("no drive or no output at the carrier")
+    return 20.0 * math.log10(2 * output_peak / source_peak)
+
+
+def pending_change(time, source, output, frequency, stop, cycles):
+    """Gain drift between the two halves of the window and the change still to come."""
+    period = 1.0 / frequency
+    half = cycles // 2
+    early = gain_db(time, source, output, frequency, stop - half * period, half)
+    late = gain_db(time, source, output, frequency, stop, half)
+    drift = late - early
+    return drift, abs(drift) * SETTLE_TAU / (half * period)
+
+
+def base_sag(columns, start, stop):
+    """Mean offset from rest of the base line that lies furthest off (vb1..vb3 against rest1..rest3)."""
+    time = column(columns, "time")
+    worst = 0.0
+    for stage in (1, 2, 3):
+        line = column(columns, f"vb{stage}")
+        rest = column(columns, f"rest{stage}")
+        if np.ptp(rest) > 1e-9:
+            raise MeasureError(f"rest{stage} is not a constant")
+        sag = window_mean(time, line, start, stop) - float(rest[0])
+        if abs(sag) > abs(worst):
+            worst = sag
+    return worst
+
+
+def steady_state(columns, frequency, cycles):
+    """Check that a drive record ends in its continuous-wave steady state.
+
+    Returns the drift between the half-windows, the change that it leaves and the
+    worst base-line offset, and fails when either is too large.
+    """
+    time = column(columns, "time")
+    stop = time[-1]
+    drift, pending = pending_change(time, column(columns, "vsrc"), column(columns, "vout"),
+                                    frequency, stop, cycles)
+    if pending > PENDING_DB:
+        raise MeasureError(f"output still moves {drift:.2g} dB over the window, about {pending:.2f} dB to go")
+    sag = base_sag(columns, stop - cycles / frequency, stop)
+    if abs(sag) > SAG_V:
+        raise MeasureError(f"a base line sits {sag * 1e3:.3f} mV from rest, so its servo has not settled")
+    return drift, pending, sag
+
+
 def dbm(power_w):
     """Power in dBm."""
     if power_w <= 0:

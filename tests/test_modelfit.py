@@ -125,11 +125,16 @@ def test_fit_refuses_a_narrow_ramp():
         modelfit.fit_block(amplitude, np.ones(40), np.ones(40), np.ones(40), 1.0)
 
 
-def drive_record(gain_db, peak=0.1, length=2.5e-9):
+def drive_record(gain_db, peak=0.1, length=2e-9, drift_db_per_ns=0.0, sag_mv=0.0):
     time = np.arange(0, length, 0.5e-12)
     source = peak * np.sin(2 * math.pi * FREQUENCY * time)
-    output = 0.5 * peak * 10 ** (gain_db / 20) * np.sin(2 * math.pi * FREQUENCY * time + 1.0)
-    return {"time": time, "vsrc": source, "vout": output}
+    level = gain_db + drift_db_per_ns * (time - length) * 1e9
+    output = 0.5 * peak * 10 ** (level / 20) * np.sin(2 * math.pi * FREQUENCY * time + 1.0)
+    record = {"time": time, "vsrc": source, "vout": output}
+    for stage, rest in zip((1, 2, 3), (0.84, 0.86, 0.90)):
+        record[f"rest{stage}"] = np.full_like(time, rest)
+        record[f"vb{stage}"] = rest + (sag_mv * 1e-3 if stage == 2 else 0.0) + 1e-3 * np.cos(4 * math.pi * FREQUENCY * time)
+    return record
 
 
 def test_drive_gain_known():
@@ -138,14 +143,31 @@ def test_drive_gain_known():
     assert modelfit.drive_gain(drive_record(25.6 - 20 * math.log10(2))) == pytest.approx(19.58, abs=0.01)
 
 
+def test_drive_gain_takes_a_slow_drift():
+    print("a drift of 2e-3 dB/ns, either way, leaves 0.03 dB to go and passes")
+    for rate in (2e-3, -2e-3):
+        assert modelfit.drive_gain(drive_record(20.0, drift_db_per_ns=rate)) == \
+            pytest.approx(20.0 - rate * 0.5, abs=2e-3)
+
+
 def test_drive_gain_refuses_unsettled_or_garbled():
-    print("an output still rising, and a record without vsrc")
+    print("an output still rising, a drift of 5e-3 dB/ns, a base line off rest, a record without vsrc")
     record = drive_record(20.0)
     record["vout"] = record["vout"] * record["time"] / record["time"][-1]
     with pytest.raises(rfmeas.MeasureError):
         modelfit.drive_gain(record)
+    for rate in (5e-3, -5e-3):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.drive_gain(drive_record(20.0, drift_db_per_ns=rate))
+    for sag in (0.25, -0.25):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.drive_gain(drive_record(20.0, sag_mv=sag))
     record = drive_record(20.0)
     del record["vsrc"]
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.drive_gain(record)
+    record = drive_record(20.0)
+    del record["rest1"]
     with pytest.raises(rfmeas.MeasureError):
         modelfit.drive_gain(record)
 

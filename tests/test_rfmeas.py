@@ -124,22 +124,26 @@ def test_settle_longer_of_two_times():
 
 # Drive transient
 
-def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8):
+def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8, drift_db_per_ns=0.0, sag_mv=(0, 0, 0)):
     time = uneven_time(2e-9, 20000)
     source_peak = 0.2
-    output_peak = source_peak / 2 * 10 ** (gain_db / 20)
+    output_peak = source_peak / 2 * 10 ** ((gain_db + drift_db_per_ns * (time - 2e-9) * 1e9) / 20)
     carrier = np.sin(2 * math.pi * F0 * time)
     columns = {"time": time,
                "vsrc": source_peak * carrier,
                "vout": output_peak * np.sin(2 * math.pi * F0 * time + 1.0)}
     # each collector side takes half the output power times the loss, at 20 ohm
     side_power = output_peak ** 2 / 100 * 10 ** (loss_db / 10) / 2
-    side_peak = math.sqrt(2 * side_power * 20)
+    side_peak = np.sqrt(2 * side_power * 20)
     for side, sign in (("p", 1), ("n", -1)):
         columns[f"vc3{side}"] = 0.9 + sign * side_peak * carrier
         columns[f"ic3{side}"] = 0.024 + sign * side_peak / 20 * carrier
     for index, name in enumerate(drive_post.VCE_COLUMNS):
         columns[name] = 0.8 + (vce[index % len(vce)] - 0.8) * np.sin(2 * math.pi * F0 * time) ** 2
+    # base lines with RF ripple about their offsets from rest
+    for stage, rest in zip((1, 2, 3), (0.84, 0.86, 0.90)):
+        columns[f"rest{stage}"] = np.full_like(time, rest)
+        columns[f"vb{stage}"] = rest + sag_mv[stage - 1] * 1e-3 + 2e-3 * np.sin(4 * math.pi * F0 * time)
     ac = {"frequency": np.array([27.9e9, 28e9, 28.1e9]),
           "s21db": np.array([gain_ss_db + 0.1, gain_ss_db, gain_ss_db - 0.1])}
     return ac, columns
@@ -189,6 +193,64 @@ def test_drive_unsettled_output_fails():
     columns["vout"] = columns["vout"] * (1 + time / 1e-9)
     with pytest.raises(rfmeas.MeasureError):
         drive_post.measure(ac, columns)
+
+
+def test_drive_pending_change_known_answer():
+    print("a drift of 1e-3 dB/ns, rising and falling, leaves 0.015 dB to go")
+    for rate in (1e-3, -1e-3):
+        figures = drive_post.measure(*drive_records(20, 20, drift_db_per_ns=rate))
+        assert figures["window_drift_db"] == pytest.approx(rate * 0.5, rel=0.05)
+        assert figures["pending_db"] == pytest.approx(0.015, rel=0.05)
+        assert figures["gain_delta_db"] == pytest.approx(-rate * 0.5, abs=2e-3)
+
+
+def test_drive_slow_drift_fails():
+    print("a drift of 3e-3 dB/ns leaves 0.045 dB, 4e-3 dB/ns leaves 0.06 dB")
+    drive_post.measure(*drive_records(20, 20, drift_db_per_ns=-3e-3))
+    for rate in (4e-3, -4e-3):
+        with pytest.raises(rfmeas.MeasureError):
+            drive_post.measure(*drive_records(20, 20, drift_db_per_ns=rate))
+
+
+def test_drive_base_sag_in_both_orders():
+    print("the base line furthest from rest, whichever stage it is")
+    assert drive_post.measure(*drive_records(20, 20, sag_mv=(0.15, 0.02, -0.05)))["base_sag_mv"] == \
+        pytest.approx(0.15, abs=2e-3)
+    assert drive_post.measure(*drive_records(20, 20, sag_mv=(0.02, -0.05, -0.18)))["base_sag_mv"] == \
+        pytest.approx(-0.18, abs=2e-3)
+    assert drive_post.measure(*drive_records(20, 20, sag_mv=(0.0, -0.12, 0.04)))["base_sag_mv"] == \
+        pytest.approx(-0.12, abs=2e-3)
+
+
+def test_drive_unsettled_servo_fails():
+    print("a base line 0.3 mV from rest, either way, fails")
+    for sag in (0.3, -0.3):
+        with pytest.raises(rfmeas.MeasureError):
+            drive_post.measure(*drive_records(20, 20, sag_mv=(0, 0, sag)))
+        with pytest.raises(rfmeas.MeasureError):
+            drive_post.measure(*drive_records(20, 20, sag_mv=(sag, 0, 0)))
+
+
+def test_drive_garbled_rest_fails():
+    ac, columns = drive_records(20, 20)
+    columns["rest2"] = columns["rest2"] + 1e-3 * columns["time"] / 2e-9
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
+    ac, columns = drive_records(20, 20)
+    del columns["vb3"]
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
+
+
+def test_drive_vce_peak_only_in_judged_cycles():
+    print("a start-up peak before the judged cycles is left out")
+    ac, columns = drive_records(20, 20, (1.1, 1.4, 0.9))
+    early = columns["time"] < 0.5e-9
+    columns["vce_s2n"] = np.where(early, 1.9, columns["vce_s2n"])
+    assert drive_post.measure(ac, columns)["vce_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    late = columns["time"] > 1.5e-9
+    columns["vce_s2n"] = np.where(late & (columns["time"] < 1.52e-9), 1.5, columns["vce_s2n"])
+    assert drive_post.measure(ac, columns)["vce_peak_v"] == pytest.approx(1.5, abs=1e-3)
 
 
 def test_drive_main_fails_without_files(tmp_path, monkeypatch):
