@@ -53,10 +53,10 @@ reset
 
 * Find the centre-tap drops under drive at reltol 1e-3 with free steps, once from
 * rest and twice from the taps preset to the last drops. Each drop grows with its
-* base line while the servo restores it, and a preset run takes only about half of
-* the error out, so the last two runs are extrapolated to where the drop would stop
-* moving. The waveform of these runs is too coarse to judge, but their drops come
-* within about 0.2% of the continuous wave.
+* base line while the servo restores it, and a preset run takes out only a half to
+* two thirds of the error, so the last two runs are extrapolated to where the drop
+* would stop moving. The waveform of these runs is too coarse to judge, but their
+* drops come within about 0.5% of the continuous wave.
 alter @vin[sin] = [ 0 $amplitude 28e9 ]
 option reltol=1e-3
 set nostepsizelimit

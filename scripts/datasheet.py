@@ -35,7 +35,8 @@ CYCLES = 7
 # The chain is linear only while the ramp is small, and its networks need
 # about 0.1 ns to settle from the ramp's start, so the delay is fitted there.
 DELAY_FIT_S = (0.1e-9, 0.25e-9)
-# The ramp and the drive bench's steady drive agree within 0.01 dB at tt. A
+# The ramp reads about 0.07 dB more gain than the drive bench's continuous wave at
+# tt, because its 10 ns leave the bias nodes and the servos near rest. A much
 # larger difference means a misaligned envelope or a sweep of another circuit.
 MOST_DRIVE_DIFFERENCE_DB = 0.3
 BAND_HZ = (24.25e9, 29.5e9)

@@ -31,7 +31,6 @@ def measure(ac_columns, columns):
 
     # take the fundamental over whole cycles at the end of the record
     stop = time[-1]
-    start = stop - CYCLES / FREQUENCY
     source_peak = abs(rfmeas.fundamental(time, source, FREQUENCY, stop, CYCLES))
     output_peak = abs(rfmeas.fundamental(time, output, FREQUENCY, stop, CYCLES))
     if source_peak <= 0 or output_peak <= 0:
@@ -53,11 +52,10 @@ def measure(ac_columns, columns):
         raise rfmeas.MeasureError(f"power into the output transformer {collector:.4g} W is below "
                                   f"half the output {delivered:.4g} W")
 
-    # take the peak over every HBT group in the judged cycles
-    judged = time >= start
+    # take the peak over every HBT group
     peaks = []
     for name in VCE_COLUMNS:
-        peaks.append(float(np.max(rfmeas.column(columns, name)[judged])))
+        peaks.append(float(np.max(rfmeas.column(columns, name))))
     return {
         "gss_db": gain_ss,
         "pin_avail_dbm": rfmeas.dbm(available),

@@ -242,14 +242,15 @@ def test_drive_garbled_rest_fails():
         drive_post.measure(ac, columns)
 
 
-def test_drive_vce_peak_only_in_judged_cycles():
-    print("a start-up peak before the judged cycles is left out")
+def test_drive_vce_peak_anywhere_in_the_record():
+    print("a short peak early or late in the record sets the figure")
     ac, columns = drive_records(20, 20, (1.1, 1.4, 0.9))
-    early = columns["time"] < 0.5e-9
-    columns["vce_s2n"] = np.where(early, 1.9, columns["vce_s2n"])
-    assert drive_post.measure(ac, columns)["vce_peak_v"] == pytest.approx(1.4, abs=1e-3)
-    late = columns["time"] > 1.5e-9
-    columns["vce_s2n"] = np.where(late & (columns["time"] < 1.52e-9), 1.5, columns["vce_s2n"])
+    early = columns["time"] < 0.02e-9
+    columns["vce_s2n"] = np.where(early, 1.55, columns["vce_s2n"])
+    assert drive_post.measure(ac, columns)["vce_peak_v"] == pytest.approx(1.55, abs=1e-3)
+    ac, columns = drive_records(20, 20, (1.1, 1.4, 0.9))
+    late = columns["time"] > 1.98e-9
+    columns["vce_s3r"] = np.where(late, 1.5, columns["vce_s3r"])
     assert drive_post.measure(ac, columns)["vce_peak_v"] == pytest.approx(1.5, abs=1e-3)
 
 
