@@ -231,6 +231,115 @@ With the drawn power stage
 
    Three recorded attempts after the first landing (17 to 19, and four more, 20 to 23) did not reach 1 dB, so the row stays open with its best figure: -0.74 dB at fast_cold and -1.43 dB at slow_hot on the schematic cell (attempt 18), and -1.69 dB at slow_hot with the drawn stage. The analysis above gives the reason. Stage 3 alone compresses by about 0.5 dB at its class-A bias and load line, the drivers add 0.5 to 0.6 dB at slow_hot where their gain falls, and more driver or stage-3 current does not fit under the 85 mW DC power limit. A stage-3 layout with less collector capacitance, or a class-AB stage 3, would be the next steps.
 
+Steady state of the drive bench
+   The drive bench first judged the last 28 cycles of one 2.5 ns transient that started from the undriven operating point, and it passed when the two half-windows agreed within 0.2 dB. The nodes that move under drive settle far more slowly than that. Under the 6 dBm drive the average base currents rise (stage 3 by 8.2% at tt and 6.0% at slow_hot), so each MCR centre tap falls, the base-shunt midpoint behind its 20 pF follows, the HBTs run cooler, and each servo first lets its base line sag on its own output impedance and then restores it. Two scratch copies of the drive deck continued the same drive from rest for up to 1 us at 1 ps steps (``ngspice -b -r long.raw run.sp`` with ``.tran 0.5p 1u 0 1p``, at tt and slow_hot, schematic with the extracted power stage). Their averages over 28 cycles give these motions:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Motion
+        - tt
+        - slow_hot
+      * - stage-3 centre tap and base-shunt midpoint (xmcr3.ct, xstage3.bmid), the same in stages 1 and 2
+        - falls 1.35 mV, time constant about 8 ns at first
+        - falls 3.4 mV, about 7 ns
+      * - temperature rise of a stage-3 HBT (the kit gives 5 ns for one device)
+        - 4.84 to 4.35 K, 13 to 16 ns from rest, 11 ns once the taps are preset
+        - 4.52 to 4.05 K, 11 to 14 ns
+      * - stage-3 base line vb3 (servo output)
+        - sags 0.72 mV by 10 ns, returns with about 45 ns, overshoots by 91 uV at 190 ns and settles over a further 200 ns with the replica node
+        - sags 1.24 mV by 10 ns, returns with about 75 ns, overshoots by at least 93 uV at 210 ns
+      * - gain_delta_db
+        - -1.157 at 2 ns, -1.265 at 22 ns, -1.232 at 180 ns, -1.237 from 450 ns on (to 796 ns, 1 ps steps)
+        - -1.70 in the 2.5 ns bench, -1.953 at 28 ns, -1.906 at 200 ns, -1.904 at 250 ns and -1.906 at 324 ns, still moving (1 ps steps)
+
+   A change of 1 dB still to come with a time constant of 5 ns moves only about 0.1 dB between the half-windows, 0.5 ns apart, and the servo's part takes hundreds of ns. The bench now presets the slow nodes from its own driven runs and then judges a short fine-step run from there:
+
+   #. The undriven operating point gives each base line's rest value, to which its servo returns it under drive.
+   #. Three driven runs at reltol 1e-3 with free steps (10 ns from rest, then 8 ns twice from the taps preset to the last drops) give each centre-tap drop (base line less centre tap). Each drop grows with its base line while the servo restores it, and a preset run takes out only a half to two thirds of the error, so the last two drops are extrapolated geometrically to where they would stop moving (ratio kept within 0 to 0.8). The coarse waveform is not judged. Its drops agree with the fine long runs within about 0.5%.
+   #. A .ic holds each centre tap at its base line's rest value less that drop while the operating point is found, so every servo starts out supplying the driven base current. The judged run starts there at 0.5 ps steps and the project's reltol, records its last 2 ns of 4 ns, and is judged over its last 28 cycles as before.
+   #. The post script fails the bench unless the drift d between the half-windows leaves at most 0.05 dB to go, taken as d times 15 ns over the 0.5 ns between them (15 ns covers the self-heating, the slowest motion that the presets leave free), and unless every base line sits within 0.2 mV of its rest value, so that its servo has little left to do (the long runs show about 0.05 to 0.06 dB of gain for each mV of stage-3 base line). The servos' own time constants do not scale the drift, because their presets leave them almost still and the base-line check bounds what they have left to do. The peak Vce is taken over the recorded 2 ns, after the drive has built up.
+
+   Attempts at the presets, each judged by the new checks at slow_hot (drive bench, schematic with the extracted power stage):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - No.
+        - Presets
+        - Result at slow_hot
+      * - 1
+        - centre-tap drops from one coarse run of 20 ns from rest
+        - fails, 0.09 dB to go and vb3 0.21 mV off rest, because the drop was read while the base line still sagged
+      * - 2
+        - a coarse run of 15 ns from rest, then one of 10 ns from those presets
+        - fails, 0.07 dB to go, vb3 0.14 mV off
+      * - 3
+        - a coarse run of 15 ns from rest and two of 8 ns from the last presets
+        - fails, 0.06 dB to go, vb3 0.11 mV off: each preset run takes out only half the error
+      * - 4
+        - as 3 with 10 ns from rest, and the last two drops extrapolated geometrically
+        - passes, 0.040 dB to go, vb3 0.049 mV off (kept)
+      * - 5
+        - as 4, with free steps at reltol 1e-4 for 6.5 ns before 1.5 ns at 0.5 ps in the judged run
+        - 410 CPU s against 260 s, and ngspice's delete all, needed to clear the stop, also dropped the saved vectors (not kept)
+
+   ngspice keeps a transient's reltol when it resumes after a stop (an option command takes effect only at the next transient, and reset restores the deck's options), so the coarse runs are separate transients. With reltol 1e-3 also in the judged cycles, a scratch run at slow_hot read 0.014 dB less compression than the same run at 3e-4, so the judged run keeps the project's reltol.
+
+   The five corners of today's design read (``signoff sim signoff/pyrstag.toml drive --corner C --samples 0``, schematic with the extracted power stage; the figures of the 2.5 ns bench, from the last ``signoff run``, in brackets):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - gain_delta_db
+        - vce_peak_v
+        - balun_loss_db
+        - Left to go, dB
+        - Base line off rest, mV
+        - CPU, s
+      * - tt
+        - -1.227 (-1.16)
+        - 1.160 (1.18)
+        - 1.30
+        - 0.008
+        - -0.020
+        - 168
+      * - slow_cold
+        - -1.270 (-1.21)
+        - 1.105
+        - 1.42
+        - 0.015
+        - -0.039
+        - 171
+      * - slow_hot
+        - -1.887 (-1.70)
+        - 1.069
+        - 1.42
+        - 0.040
+        - -0.049
+        - 277
+      * - fast_cold
+        - -0.908 (-0.89)
+        - 1.248 (1.26)
+        - 1.23
+        - 0.005
+        - -0.003
+        - 179
+      * - fast_xcap
+        - -1.037 (-1.01)
+        - 1.211
+        - 1.42
+        - 0.009
+        - -0.001
+        - 174
+
+   The CPU times are user seconds with two long runs beside them on the machine. At 1 ps the long runs read 0.008 dB (tt) and 0.013 dB (slow_hot) more compression than at 0.5 ps (scratch runs of 3 ns from rest at both steps). Corrected by that, the tt run reads -1.229 at 796 ns against the bench's -1.227 at tt. The slow_hot run reached only 324 ns in the time given. There its replica node was still 0.4 mV and its base line 0.14 mV above rest, and it reads -1.893 against the bench's -1.887, still falling as the base line comes back. At 0.05 dB per mV that base line has about 0.007 dB left to give, so the continuous wave lies near -1.90, within the 0.040 dB that the bench itself estimates. The long runs did not record the collectors, so their vce_peak was not compared.
+
+   The model bench's whole-chain drive follows the same steps (its own copy of the preset runs in the chain deck, and the same checks in modelfit.drive_gain). At tt it reads model.gain_error_db 0.068 dB, against 0.015 dB with the 2.5 ns drive, because the model is fitted to 10 ns block ramps (see below), and the bench takes 325 CPU s against 194 s (``signoff sim signoff/pyrstag.toml model --corner tt --samples 0``, schematic with the extracted power stage). At slow_hot it reads 0.167 dB, its chain drive has 0.044 dB left to go, and the bench takes 480 CPU s (``--corner slow_hot``). The wrong_base_line fault, which reruns the model bench at the five corners, was not run here.
+
+   The drive sweep and the model's block ramps rise over 10 ns, about one time constant of the bias nodes and of the self-heating and a tenth of the servos', so they read each drive with the bias still near rest. At the drive bench's input the sweep agreed with the 2.5 ns drive within 0.01 dB at tt, so it reads about 0.07 dB less compression than the continuous wave there. A continuous-wave sweep would need either a ramp of about 1 us (about 100 times the present 164 CPU s) or the drive bench's presets at each drive level (about 200 CPU s a level). Neither is cheap, so the sweep is unchanged, and the peak PAE and the datasheet's curves remain those of a 10 ns ramp.
+
 Bias and servo
 --------------
 

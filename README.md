@@ -124,12 +124,12 @@ CPU seconds of each bench at tt, one run each on this machine (user time of `sig
 | loop (two supply cases) | 22 |
 | idle (two supply cases) | 7.8 |
 | startup (two supply cases) | 47 |
-| drive (its .ac, three coarse drives of 8 to 10 ns that preset the centre taps, and one 4 ns drive at 0.5 ps) | 184 |
+| drive (its .ac, three coarse drives of 8 to 10 ns that preset the centre taps, and one 4 ns drive at 0.5 ps) | 168 |
 | sweep (one 10 ns amplitude-ramped transient) | 164 |
 | model (the bias block, three 10 ns block ramps with their .ac, the model in Icarus, the whole chain's .ac and its drive, preset as in the drive bench) | 325 |
 | trim (eight 200 ns transients; no row runs it) | 28.5 |
 
-The drive and model rows were measured after those benches moved to the continuous-wave steady state (design notes, section Gain change at the 6 dBm drive), with two other simulations running on the machine. At slow_hot the drive bench takes 260 s. The whole-run and CI times below predate that change, which adds about 130 s to each model bench run at tt and makes each drive bench run about 3.7 times longer at tt.
+The drive and model rows were measured after those benches moved to the continuous-wave steady state (design notes, section Gain change at the 6 dBm drive), with two other simulations running on the machine. At slow_hot the drive bench takes 277 s and the model bench 480 s. The whole-run and CI times below predate that change, which adds about 130 s to each model bench run at tt and makes each drive bench run about 3.4 times longer at tt.
 
 The whole `signoff run signoff/pyrstag.toml`, with five corners, 30 mismatch samples of sparam at tt, 30 of idle at each of the ten corner and supply cases, the model bench at five corners and the two planted circuit faults, took 25 minutes 24 seconds on 8 cores (86.4 CPU minutes), with the five trim runs beside it at its start. Within the CI run below, alone on the machine, the same sign-off took about 16.5 minutes (spec 549 s, faults 437 s). The model bench at slow_hot took about 15 minutes on its own until each of its decks started its operating point at the bias (design notes, section Real-number model); the wrong_base_line fault reruns the model bench at the five corners. `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) takes about one CPU minute.
 
