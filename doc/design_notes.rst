@@ -246,81 +246,6 @@ With the drawn power stage
 
    Three recorded attempts after the first landing (17 to 19, and four more, 20 to 23) did not reach 1 dB, so the row stays open with its best figure: -0.74 dB at fast_cold and -1.43 dB at slow_hot on the schematic cell (attempt 18), and -1.69 dB at slow_hot with the drawn stage. The analysis above gives the reason. Stage 3 alone compresses by about 0.5 dB at its class-A bias and load line, the drivers add 0.5 to 0.6 dB at slow_hot where their gain falls, and more driver or stage-3 current does not fit under the 85 mW DC power limit. A stage-3 layout with less collector capacitance, or a class-AB stage 3, would be the next steps.
 
-   Corner     Stage 1                 Stage 2                 Stage 3               MCRs                Total
-   =========  ======================  ======================  ====================  ==================  ==========
-   tt         -0.17 dB, 5.96 to       -0.51 dB, 11.92 to      -0.56 dB, 47.75 to    +0.06 dB            -1.18 dB
-              6.08 mA                 12.53 mA                50.15 mA
-   slow_hot   -0.37 dB, 5.94 to       -0.85 dB, 11.89 to      -0.60 dB, 47.63 to    +0.07 dB            -1.75 dB
-              6.19 mA                 12.74 mA                49.44 mA
-   =========  ======================  ======================  ====================  ==================  ==========
-
-   Stage 2 compresses as much as stage 3 at tt and most at slow_hot, where the chain's lower gain asks more drive of it. Both drivers therefore need the boost, and stage 1 the least. At tt the stage-3 base current is 67 uA (16.4 mV on the 245 ohm feed, beta about 715), and at slow_hot 227 uA (55.6 mV, beta about 210), so the feed holds the slow_hot average even harder than the tail.
-
-Mismatch split
-   The idle bench was run with 30 mismatch samples at tt and at slow_hot, at both ends of vcc, on the schematic with the extracted power stage (``signoff sim signoff/pyrstag.toml idle --corner tt --samples 30 --at vdd=0.855``, and likewise for slow_hot and 0.945 V). A scratch copy of each sample's deck was then run again with ``ngspice -b run.sp`` and the same seed, with the mismatch of one device group alone. The other groups took their corner sections without mismatch. The table gives the mean and the sigma of icq_error_pct over the 30 samples, with i3_ma in parentheses, and the root sum of squares of the three groups' sigmas.
-
-   =================  ====================  ====================  ====================  ====================  =============
-   Case               All mismatch          HBT only              MOS only              rsil and cap_cmim     Root sum of
-                                                                                        only                  squares
-   =================  ====================  ====================  ====================  ====================  =============
-   tt, 0.855 V        -0.11 +- 1.32 %       -0.14 +- 1.09 %       -0.15 +- 0.67 %       -0.28 +- 0.12 %       1.29 %
-                      (47.95 +- 0.64 mA)    (47.94 +- 0.53 mA)    (47.93 +- 0.32 mA)    (47.87 +- 0.06 mA)
-   tt, 0.945 V        -0.47 +- 1.35 %       -0.53 +- 1.09 %       -0.54 +- 0.70 %       -0.67 +- 0.12 %       1.30 %
-                      (47.77 +- 0.65 mA)    (47.75 +- 0.52 mA)    (47.74 +- 0.34 mA)    (47.68 +- 0.06 mA)
-   slow_hot, 0.855 V  -0.60 +- 1.11 %       -0.63 +- 0.88 %       -0.63 +- 0.60 %       -0.77 +- 0.13 %       1.07 %
-                      (47.71 +- 0.53 mA)    (47.70 +- 0.42 mA)    (47.70 +- 0.29 mA)    (47.63 +- 0.06 mA)
-   slow_hot, 0.945 V  -0.05 +- 1.17 %       -0.11 +- 0.88 %       -0.10 +- 0.67 %       -0.24 +- 0.13 %       1.11 %
-                      (47.97 +- 0.56 mA)    (47.95 +- 0.42 mA)    (47.95 +- 0.32 mA)    (47.88 +- 0.06 mA)
-   =================  ====================  ====================  ====================  ====================  =============
-
-   The sum of the three groups' variances is 5 to 10% below the variance with all mismatch, which is inside the scatter of 30 samples. The HBT area mismatch gives 62 to 72% of the variance and the MOS of the bias reference and the servos 27 to 36%. The resistors and capacitors give about 1%. Note that the split holds only for the variances. With one group's mismatch off, the same seed hands different draws to the remaining devices, so a sample of a group alone does not correlate with the same sample under all mismatch (correlation within 0.03 of zero for the HBT group).
-
-Electro-thermal loop gain
-   The loop gain of one stage-3 unit is Ic Vce Rth (dVbe/dT) / Vt, with dVbe/dT taken at constant Ic and Vt at the junction temperature. Ic and Vce are those of one N-side main unit (X27 of the extracted stage) in a scratch copy of the idle deck without mismatch, averaged from 100 to 200 ns (``ngspice -b run.sp``, schematic with the extracted power stage). The fast_cold copy is the slow_hot deck with fast_cold's model sections, temperature and supplies. Rth is the kit's model card value for npn13G2, rth = selft 3.26e3 (4/Nx)^0.9 K/W, or 11.35 kK/W for Nx = 1. The card gives rth no temperature term. The unit's thermal node in the same runs reads 4.84 K at tt and 4.52 K at slow_hot, which is this Rth times the unit's dissipation at both temperatures. dVbe/dT comes from two operating points of one npn13G2 (Nx = 1, self-heating off) with the bench's Ic forced into its collector and its Vce held, at the junction temperature plus and minus 1 K. With self-heating on and the ambient moved instead, it differs by less than 0.3%.
-
-   =========================  ========  ========  ============  =======  ===========  ========  =========
-   Corner                     Ic        Vce       Rth           Tj       dVbe/dT      Vt        Loop gain
-   =========================  ========  ========  ============  =======  ===========  ========  =========
-   tt, 27 C, 0.9 V            0.497 mA  0.856 V   11.35 kK/W    31.8 C   -0.839 mV/K  26.28 mV  0.154
-   slow_hot, 85 C, 0.855 V    0.496 mA  0.799 V   11.35 kK/W    89.5 C   -0.863 mV/K  31.25 mV  0.124
-   fast_cold, -40 C, 0.945 V  0.499 mA  0.912 V   11.35 kK/W    -34.8 C  -0.792 mV/K  20.54 mV  0.199
-   =========================  ========  ========  ============  =======  ===========  ========  =========
-
-   The loop gain stays well below 1 at every corner run, and it is highest at the cold corner, where Vt is lowest and Vce highest. The tail and base feed resistors are shared by the 48 units of a side, so they do not ballast one unit against its neighbours. The kit's model has no thermal coupling between instances, so these figures cover a unit's own heating alone.
-
-Drive detector
-   pa_boost is an xschem leaf cell placed beside MCR3. Two pairs of npn13G2 units (QP1, QP2 and QN1, QN2) are AC-coupled to the stage-2 collectors through 15 fF and biased from a bank of five diode units at 2 uA each, so they idle at 8 uA together. MPS subtracts 10 uA, the bank's own current, from their collector node, so MPI and the outputs stay off until the drive lifts the pair's average by a quarter. Above that, MPI carries the excess, and MP3 and MP2 mirror it 1.5 and 0.5 times into the centre taps of MCR3 and MCR2. The stage-2 collectors swing 133 mV a side at the 6 dBm drive at tt and 192 mV at slow_hot, where the chain has less gain and asks more drive, so the boost is largest where the compression is. The bias comes from the stage-3 servo's 10 uA reference line, so the cell turns off with en.
-
-   The boost enters at the centre tap, below the point where the replica takes its base voltage, so the servo cannot undo it. The returning current flows through the centre-tap feed into the base line, where the servo's output stage sinks it (it has a fixed 100 uA sink and sources the base currents on top). The servo's own state therefore changes under drive, which the drive bench presets (see "Steady state of the drive bench"). At idle the outputs carry at most 6.5 nA into the stage-3 centre tap (slow_hot, vcc 0.945 V) and 0.2 nA or less at the cold corners, against 245 ohm of feed, so the quiescent point is the servo's (idle bench with a 0 V sense source in a scratch copy of the top level, the ten corner and supply cases, schematic with the extracted power stage).
-
-   The boost and the servo settle slowly. The detector node swings about 0.4 V at turn-on through the gate capacitance of the mirror, each centre tap charges the base-shunt midpoint capacitor of its stage through the feed (about 5 ns for stage 3), and the servo then restores its base line over tens of nanoseconds. Because the detector senses the stage-2 collectors, stage 2's own boost closes a loop, which slows the settling further at slow_hot.
-
-Attempts at the gain change, with gain_delta_db from 30 to 40 ns scratch copies of the drive deck (``signoff sim /work/scratch/diag.toml sd30b --corner C --samples 0``, the judged window at the end of the record, schematic with the extracted power stage), and the figure that the trend of the last windows extrapolates to. Attempts 24 to 27 use the MCR values of the previous revision.
-
-.. list-table::
-   :header-rows: 1
-
-   * - No.
-     - Change
-     - gain_delta_db
-   * - 24
-     - detector on the stage-2 collectors, excess into both centre taps (2 and 0.5 times), sunk again at each base line by an NMOS mirror
-     - tt +0.06 extrapolated (-0.01 at 38 ns), settling with a time constant of about 11 ns, because the sink took its current at once while the centre tap charged slowly and the base line dipped 11 mV; other corners not run
-   * - 25
-     - each feed split (100 of stage 3's 250 ohm and 200 of stage 2's 500 ohm), the boost into the split node and sunk at the base line
-     - tt -0.04 at 30 ns, slow_hot -0.41 at 30 ns and still rising with a time constant of about 18 ns; the split node still sent 40% of the boost into the centre-tap capacitors first, and the base lines rang by 8 mV
-   * - 26
-     - as 24 with 1.5 and 0.5 times, the sink's gate through a 3.3 kohm and 1 pF filter
-     - tt -0.21 at 30 ns (-0.1 extrapolated), slow_hot -0.69 (-0.54), fast_cold +0.02 (+0.07); the sink's gate had to climb from 0 V to its threshold before it followed, and the base line still dipped 7 mV
-   * - 27
-     - a second detector on the stage-1 collectors for the stage-2 boost
-     - tt -0.74 at 30 ns; 55 mV a side on the stage-1 collectors lifts that detector too little, and its node took some 20 ns to turn on
-   * - 28
-     - as 26 without the sink, the servos sinking the returning boost current
-     - slow_hot -0.08 at 38 ns, fast_xcap +0.88 at 22 ns falling to +0.69 at 38 ns as the servo restores the base line; kept
-
-The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
-=======
 Steady state of the drive bench
    The drive bench first judged the last 28 cycles of one 2.5 ns transient that started from the undriven operating point, and it passed when the two half-windows agreed within 0.2 dB. The nodes that move under drive settle far more slowly than that. Under the 6 dBm drive the average base currents rise (stage 3 by 8.2% at tt and 6.0% at slow_hot), so each MCR centre tap falls, the base-shunt midpoint behind its 20 pF follows, the HBTs run cooler, and each servo first lets its base line sag on its own output impedance and then restores it. Two scratch copies of the drive deck continued the same drive from rest for up to 1 us at 1 ps steps (``ngspice -b -r long.raw run.sp`` with ``.tran 0.5p 1u 0 1p``, at tt and slow_hot, schematic with the extracted power stage). Their averages over 28 cycles give these motions:
 
@@ -439,6 +364,83 @@ Stage currents and compression under drive
    A scratch copy of the drive deck with the cells before the detector, probes on each stage and a 4 ns transient at the drive bench's input (``signoff sim /work/scratch/diag.toml diag --corner C --samples 0``, a scratch configuration that includes signoff/pyrstag.toml and adds that deck, schematic with the extracted power stage) splits the gain change into the sections between the differential node voltages of the chain, each the ratio of fundamentals over the last 28 cycles against the same ratio from .ac. The averages are over the last nanosecond. They are not yet settled (see "Steady state of the drive bench").
 
    =========  ======================  ======================  ====================  ==================  ===
+   Corner     Stage 1                 Stage 2                 Stage 3               MCRs                Total
+   =========  ======================  ======================  ====================  ==================  ==========
+   tt         -0.17 dB, 5.96 to       -0.51 dB, 11.92 to      -0.56 dB, 47.75 to    +0.06 dB            -1.18 dB
+              6.08 mA                 12.53 mA                50.15 mA
+   slow_hot   -0.37 dB, 5.94 to       -0.85 dB, 11.89 to      -0.60 dB, 47.63 to    +0.07 dB            -1.75 dB
+              6.19 mA                 12.74 mA                49.44 mA
+   =========  ======================  ======================  ====================  ==================  ==========
+
+   Stage 2 compresses as much as stage 3 at tt and most at slow_hot, where the chain's lower gain asks more drive of it. Both drivers therefore need the boost, and stage 1 the least. At tt the stage-3 base current is 67 uA (16.4 mV on the 245 ohm feed, beta about 715), and at slow_hot 227 uA (55.6 mV, beta about 210), so the feed holds the slow_hot average even harder than the tail.
+
+
+Mismatch split
+   The idle bench was run with 30 mismatch samples at tt and at slow_hot, at both ends of vcc, on the schematic with the extracted power stage (``signoff sim signoff/pyrstag.toml idle --corner tt --samples 30 --at vdd=0.855``, and likewise for slow_hot and 0.945 V). A scratch copy of each sample's deck was then run again with ``ngspice -b run.sp`` and the same seed, with the mismatch of one device group alone. The other groups took their corner sections without mismatch. The table gives the mean and the sigma of icq_error_pct over the 30 samples, with i3_ma in parentheses, and the root sum of squares of the three groups' sigmas.
+
+   =================  ====================  ====================  ====================  ====================  =============
+   Case               All mismatch          HBT only              MOS only              rsil and cap_cmim     Root sum of
+                                                                                        only                  squares
+   =================  ====================  ====================  ====================  ====================  =============
+   tt, 0.855 V        -0.11 +- 1.32 %       -0.14 +- 1.09 %       -0.15 +- 0.67 %       -0.28 +- 0.12 %       1.29 %
+                      (47.95 +- 0.64 mA)    (47.94 +- 0.53 mA)    (47.93 +- 0.32 mA)    (47.87 +- 0.06 mA)
+   tt, 0.945 V        -0.47 +- 1.35 %       -0.53 +- 1.09 %       -0.54 +- 0.70 %       -0.67 +- 0.12 %       1.30 %
+                      (47.77 +- 0.65 mA)    (47.75 +- 0.52 mA)    (47.74 +- 0.34 mA)    (47.68 +- 0.06 mA)
+   slow_hot, 0.855 V  -0.60 +- 1.11 %       -0.63 +- 0.88 %       -0.63 +- 0.60 %       -0.77 +- 0.13 %       1.07 %
+                      (47.71 +- 0.53 mA)    (47.70 +- 0.42 mA)    (47.70 +- 0.29 mA)    (47.63 +- 0.06 mA)
+   slow_hot, 0.945 V  -0.05 +- 1.17 %       -0.11 +- 0.88 %       -0.10 +- 0.67 %       -0.24 +- 0.13 %       1.11 %
+                      (47.97 +- 0.56 mA)    (47.95 +- 0.42 mA)    (47.95 +- 0.32 mA)    (47.88 +- 0.06 mA)
+   =================  ====================  ====================  ====================  ====================  =============
+
+   The sum of the three groups' variances is 5 to 10% below the variance with all mismatch, which is inside the scatter of 30 samples. The HBT area mismatch gives 62 to 72% of the variance and the MOS of the bias reference and the servos 27 to 36%. The resistors and capacitors give about 1%. Note that the split holds only for the variances. With one group's mismatch off, the same seed hands different draws to the remaining devices, so a sample of a group alone does not correlate with the same sample under all mismatch (correlation within 0.03 of zero for the HBT group).
+
+Electro-thermal loop gain
+   The loop gain of one stage-3 unit is Ic Vce Rth (dVbe/dT) / Vt, with dVbe/dT taken at constant Ic and Vt at the junction temperature. Ic and Vce are those of one N-side main unit (X27 of the extracted stage) in a scratch copy of the idle deck without mismatch, averaged from 100 to 200 ns (``ngspice -b run.sp``, schematic with the extracted power stage). The fast_cold copy is the slow_hot deck with fast_cold's model sections, temperature and supplies. Rth is the kit's model card value for npn13G2, rth = selft 3.26e3 (4/Nx)^0.9 K/W, or 11.35 kK/W for Nx = 1. The card gives rth no temperature term. The unit's thermal node in the same runs reads 4.84 K at tt and 4.52 K at slow_hot, which is this Rth times the unit's dissipation at both temperatures. dVbe/dT comes from two operating points of one npn13G2 (Nx = 1, self-heating off) with the bench's Ic forced into its collector and its Vce held, at the junction temperature plus and minus 1 K. With self-heating on and the ambient moved instead, it differs by less than 0.3%.
+
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+   Corner                     Ic        Vce       Rth           Tj       dVbe/dT      Vt        Loop gain
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+   tt, 27 C, 0.9 V            0.497 mA  0.856 V   11.35 kK/W    31.8 C   -0.839 mV/K  26.28 mV  0.154
+   slow_hot, 85 C, 0.855 V    0.496 mA  0.799 V   11.35 kK/W    89.5 C   -0.863 mV/K  31.25 mV  0.124
+   fast_cold, -40 C, 0.945 V  0.499 mA  0.912 V   11.35 kK/W    -34.8 C  -0.792 mV/K  20.54 mV  0.199
+   =========================  ========  ========  ============  =======  ===========  ========  =========
+
+   The loop gain stays well below 1 at every corner run, and it is highest at the cold corner, where Vt is lowest and Vce highest. The tail and base feed resistors are shared by the 48 units of a side, so they do not ballast one unit against its neighbours. The kit's model has no thermal coupling between instances, so these figures cover a unit's own heating alone.
+
+Drive detector
+   pa_boost is an xschem leaf cell placed beside MCR3. Two pairs of npn13G2 units (QP1, QP2 and QN1, QN2) are AC-coupled to the stage-2 collectors through 15 fF and biased from a bank of five diode units at 2 uA each, so they idle at 8 uA together. MPS subtracts 10 uA, the bank's own current, from their collector node, so MPI and the outputs stay off until the drive lifts the pair's average by a quarter. Above that, MPI carries the excess, and MP3 and MP2 mirror it 1.5 and 0.5 times into the centre taps of MCR3 and MCR2. The stage-2 collectors swing 133 mV a side at the 6 dBm drive at tt and 192 mV at slow_hot, where the chain has less gain and asks more drive, so the boost is largest where the compression is. The bias comes from the stage-3 servo's 10 uA reference line, so the cell turns off with en.
+
+   The boost enters at the centre tap, below the point where the replica takes its base voltage, so the servo cannot undo it. The returning current flows through the centre-tap feed into the base line, where the servo's output stage sinks it (it has a fixed 100 uA sink and sources the base currents on top). The servo's own state therefore changes under drive, which the drive bench presets (see "Steady state of the drive bench"). At idle the outputs carry at most 6.5 nA into the stage-3 centre tap (slow_hot, vcc 0.945 V) and 0.2 nA or less at the cold corners, against 245 ohm of feed, so the quiescent point is the servo's (idle bench with a 0 V sense source in a scratch copy of the top level, the ten corner and supply cases, schematic with the extracted power stage).
+
+   The boost and the servo settle slowly. The detector node swings about 0.4 V at turn-on through the gate capacitance of the mirror, each centre tap charges the base-shunt midpoint capacitor of its stage through the feed (about 5 ns for stage 3), and the servo then restores its base line over tens of nanoseconds. Because the detector senses the stage-2 collectors, stage 2's own boost closes a loop, which slows the settling further at slow_hot.
+
+Attempts at the gain change, with gain_delta_db from 30 to 40 ns scratch copies of the drive deck (``signoff sim /work/scratch/diag.toml sd30b --corner C --samples 0``, the judged window at the end of the record, schematic with the extracted power stage), and the figure that the trend of the last windows extrapolates to. Attempts 24 to 27 use the MCR values of the previous revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - gain_delta_db
+   * - 24
+     - detector on the stage-2 collectors, excess into both centre taps (2 and 0.5 times), sunk again at each base line by an NMOS mirror
+     - tt +0.06 extrapolated (-0.01 at 38 ns), settling with a time constant of about 11 ns, because the sink took its current at once while the centre tap charged slowly and the base line dipped 11 mV; other corners not run
+   * - 25
+     - each feed split (100 of stage 3's 250 ohm and 200 of stage 2's 500 ohm), the boost into the split node and sunk at the base line
+     - tt -0.04 at 30 ns, slow_hot -0.41 at 30 ns and still rising with a time constant of about 18 ns; the split node still sent 40% of the boost into the centre-tap capacitors first, and the base lines rang by 8 mV
+   * - 26
+     - as 24 with 1.5 and 0.5 times, the sink's gate through a 3.3 kohm and 1 pF filter
+     - tt -0.21 at 30 ns (-0.1 extrapolated), slow_hot -0.69 (-0.54), fast_cold +0.02 (+0.07); the sink's gate had to climb from 0 V to its threshold before it followed, and the base line still dipped 7 mV
+   * - 27
+     - a second detector on the stage-1 collectors for the stage-2 boost
+     - tt -0.74 at 30 ns; 55 mV a side on the stage-1 collectors lifts that detector too little, and its node took some 20 ns to turn on
+   * - 28
+     - as 26 without the sink, the servos sinking the returning boost current
+     - slow_hot -0.08 at 38 ns, fast_xcap +0.88 at 22 ns falling to +0.69 at 38 ns as the servo restores the base line; kept
+
+The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
+=======
+
 Bias and servo
 --------------
 
