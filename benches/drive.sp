@@ -11,11 +11,13 @@ vin source 0 dc 0 ac 1 sin(0 0.01 28e9)
 rsource source rfin 50
 rload rfout 0 50
 
-* Hold each MCR centre tap at its driven value while the transient's operating
-* point is found, so that every servo starts out supplying the driven base current
-* and not from rest (it would take hundreds of ns to get there).
-.param drive_tap1=0 drive_tap2=0 drive_tap3=0
-.ic v(xdut.xcore.xmcr1.ct)={drive_tap1} v(xdut.xcore.xmcr2.ct)={drive_tap2} v(xdut.xcore.xmcr3.ct)={drive_tap3}
+* Hold each MCR centre tap and the drive detector's mirror node at their driven
+* values while the transient's operating point is found, so that every servo starts
+* out supplying the driven base current and taking the driven boost, and not from
+* rest (it would take hundreds of ns to get there).
+.param drive_tap1=0 drive_tap2=0 drive_tap3=0 drive_detector=0
+.ic v(xdut.xcore.xmcr1.ct)={drive_tap1} v(xdut.xcore.ct2)={drive_tap2} v(xdut.xcore.ct3)={drive_tap3}
++ v(xdut.xcore.xboost.det)={drive_detector}
 
 .control
 set num_threads=1
@@ -35,7 +37,7 @@ let amplitude = sqrt(8 * 50 * pav)
 set amplitude = "$&amplitude"
 
 * base lines and centre taps at rest
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.xmcr2.ct) v(xdut.xcore.xmcr3.ct)
+save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
 op
 let rest1 = v(xdut.vb1)
 let rest2 = v(xdut.vb2)
@@ -44,11 +46,13 @@ set rest1 = "$&rest1"
 set rest2 = "$&rest2"
 set rest3 = "$&rest3"
 let tap1 = v(xdut.xcore.xmcr1.ct)
-let tap2 = v(xdut.xcore.xmcr2.ct)
-let tap3 = v(xdut.xcore.xmcr3.ct)
+let tap2 = v(xdut.xcore.ct2)
+let tap3 = v(xdut.xcore.ct3)
 alterparam drive_tap1 = $&tap1
 alterparam drive_tap2 = $&tap2
 alterparam drive_tap3 = $&tap3
+let detector = v(xdut.xcore.xboost.det)
+alterparam drive_detector = $&detector
 reset
 
 * Find the centre-tap drops under drive at reltol 1e-3 with free steps, once from
@@ -60,11 +64,14 @@ reset
 alter @vin[sin] = [ 0 $amplitude 28e9 ]
 option reltol=1e-3
 set nostepsizelimit
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.xmcr2.ct) v(xdut.xcore.xmcr3.ct)
+save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
 tran 1p 10n 9n
+let detector = v(xdut.xcore.xboost.det)
+meas tran settle_detector avg detector from=9n to=10n
+alterparam drive_detector = $&settle_detector
 let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-let drop2 = v(xdut.vb2) - v(xdut.xcore.xmcr2.ct)
-let drop3 = v(xdut.vb3) - v(xdut.xcore.xmcr3.ct)
+let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
+let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
 meas tran settle_drop1 avg drop1 from=9n to=10n
 meas tran settle_drop2 avg drop2 from=9n to=10n
 meas tran settle_drop3 avg drop3 from=9n to=10n
@@ -90,11 +97,14 @@ repeat 2
   reset
   alter @vin[sin] = [ 0 $amplitude 28e9 ]
   option reltol=1e-3
-  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.xmcr2.ct) v(xdut.xcore.xmcr3.ct)
+  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
   tran 1p 8n 7n
+  let detector = v(xdut.xcore.xboost.det)
+  meas tran settle_detector avg detector from=7n to=8n
+  alterparam drive_detector = $&settle_detector
   let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-  let drop2 = v(xdut.vb2) - v(xdut.xcore.xmcr2.ct)
-  let drop3 = v(xdut.vb3) - v(xdut.xcore.xmcr3.ct)
+  let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
+  let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
   meas tran settle_drop1 avg drop1 from=7n to=8n
   meas tran settle_drop2 avg drop2 from=7n to=8n
   meas tran settle_drop3 avg drop3 from=7n to=8n
