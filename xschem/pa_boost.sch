@@ -8,7 +8,8 @@ T {pa_boost drive detector and base boost} 0 -260 0 0 0.5 0.5 {}
 T {A class-B pair on the stage-2 collectors rectifies the drive, and what it draws above a subtracted reference} 400 -200 0 0 0.2 0.2 {}
 T {is mirrored into the centre taps of MCR2 and MCR3. The boost enters below the point where each replica} 400 -180 0 0 0.2 0.2 {}
 T {takes its base voltage, so the servo does not undo it: each servo holds its base line and sinks the} 400 -160 0 0 0.2 0.2 {}
-T {boost current that returns through the centre-tap feed.} 400 -140 0 0 0.2 0.2 {}
+T {boost current that returns through the centre-tap feed. MCL holds the mirror below 220 uA, which bounds} 400 -140 0 0 0.2 0.2 {}
+T {the stage currents under overdrive and the loop that stage 2's boost of its own output closes.} 400 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 -160 0 0 {name=p1 lab=sensep}
 C {devices/ipin.sym} 0 -130 0 0 {name=p2 lab=sensen}
 C {devices/ipin.sym} 0 -100 0 0 {name=p3 lab=ct2}
@@ -37,108 +38,110 @@ C {devices/lab_pin.sym} 420 850 0 0 {name=l13 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 420 910 0 0 {name=l14 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 380 880 0 1 {name=l15 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 420 880 0 0 {name=l16 sig_type=std_logic lab=vddb}
-T {reference bank, five diode units at 2 uA with the detector's emitter resistors} 740 300 0 0 0.2 0.2 {}
+T {reference bank, five diode units at 2 uA, sets the detector Vbe} 740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l17 sig_type=std_logic lab=vdb}
 C {devices/lab_pin.sym} 780 400 0 1 {name=l18 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l19 sig_type=std_logic lab=ed1}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l20 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 800 560 0 0 {name=RED1 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l21 sig_type=std_logic lab=ed1}
-C {devices/lab_pin.sym} 800 590 0 0 {name=l22 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 720 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 690 0 0 {name=l23 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 780 720 0 1 {name=l24 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l25 sig_type=std_logic lab=ed2}
-C {devices/lab_pin.sym} 820 720 0 0 {name=l26 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 800 880 0 0 {name=RED2 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 850 0 0 {name=l27 sig_type=std_logic lab=ed2}
-C {devices/lab_pin.sym} 800 910 0 0 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 1040 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 1010 0 0 {name=l29 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 780 1040 0 1 {name=l30 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 820 1070 0 0 {name=l31 sig_type=std_logic lab=ed3}
-C {devices/lab_pin.sym} 820 1040 0 0 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=RED3 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l33 sig_type=std_logic lab=ed3}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l34 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 1360 0 0 {name=QD4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 1330 0 0 {name=l35 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 780 1360 0 1 {name=l36 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 820 1390 0 0 {name=l37 sig_type=std_logic lab=ed4}
-C {devices/lab_pin.sym} 820 1360 0 0 {name=l38 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 800 1520 0 0 {name=RED4 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 1490 0 0 {name=l39 sig_type=std_logic lab=ed4}
-C {devices/lab_pin.sym} 800 1550 0 0 {name=l40 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 800 1680 0 0 {name=QD5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 1650 0 0 {name=l41 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 780 1680 0 1 {name=l42 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 820 1710 0 0 {name=l43 sig_type=std_logic lab=ed5}
-C {devices/lab_pin.sym} 820 1680 0 0 {name=l44 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 800 1840 0 0 {name=RED5 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 1810 0 0 {name=l45 sig_type=std_logic lab=ed5}
-C {devices/lab_pin.sym} 800 1870 0 0 {name=l46 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 800 2000 0 0 {name=CDB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1970 0 0 {name=l47 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 800 2030 0 0 {name=l48 sig_type=std_logic lab=gnd}
-T {detector, four units, 1 kohm each emitter} 1140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 560 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l21 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 780 560 0 1 {name=l22 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 820 590 0 0 {name=l23 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 560 0 0 {name=l24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 720 0 0 {name=QD3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 690 0 0 {name=l25 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 780 720 0 1 {name=l26 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l27 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 880 0 0 {name=QD4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 850 0 0 {name=l29 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 780 880 0 1 {name=l30 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 820 910 0 0 {name=l31 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 800 1040 0 0 {name=QD5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l33 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 780 1040 0 1 {name=l34 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l35 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 820 1040 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CDB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l37 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l38 sig_type=std_logic lab=gnd}
+T {detector, four units} 1140 300 0 0 0.2 0.2 {}
+T {idle at 8 uA against the 10 uA that MPS subtracts, so MPI and every output stay off until the drive} 1140 320 0 0 0.2 0.2 {}
+T {lifts them by a quarter; five reference against four detector instances keep that margin near four sigma} 1140 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CCP model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l49 sig_type=std_logic lab=sensep}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l50 sig_type=std_logic lab=dbp}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l39 sig_type=std_logic lab=sensep}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l40 sig_type=std_logic lab=dbp}
 C {sg13g2_pr/cap_cmim.sym} 1200 560 0 0 {name=CCN model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l51 sig_type=std_logic lab=sensen}
-C {devices/lab_pin.sym} 1200 590 0 0 {name=l52 sig_type=std_logic lab=dbn}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l41 sig_type=std_logic lab=sensen}
+C {devices/lab_pin.sym} 1200 590 0 0 {name=l42 sig_type=std_logic lab=dbn}
 C {sg13g2_pr/rhigh.sym} 1200 720 0 0 {name=RDP w=1e-6 l=4e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 690 0 0 {name=l53 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 1200 750 0 0 {name=l54 sig_type=std_logic lab=dbp}
+C {devices/lab_pin.sym} 1200 690 0 0 {name=l43 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=l44 sig_type=std_logic lab=dbp}
 C {sg13g2_pr/rhigh.sym} 1200 880 0 0 {name=RDN w=1e-6 l=4e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 850 0 0 {name=l55 sig_type=std_logic lab=vdb}
-C {devices/lab_pin.sym} 1200 910 0 0 {name=l56 sig_type=std_logic lab=dbn}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=l45 sig_type=std_logic lab=vdb}
+C {devices/lab_pin.sym} 1200 910 0 0 {name=l46 sig_type=std_logic lab=dbn}
 C {sg13g2_pr/npn13G2.sym} 1200 1040 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 1010 0 0 {name=l57 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1180 1040 0 1 {name=l58 sig_type=std_logic lab=dbp}
-C {devices/lab_pin.sym} 1220 1070 0 0 {name=l59 sig_type=std_logic lab=ep1}
-C {devices/lab_pin.sym} 1220 1040 0 0 {name=l60 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1200 1200 0 0 {name=REP1 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l61 sig_type=std_logic lab=ep1}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l62 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1200 1360 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l63 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1180 1360 0 1 {name=l64 sig_type=std_logic lab=dbp}
-C {devices/lab_pin.sym} 1220 1390 0 0 {name=l65 sig_type=std_logic lab=ep2}
-C {devices/lab_pin.sym} 1220 1360 0 0 {name=l66 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1200 1520 0 0 {name=REP2 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 1490 0 0 {name=l67 sig_type=std_logic lab=ep2}
-C {devices/lab_pin.sym} 1200 1550 0 0 {name=l68 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1200 1680 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 1650 0 0 {name=l69 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1180 1680 0 1 {name=l70 sig_type=std_logic lab=dbn}
-C {devices/lab_pin.sym} 1220 1710 0 0 {name=l71 sig_type=std_logic lab=en1}
-C {devices/lab_pin.sym} 1220 1680 0 0 {name=l72 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1200 1840 0 0 {name=REN1 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 1810 0 0 {name=l73 sig_type=std_logic lab=en1}
-C {devices/lab_pin.sym} 1200 1870 0 0 {name=l74 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1200 2000 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 1970 0 0 {name=l75 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1180 2000 0 1 {name=l76 sig_type=std_logic lab=dbn}
-C {devices/lab_pin.sym} 1220 2030 0 0 {name=l77 sig_type=std_logic lab=en2}
-C {devices/lab_pin.sym} 1220 2000 0 0 {name=l78 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1200 2160 0 0 {name=REN2 w=2e-6 l=1.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l79 sig_type=std_logic lab=en2}
-C {devices/lab_pin.sym} 1200 2190 0 0 {name=l80 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=l47 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1180 1040 0 1 {name=l48 sig_type=std_logic lab=dbp}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1220 1040 0 0 {name=l50 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l51 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1180 1200 0 1 {name=l52 sig_type=std_logic lab=dbp}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l53 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l54 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1200 1360 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l55 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1180 1360 0 1 {name=l56 sig_type=std_logic lab=dbn}
+C {devices/lab_pin.sym} 1220 1390 0 0 {name=l57 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1220 1360 0 0 {name=l58 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1200 1520 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 1490 0 0 {name=l59 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1180 1520 0 1 {name=l60 sig_type=std_logic lab=dbn}
+C {devices/lab_pin.sym} 1220 1550 0 0 {name=l61 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1220 1520 0 0 {name=l62 sig_type=std_logic lab=gnd}
 T {excess mirrored into the centre taps, 1.5 and 0.5 times} 1540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPI l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l81 sig_type=std_logic lab=vddb}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l82 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1580 400 0 1 {name=l83 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l84 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l63 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l64 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1580 400 0 1 {name=l65 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l66 sig_type=std_logic lab=vddb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 560 0 0 {name=MP3 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 530 0 0 {name=l85 sig_type=std_logic lab=vddb}
-C {devices/lab_pin.sym} 1620 590 0 0 {name=l86 sig_type=std_logic lab=ct3}
-C {devices/lab_pin.sym} 1580 560 0 1 {name=l87 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1620 560 0 0 {name=l88 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l67 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 590 0 0 {name=l68 sig_type=std_logic lab=ct3}
+C {devices/lab_pin.sym} 1580 560 0 1 {name=l69 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1620 560 0 0 {name=l70 sig_type=std_logic lab=vddb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 720 0 0 {name=MP2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 690 0 0 {name=l89 sig_type=std_logic lab=vddb}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=l90 sig_type=std_logic lab=ct2}
-C {devices/lab_pin.sym} 1580 720 0 1 {name=l91 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1620 720 0 0 {name=l92 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 690 0 0 {name=l71 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l72 sig_type=std_logic lab=ct2}
+C {devices/lab_pin.sym} 1580 720 0 1 {name=l73 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=l74 sig_type=std_logic lab=vddb}
+T {clamp level, the Vsg of MPI at 220 uA} 1940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MPX l=0.5u w=0.91u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l75 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l76 sig_type=std_logic lab=vcx}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l77 sig_type=std_logic lab=vcx}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l78 sig_type=std_logic lab=vddb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 560 0 0 {name=MNS l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l79 sig_type=std_logic lab=vcx}
+C {devices/lab_pin.sym} 2020 590 0 0 {name=l80 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1980 560 0 1 {name=l81 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2020 560 0 0 {name=l82 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 720 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 690 0 0 {name=l83 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l84 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 1980 720 0 1 {name=l85 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l86 sig_type=std_logic lab=vddb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 880 0 0 {name=MNX l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 850 0 0 {name=l87 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 2020 910 0 0 {name=l88 sig_type=std_logic lab=vcx}
+C {devices/lab_pin.sym} 1980 880 0 1 {name=l89 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 2020 880 0 0 {name=l90 sig_type=std_logic lab=gnd}
+T {clamp} 2340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MCL l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 370 0 0 {name=l91 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 2420 430 0 0 {name=l92 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 2380 400 0 1 {name=l93 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 2420 400 0 0 {name=l94 sig_type=std_logic lab=gnd}
