@@ -55,12 +55,13 @@ let detector = v(xdut.xcore.xboost.det)
 alterparam drive_detector = $&detector
 reset
 
-* Find the centre-tap drops under drive at reltol 1e-3 with free steps, once from
-* rest and twice from the taps preset to the last drops. Each drop grows with its
-* base line while the servo restores it, and a preset run takes out only a half to
-* two thirds of the error, so the last two runs are extrapolated to where the drop
-* would stop moving. The waveform of these runs is too coarse to judge, but their
-* drops come within about 0.5% of the continuous wave.
+* Find the centre-tap drops and the detector's mirror node under drive with free
+* steps, once from rest at reltol 1e-3 and twice from the last presets at the deck's
+* reltol. Each drop grows with its base line while the servo restores it, and a
+* preset run takes out only a half to two thirds of the error, so the last two runs
+* are extrapolated to where the drop would stop moving. The mirror node must come
+* from the deck's reltol: read at 1e-3 it left the boost a few uA off, and the
+* servos then drifted by 0.1 mV/ns through the judged run.
 alter @vin[sin] = [ 0 $amplitude 28e9 ]
 option reltol=1e-3
 set nostepsizelimit
@@ -96,7 +97,6 @@ repeat 2
   alterparam drive_tap3 = $&tap3
   reset
   alter @vin[sin] = [ 0 $amplitude 28e9 ]
-  option reltol=1e-3
   save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
   tran 1p 8n 7n
   let detector = v(xdut.xcore.xboost.det)

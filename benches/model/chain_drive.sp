@@ -51,7 +51,7 @@ let detector = v(xdut.xcore.xboost.det)
 alterparam drive_detector = $&detector
 reset
 
-* find the centre-tap drops under drive with coarse steps, as the drive bench does
+* find the centre-tap drops and the detector's mirror node under drive, as the drive bench does
 option reltol=1e-3
 set nostepsizelimit
 save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
@@ -85,7 +85,6 @@ repeat 2
   alterparam drive_tap2 = $&tap2
   alterparam drive_tap3 = $&tap3
   reset
-    option reltol=1e-3
   save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
   tran 1p 8n 7n
   let detector = v(xdut.xcore.xboost.det)
