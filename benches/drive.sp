@@ -56,7 +56,7 @@ alterparam drive_detector = $&detector
 reset
 
 * Find the centre-tap drops and the detector's mirror node under drive with free
-* steps, once from rest at reltol 1e-3 and twice from the last presets at the deck's
+* steps, once from rest at reltol 1e-3 and three times from the last presets at the deck's
 * reltol. Each drop grows with its base line while the servo restores it, and a
 * preset run takes out only a half to two thirds of the error, so the last two runs
 * are extrapolated to where the drop would stop moving. The mirror node must come
@@ -82,7 +82,7 @@ set drop3 = "$&settle_drop3"
 set last1 = "$drop1"
 set last2 = "$drop2"
 set last3 = "$drop3"
-repeat 2
+repeat 3
   set older1 = "$last1"
   set older2 = "$last2"
   set older3 = "$last3"

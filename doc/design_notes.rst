@@ -271,8 +271,8 @@ Steady state of the drive bench
    A change of 1 dB still to come with a time constant of 5 ns moves only about 0.1 dB between the half-windows, 0.5 ns apart, and the servo's part takes hundreds of ns. The bench now presets the slow nodes from its own driven runs and then judges a short fine-step run from there:
 
    #. The undriven operating point gives each base line's rest value, to which its servo returns it under drive.
-   #. Three driven runs at reltol 1e-3 with free steps (10 ns from rest, then 8 ns twice from the taps preset to the last drops) give each centre-tap drop (base line less centre tap). Each drop grows with its base line while the servo restores it, and a preset run takes out only a half to two thirds of the error, so the last two drops are extrapolated geometrically to where they would stop moving (ratio kept within 0 to 0.8). The coarse waveform is not judged. Its drops agree with the fine long runs within about 0.5%.
-   #. A .ic holds each centre tap at its base line's rest value less that drop while the operating point is found, so every servo starts out supplying the driven base current. The judged run starts there at 0.5 ps steps and the project's reltol, records its last 2 ns of 4 ns, and is judged over its last 28 cycles as before.
+   #. Four driven runs with free steps (10 ns from rest at reltol 1e-3, then 8 ns three times from the taps preset to the last drops at the deck's reltol) give each centre-tap drop (base line less centre tap) and, with the drive detector, the voltage of its mirror node. Each drop grows with its base line while the servo restores it, and a preset run takes out only a half to two thirds of the error, so the last two drops are extrapolated geometrically to where they would stop moving (ratio kept within 0 to 0.8). The coarse waveform is not judged. Its drops agree with the fine long runs within about 0.5%.
+   #. A .ic holds each centre tap at its base line's rest value less that drop, and the detector's mirror node at its driven value, while the operating point is found, so every servo starts out supplying the driven base current. The judged run starts there at 0.5 ps steps and the project's reltol, records its last 2 ns of 4 ns, and is judged over its last 28 cycles as before.
    #. The post script fails the bench unless the drift d between the half-windows leaves at most 0.05 dB to go, taken as d times 15 ns over the 0.5 ns between them (15 ns covers the self-heating, the slowest motion that the presets leave free), and unless every base line sits within 0.2 mV of its rest value, so that its servo has little left to do (the long runs show about 0.05 to 0.06 dB of gain for each mV of stage-3 base line). The servos' own time constants do not scale the drift, because their presets leave them almost still and the base-line check bounds what they have left to do. The peak Vce is taken over the recorded 2 ns, after the drive has built up.
 
    Attempts at the presets, each judged by the new checks at slow_hot (drive bench, schematic with the extracted power stage):
@@ -298,6 +298,8 @@ Steady state of the drive bench
       * - 5
         - as 4, with free steps at reltol 1e-4 for 6.5 ns before 1.5 ns at 0.5 ps in the judged run
         - 410 CPU s against 260 s, and ngspice's delete all, needed to clear the stop, also dropped the saved vectors (not kept)
+
+   With the drive detector (section Adaptive bias) two more attempts followed. Presetting the centre taps alone left its mirror node to turn on during the judged run, about 0.8 dB to go at tt (attempt 6). Adding the mirror node to the presets, read from the same runs at reltol 1e-3, still left 0.18 dB to go at tt and 0.38 dB at fast_cold, with the base lines drifting 0.13 mV/ns, because the mirror node is a high-gain node and the coarse runs left the boost a few uA off (attempt 7, slow_cold and slow_hot passed, where the clamp holds the node). Running the two preset runs at the deck's reltol passed at four corners, but slow_cold, still rising 0.0035 dB/ns at +0.69 dB, left 0.054 dB to go (attempt 8). A third preset run at the deck's reltol is kept (attempt 9).
 
    ngspice keeps a transient's reltol when it resumes after a stop (an option command takes effect only at the next transient, and reset restores the deck's options), so the coarse runs are separate transients. With reltol 1e-3 also in the judged cycles, a scratch run at slow_hot read 0.014 dB less compression than the same run at 3e-4, so the judged run keeps the project's reltol.
 
@@ -436,7 +438,18 @@ Attempts at the gain change, with gain_delta_db from 30 to 40 ns scratch copies 
      - tt -0.74 at 30 ns; 55 mV a side on the stage-1 collectors lifts that detector too little, and its node took some 20 ns to turn on
    * - 28
      - as 26 without the sink, the servos sinking the returning boost current
-     - slow_hot -0.08 at 38 ns, fast_xcap +0.88 at 22 ns falling to +0.69 at 38 ns as the servo restores the base line; kept
+     - slow_hot -0.08 at 38 ns, fast_xcap +0.88 at 22 ns falling to +0.69 at 38 ns as the servo restores the base line. The model bench's fit of this cell (section Real-number model) showed the stage-2 boost running away about 2 dB above the 6 dBm drive at tt, with 800 uA into the stage-3 centre tap
+   * - 29
+     - as 28 with the detector's emitters on an NMOS that saturates at 90 uA, bypassed by 1 pF
+     - tt -0.79, slow_hot -1.50, fast_xcap -0.46 at 34 ns; below its saturation the NMOS degenerated the pair and took most of the boost; 3 dB above the drive at tt -1.43 with 56.7 mA in stage 3
+   * - 30
+     - as 28 with a resistor in each detector emitter: 1 kohm, 300 ohm with 2 times into stage 3, 1 kohm with 5 and 1.5 times, 1 kohm with 5 and 2.5 times, 600 ohm with 4 and 1.5 times
+     - tt -0.79 and slow_hot -1.50; -0.19 and -0.83; +0.38, -0.42 and fast_xcap +0.90 at 64.7 mA; +1.25 and rising at tt; +1.05 at tt; the resistors sit at their high corner at slow_hot and their low one at the fast corners, so the boost spread the wrong way across the corners
+   * - 31
+     - as 28 with a clamp (MCL) that supplies the detector's excess once the mirror's input reaches 110, 160 or 220 uA, set by a replica (MPX, 1/11, 1/16 or 1/22 of MPI) on the servo reference
+     - 110 uA: tt -0.07, slow_hot -0.82, fast_xcap +0.42 at 34 ns, and +0.27 dB with 70 mA in stage 3 at 3 dB above the drive at tt; 160 uA: slow_hot -0.56, and +0.92 dB with 76 mA at 3 dB above; 220 uA: slow_hot -0.36, and +1.41 dB with 83 mA at 3 dB above; 220 uA kept
+
+The clamp of attempt 31 is a replica of the mirror's input: MPX carries 10 uA at 1/22 of MPI's width, so MNX's gate, one NMOS threshold above MPX's drain, sits where MCL starts to conduct as MPI reaches 220 uA. MCL then supplies whatever the detector draws beyond that, so the outputs cannot exceed 330 and 110 uA at any corner. The clamp level is a compromise. slow_hot needs most of the boost at the 6 dBm drive, because its stages hold the average hardest (beta about 210) and its ss PMOS mirror is weakest, while at tt the same clamp lets the gain rise 1.4 dB above small signal, with 83 mA in stage 3, 3 dB beyond the drive. The heads and straps of the power stage are sized for 60 mA (see "Resistor heads and straps at the driven current"), so you must not hold the amplifier that far in overdrive.
 
 The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
 =======

@@ -71,7 +71,7 @@ set drop3 = "$&settle_drop3"
 set last1 = "$drop1"
 set last2 = "$drop2"
 set last3 = "$drop3"
-repeat 2
+repeat 3
   set older1 = "$last1"
   set older2 = "$last2"
   set older3 = "$last3"
