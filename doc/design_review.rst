@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13, a review of the first landing added findings 14 to 24, and the reading of the model plan added finding 25 below.
+The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13, a review of the first landing added findings 14 to 24, the reading of the model plan added finding 25, and the review of the third landing and of its revised plan added findings 26 to 33 below.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,43 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - A model fitted from the ramped sweep without envelope alignment reads the chain's 71 ps delay as 0.63 dB of compression at the 6 dBm drive (25.30 against 25.93 dB) and 2.5 dB at -30 dBm (the sweep bench's tt record, demodulated), and a drive recomputed from a faulted chain's own gain hides a slip that lowers the gain by up to 2 dB.
      - Each block's output envelope is aligned by its group delay from .ac before the fit, and the small-signal gain comes from .ac. model.gain_error_db is the larger of the small-signal and the large-signal difference, at the drive that the model's own small-signal gain sets for 6 dBm out.
      - model bench at every corner (0.014 to 0.092 dB), with a measurement test in which an unaligned 30 ps block reads 0.12 dB of false compression; the planted wrong_base_line fault
+   * - 26
+     - serious
+     - Every stage drops its tail voltage and its base current on the centre-tap feed as DC degeneration, so its average current is held while the drive rises, and a held exponential compresses: gain_change read -0.89 to -1.70 dB in the 2.5 ns drive bench and -0.91 to -1.89 dB in the continuous-wave steady state (drive bench, extracted power stage).
+     - The degeneration is kept. A drive detector (pa_boost) on the stage-2 collectors lifts the stage-2 and stage-3 base lines under drive through their MCR centre taps, below the replica's base tap, so the servo does not undo it and the stage averages rise with the drive (design notes, section Adaptive bias, attempts 24 to 31).
+     - drive bench at the five corners in steady state (-0.56 dB at slow_hot to +0.69 dB at slow_cold); the idle bench with the detector's idle output (at most 6.5 nA)
+   * - 27
+     - serious
+     - RTAIL's heads carried 0.41 mA a contact at idle and RRT's 0.42 mA, against the 0.3 mA of the SG13G2 Process Specification (Section 2.15), and RTAIL's via1 0.49 mA against 0.4 mA.
+     - RTAIL is 72 by 6.95 um with 211 contacts a head, RRT 12 by 6.95 um with 35: 0.28 and 0.23 mA a contact at a 60 mA stage current. The shared collector straps widen to 3 um above the top row.
+     - the current table of the design notes (section Power stage layout), counted in the drawn GDS; LVS of pa_stage3
+   * - 28
+     - moderate
+     - Each stage's differential mu reached its least value at the 60 GHz edge of the stability sweep at every corner, so the bench could not show whether it crossed 1 above.
+     - Both stability benches sweep to 150 GHz and print the least mu over the whole sweep beside the row's 1 to 60 GHz figure.
+     - stability benches: least mu to 150 GHz 1.008 (stage 3, differential, fast_xcap, at 150 GHz)
+   * - 29
+     - moderate
+     - At three crossings run outside CI the start-up dipped, to 37% of the final current at ff, 85 C, vcc 0.945 V and vddb 1.14 V.
+     - While pre is high a clamp holds each servo's Miller node where its output stage already conducts about 150 uA, so the release no longer kicks the base line.
+     - startup bench, dip_pct 0 at the ten locked cases and at the crossings of the design notes (section Crossings)
+   * - 30
+     - serious
+     - Taking the DC degeneration out of the main arrays would break icq_error and gain_sigma: 96 against 16 instances at 10% area sigma give 2.7% current sigma undegenerated.
+     - The degeneration stays, and the detector adds nothing at idle (a dead zone of a quarter of its idle current). HBT mismatch gives 62 to 72% of the stage-3 current variance and the MOS 27 to 36% (design notes, Mismatch split).
+     - idle bench, icq_error at the ten cases with 30 samples; sparam, gain_sigma 
+   * - 31
+     - serious
+     - Without the tail each stage's common-mode gain rises by about 8 dB at RF, and the stage benches tie each stage's ground to node 0, so they cannot see a return path.
+     - The tail stays in every stage. The return model of the bench fixture belongs to the redraw of the power stage with its own return pins, which this revision does not contain.
+     - stability bench at fast_xcap (least mu 1.028 from 1 to 60 GHz); the return model is not built yet
+   * - 32
+     - serious
+     - The drive bench ran 2.5 ns and judged the last nanosecond, while the centre taps, the self-heating and the servos settle over 7 ns to hundreds of ns, so a pending 1 dB would read about 0.06 dB.
+     - The bench presets each centre tap and the detector's mirror node from three coarse driven runs, then judges a 4 ns fine run, and fails unless the drift leaves at most 0.05 dB to go and every base line sits within 0.2 mV of rest. Long runs of 819 ns (tt) and 333 ns (slow_hot) of the earlier cells agree with it within 0.01 dB.
+     - drive bench and the model bench's chain drive at the five corners; the long runs in the design notes (Steady state of the drive bench)
+   * - 33
+     - serious
+     - A cold-mode NMOS across the stage-3 bases at zero Vds sits at about 0.9 V with 0.9 V of source-to-body bias, so its gate cannot be biased from a 1.14 V vddb at ss and -40 C.
+     - The drive detector meets the row, so the cold-mode predistorter was not built.
+     - none needed; no predistorter is in the design
