@@ -695,12 +695,12 @@ The stage cells and the MCRs were run once at the two crossings that bear on the
      - Figures
    * - ss MOS and HBT wcs with bcs passives, 85 C, vcc 0.855 V, vddb 1.14 V
      - `/work/scratch/main_x.toml B --corner slow_xpass_hot --samples 0`
-     - S21 at least 18.39 dB, ripple 1.56 dB, mu at least 1.042, gain_delta_db -1.79 dB, vce_peak 1.14 V
+     - S21 at least 18.39 dB, ripple 1.56 dB, mu at least 1.042, gain_delta_db -1.79 dB, vce_peak 1.14 V (cells before the drive detector); with the detector and the steady-state drive bench gain_delta_db -1.23 dB, vce_peak 1.13 V (`/work/scratch/xpass.toml drive --corner slow_xpass_hot --samples 0`)
    * - ff, bcs, 85 C, vcc 0.855 V, vddb 1.14 V
      - `signoff/pyrstag.toml B --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
-     - S21 at least 24.51 dB, ripple 1.42 dB, mu at least 1.035, gain_delta_db -1.19 dB, vce_peak 1.14 V
+     - S21 at least 24.51 dB, ripple 1.42 dB, mu at least 1.035, gain_delta_db -1.19 dB, vce_peak 1.14 V (cells before the drive detector); with the detector and the steady-state drive bench gain_delta_db -0.58 dB, vce_peak 1.16 V
 
-Every row holds there but gain_change, which misses as it does at the locked corners (see "Gain change at the 6 dBm drive").
+With the cells before the drive detector, every row held there but gain_change, which missed as it did at the locked corners (see "Gain change at the 6 dBm drive"). The drive bench was run again at both crossings with the detector. The fast, hot, low-supply crossing now meets the row, but the ss crossing with bcs passives misses it at -1.23 dB, against -0.56 dB at slow_hot. There the centre-tap feeds sit at their low resistance, so each uA of boost lifts the bases less, while the slow PMOS mirror delivers less current and the HBTs hold their averages as hard as at slow_hot. This reading of the cause was not checked by a separate run. This case is listed as open (signoff/pending, crossing_gain_change). The start-up crossings above were run with the cells before the detector, whose bias stays off at idle.
 
 Start-up at the ff and ss MOS crossings
    The stage-3 current fell to 38% of its final value at the hand-over with ff at 85 C, vcc 0.945 V and vddb 1.14 V, and by 15.0% with ff at -40 C at the same supplies. With ss MOS and bcs passives at 85 C it dipped by 11 to 12% after the op-amps' release. Each servo now clamps its Miller node during the pre-bias, and the turn-on is monotonic at all three (section "Bias and servo", note "Start-up at the crossings").
@@ -1025,7 +1025,7 @@ The drive detector (pa_boost) is modelled as a law of its own beside the three b
 
 Block 2 sets its own boost, so the model closes that loop through the lags: every 20 ps step of the boost uses the lagged currents, and the output is recomputed when they move. The block ramps run without the detector, so the compression laws are those of the undriven bias. The bench fits the rest in three steps at the same corner:
 
-- pa_boost alone (benches/model/boost.sp) is driven differentially at 28 GHz from vcc through 150 ohm a side, with ct2, ct3 and ib3 held at the bias block's operating point. The open-circuit amplitude steps through 12 levels from 0.06 to 2.0 V, spaced evenly in dB and held 10 ns each. Each level is read over its last nanosecond and must move less than 1% of the largest boost current from the nanosecond before, or the bench fails. TAUB is the longest 63% time of the steps that end above 5% of the largest current and move by more than 3% of it.
+- pa_boost alone (benches/model/boost.sp) is driven differentially at 28 GHz from vcc through 150 ohm a side, with ct2, ct3 and ib3 held at the bias block's operating point. The open-circuit amplitude steps through 13 levels from 0.06 to 3.0 V, spaced evenly in dB and held 10 ns each. The top was 2.0 V until a sign-off run at fast_xcap, where the model needs 1.95 V at the stage-2 collectors with its margin, stopped at the check that the staircase covers it. Each level is read over its last nanosecond and must move less than 1% of the largest boost current from the nanosecond before, or the bench fails. TAUB is the longest 63% time of the steps that end above 5% of the largest current and move by more than 3% of it.
 - The .ac of block 2 and block 3 is repeated with an ideal DC current into the centre tap, at 0, 1/16, 1/8, 1/4, 1/2 and 1 times 1.1 times the largest current of the staircase, which gives the gain, phase and supply-current laws.
 - The same decks apply an AC current at the centre tap from 10 kHz to 1 GHz. The tap's resistance is the 10 kHz value and its lag the single-pole fit over the points above half of it. The base lines are held by ideal sources there, so the servos' own response is left out.
 
