@@ -451,6 +451,20 @@ Attempts at the gain change, with gain_delta_db from 30 to 40 ns scratch copies 
 
 The clamp of attempt 31 is a replica of the mirror's input: MPX carries 10 uA at 1/22 of MPI's width, so MNX's gate, one NMOS threshold above MPX's drain, sits where MCL starts to conduct as MPI reaches 220 uA. MCL then supplies whatever the detector draws beyond that, so the outputs cannot exceed 330 and 110 uA at any corner. The clamp level is a compromise. slow_hot needs most of the boost at the 6 dBm drive, because its stages hold the average hardest (beta about 210) and its ss PMOS mirror is weakest, while at tt the same clamp lets the gain rise 1.4 dB above small signal, with 83 mA in stage 3, 3 dB beyond the drive. The heads and straps of the power stage are sized for 60 mA (see "Resistor heads and straps at the driven current"), so you must not hold the amplifier that far in overdrive.
 
+With the clamp at 220 uA and the MCRs sized again from the stage Y parameters with the detector's load on the stage-2 collectors (``make mcr``), the drive bench in steady state reads (``signoff run signoff/pyrstag.toml`` in CI, schematic with the extracted power stage):
+
+=========  ==============  ==========  =============  ==========
+Corner     gain_delta_db   vce_peak_v  balun_loss_db  pending_db
+=========  ==============  ==========  =============  ==========
+tt         -0.089          1.198       1.309          0.003
+slow_cold  +0.694          1.170       1.422          0.038
+slow_hot   -0.561          1.106       1.422          0.006
+fast_cold  +0.067          1.285       1.231          0.021
+fast_xcap  +0.240          1.255       1.422          0.003
+=========  ==============  ==========  =============  ==========
+
+The row is met at every corner with at least 0.31 dB to spare (slow_cold). The model bench of the same run read model.gain_error_db 0.084 dB at tt, 0.116 dB at slow_cold, 0.303 dB at slow_hot and 0.101 dB at fast_cold. At fast_xcap it stopped at its check that the detector staircase covers the drive that the model needs.
+
 The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
 =======
 

@@ -13,22 +13,22 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pyrstag.toml` of this revision (1524 s, SIGNOFF OPEN). The transistor figures are schematic: every block is its schematic with wire-load estimates and the lumped transformers, except the power stage pa_stage3, which is its extracted layout (capacitance only). The model_gain row compares the real-number model (model bench) with those transistors. The typical-corner column is also printed by `make results`.
+The gain_change, vce_peak and model_gain rows below come from the drive and model benches of this revision, run by `signoff run signoff/pyrstag.toml` in a CI run of this revision whose remaining checks were not recorded (schematic with the extracted power stage pa_stage3, capacitance only). The model_gain figure at fast_xcap comes from no run yet: that corner stopped at the model bench's check of its detector staircase, which now reaches 3.0 V. The other rows are those of the previous revision's sign-off run (1524 s, SIGNOFF OPEN); the drive detector adds at most 6.5 nA at idle (idle bench, ten corner and supply cases), so the idle, loop and startup figures are the servo's, and the MCRs were sized again by less than 2%. Every other figure of this section is from that earlier run unless it says otherwise.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | function_tt: S21 at 28 GHz | at least 15 dB | 26.79 dB | (tt only) | met |
 | s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.31 dB | 20.14 dB, slow_hot | met |
 | ripple: in-band gain ripple | at most 3 dB | 0.61 dB | 1.24 dB, slow_cold | met |
-| gain_change: gain change at the 6 dBm drive, power stage extracted | -1 to +1 dB | -1.16 dB | -1.70 dB, slow_hot | missed, open (out of reach after three attempts) |
-| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.18 V | 1.26 V, fast_cold | met |
+| gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.09 dB | +0.69 dB, slow_cold; -0.56 dB, slow_hot | met |
+| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.20 V | 1.29 V, fast_cold | met |
 | gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.179 dB | (tt only) | met |
 | icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.5 to +3.9% | -5.7%, slow_cold at vcc 0.945 V; +5.2%, fast_cold and fast_xcap at vcc 0.855 V | met |
 | pdc: DC power, undriven | at most 85 mW | 77.2 mW | (tt only) | met |
 | loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.1 deg | 81.9 deg, slow_hot at vcc 0.855 V | met |
 | stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.028, fast_xcap | met |
 | startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 676 ns | 750 ns, fast_xcap at vcc 0.855 V | met |
-| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.015 dB | 0.092 dB, fast_cold | met |
+| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.084 dB | 0.303 dB, slow_hot (fast_xcap not yet run) | met at four corners |
 | pae (stretch): peak PAE of the drive sweep | at least 18% | 16.0% | (tt only) | missed, stretch |
 | phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.11 deg | (tt only) | missed, stretch |
 
