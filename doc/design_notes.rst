@@ -463,7 +463,7 @@ fast_cold  +0.067          1.285       1.231          0.021
 fast_xcap  +0.240          1.255       1.422          0.003
 =========  ==============  ==========  =============  ==========
 
-The row is met at every corner with at least 0.31 dB to spare (slow_cold). The model bench of the same run read model.gain_error_db 0.084 dB at tt, 0.116 dB at slow_cold, 0.303 dB at slow_hot and 0.101 dB at fast_cold. At fast_xcap it stopped at its check that the detector staircase covers the drive that the model needs.
+The row is met at every corner with at least 0.31 dB to spare (slow_cold). The model bench of the same run read model.gain_error_db 0.084 dB at tt, 0.116 dB at slow_cold, 0.303 dB at slow_hot and 0.101 dB at fast_cold. At fast_xcap it stopped at its check that the detector staircase covers the drive that the model needs. With the staircase taken to 3.0 V, a second CI run read 0.109 dB at fast_xcap, 0.081 dB at tt, 0.144 dB at slow_cold and 0.194 dB at fast_cold.
 
 The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
 =======

@@ -13,7 +13,7 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-The gain_change, vce_peak and model_gain rows below come from the drive and model benches of this revision, run by `signoff run signoff/pyrstag.toml` in a CI run of this revision whose remaining checks were not recorded (schematic with the extracted power stage pa_stage3, capacitance only). The model_gain figure at fast_xcap comes from no run yet: that corner stopped at the model bench's check of its detector staircase, which now reaches 3.0 V. The other rows are those of the previous revision's sign-off run (1524 s, SIGNOFF OPEN); the drive detector adds at most 6.5 nA at idle (idle bench, ten corner and supply cases), so the idle, loop and startup figures are the servo's, and the MCRs were sized again by less than 2%. Every other figure of this section is from that earlier run unless it says otherwise.
+The gain_change, vce_peak and model_gain rows below come from the drive and model benches of this revision, run by `signoff run signoff/pyrstag.toml` in a CI run of this revision whose remaining checks were not recorded (schematic with the extracted power stage pa_stage3, capacitance only). The model_gain figure at fast_xcap comes from a second CI run, after the model bench's detector staircase was taken to 3.0 V, because in the first that corner stopped at the staircase's coverage check. The other rows are those of the previous revision's sign-off run (1524 s, SIGNOFF OPEN); the drive detector adds at most 6.5 nA at idle (idle bench, ten corner and supply cases), so the idle, loop and startup figures are the servo's, and the MCRs were sized again by less than 2%. Every other figure of this section is from that earlier run unless it says otherwise.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The gain_change, vce_peak and model_gain rows below come from the drive and mode
 | loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.1 deg | 81.9 deg, slow_hot at vcc 0.855 V | met |
 | stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.028, fast_xcap | met |
 | startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 676 ns | 750 ns, fast_xcap at vcc 0.855 V | met |
-| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.084 dB | 0.303 dB, slow_hot (fast_xcap not yet run) | met at four corners |
+| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.084 dB | 0.303 dB, slow_hot; fast_xcap 0.109 dB from a second CI run | met |
 | pae (stretch): peak PAE of the drive sweep | at least 18% | 16.0% | (tt only) | missed, stretch |
 | phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.11 deg | (tt only) | missed, stretch |
 
