@@ -113,8 +113,11 @@ model-params:
 	@test -s $(MODEL_RUN)/pyrstag_params.svh || { echo "no $(MODEL_RUN)/pyrstag_params.svh; run the model bench first"; exit 1; }
 	cp $(MODEL_RUN)/pyrstag_params.svh model/pyrstag_tt.svh
 
-# the tests, then the whole sign-off on every configuration
-check: netlist layout tests model-test mcr-check
+# the tests, then the whole sign-off on every configuration; the netlists and the drawn
+# stage first, then the three independent test targets side by side, one thread each
+check:
+	$(MAKE) -j4 netlist layout
+	$(MAKE) -j3 --output-sync=target tests model-test mcr-check
 	bash scripts/signoff_all.sh
 
 clean:

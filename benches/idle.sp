@@ -13,19 +13,18 @@ rload rfout 0 50
 .control
 set num_threads=1
 save v(vcc) v(vddb) i(vvcc) i(vvddb) @l.xdut.xcore.xmcr2.xtf1.lpa[i] @l.xdut.xcore.xmcr2.xtf1.lpb[i] @l.xdut.xcore.xmcr3.xtf1.lpa[i] @l.xdut.xcore.xmcr3.xtf1.lpb[i] @l.xdut.xcore.xmcr4.xtf1.lpa[i] @l.xdut.xcore.xmcr4.xtf1.lpb[i]
-tran 1n 200n
+* The operating point is the idle state: a 200 ns transient from it, averaged over its
+* last 100 ns, gave the same currents within 1e-5 % at four corner, supply and mismatch
+* cases and took about twice as long. Whether the servos hold that point in time is the
+* loop, stability and startup benches' to show.
+op
 
-* average over the last 100 ns
 * stage collector currents from the primary centre-tap windings
-let i1_t = @l.xdut.xcore.xmcr2.xtf1.lpb[i] - @l.xdut.xcore.xmcr2.xtf1.lpa[i]
-let i2_t = @l.xdut.xcore.xmcr3.xtf1.lpb[i] - @l.xdut.xcore.xmcr3.xtf1.lpa[i]
-let i3_t = @l.xdut.xcore.xmcr4.xtf1.lpb[i] - @l.xdut.xcore.xmcr4.xtf1.lpa[i]
-let pdc = v(vcc) * (-i(vvcc)) + v(vddb) * (-i(vvddb))
-meas tran i1 avg i1_t from=100n to=200n
-meas tran i2 avg i2_t from=100n to=200n
-meas tran i3 avg i3_t from=100n to=200n
-meas tran pdc_avg avg pdc from=100n to=200n
-meas tran ivddb avg i(vvddb) from=100n to=200n
+let i1 = @l.xdut.xcore.xmcr2.xtf1.lpb[i] - @l.xdut.xcore.xmcr2.xtf1.lpa[i]
+let i2 = @l.xdut.xcore.xmcr3.xtf1.lpb[i] - @l.xdut.xcore.xmcr3.xtf1.lpa[i]
+let i3 = @l.xdut.xcore.xmcr4.xtf1.lpb[i] - @l.xdut.xcore.xmcr4.xtf1.lpa[i]
+let pdc_avg = v(vcc) * (-i(vvcc)) + v(vddb) * (-i(vvddb))
+let ivddb = i(vvddb)
 
 * stage-3 error against the 48 mA design value
 let icq_error = (i3 / 48e-3 - 1) * 100

@@ -1028,7 +1028,7 @@ model/pyrstag.sv composes three blocks on the complex envelope at 28 GHz. Block 
 - AM-PM: PHI (a / APHI)^Q / (1 + (a / APHI)^Q);
 - supply current: ICC + DICC (sqrt(1 + (a / AI)^2) - 1), a square law below the knee and linear above it, as a class-A stage turns rectifying, with the base current from vddb on the same shape.
 
-The model bench (``signoff sim signoff/pyrstag.toml model --corner C``, scripts/model_bench.py with the decks in benches/model/) fits them at each corner. The bias reference with the three servos, each stage fed through its input MCR's centre-tap resistor and capacitor, gives the base-line and replica voltages, the idle currents and the enable times. Each block is then simulated with its input MCR and the rest of the chain as its load down to the 50 ohm balun, biased from ideal sources at those voltages. Its .ac gives the small-signal gain and the group delay. A 10 ns transient whose amplitude rises 40 dB at a constant rate in dB gives the compression, with the output window ending at t compared with the input window ending at t minus the group delay. The fit uses the windows after the first 1 ns. The ramp's top is 1.25 times the block's input at 2 dBm available at rfin, taken through the blocks already fitted. The model is then run in Icarus at the same corner and compared with the whole chain (design/pyrstag.spice) on transistors, small-signal by .ac and once at the drive that the model's own small-signal gain sets for 6 dBm out.
+The model bench (``signoff sim signoff/pyrstag.toml model --corner C``, scripts/model_bench.py with the decks in benches/model/) fits them at each corner. The bias reference with the three servos, each stage fed through its input MCR's centre-tap resistor and capacitor, gives the base-line and replica voltages, the idle currents and the enable times. Each block is then simulated with its input MCR and the rest of the chain as its load down to the 50 ohm balun, biased from ideal sources at those voltages. Its .ac gives the small-signal gain and the group delay. A 10 ns transient whose amplitude rises 40 dB at a constant rate in dB gives the compression, with the output window ending at t compared with the input window ending at t minus the group delay. The fit uses the windows after the first 1 ns. The ramp's top is 1.25 times the block's input at 2 dBm available at rfin, taken through the blocks already fitted. The model is then run in Icarus at the same corner and compared with the whole chain (design/pyrstag.spice) on transistors, small-signal by .ac and once at the drive that the chain's own small-signal gain sets for 6 dBm out. The chain's drive, the bench's longest run, goes on in an ngspice process of its own beside the detector staircase and the block fits, one thread each, and the block-1 fit, which needs no boost current, runs beside the staircase.
 
 The drive detector (pa_boost) is modelled as a law of its own beside the three blocks. Its current into the MCR3 centre tap depends on the stage-2 collector amplitude a, which is block 2's output, and a share of it goes into the MCR2 centre tap:
 
@@ -1096,6 +1096,9 @@ Boost lag read from the clamp
 
 Ramp checks of the model testbench
    The self-checking testbench held each step of its ramp for the chain delay only and checked that the gain never rose above small signal and fell at every step once 0.1 dB compressed. With the boost, the tt set gains up to 3.8 dB over small signal near -17 dBm, after a dip of 0.2 dB near -24 dBm. Each step is now held for the chain delay plus eight times TAUB and the slower centre-tap lag, the gain must fall at every step after its peak, and a second instance with a known set checks the boost law against figures worked out from its equations (30 dB in the dead zone, 32.5285 dB, -6.3084 degrees, 89 mA and 15.45 mA in the clamp, and 1 - 1/e of the clamp current one TAUB after turn-on).
+
+Faulted chain that never settled
+   The first CI run of the adaptive-bias revision failed at the wrong_base_line fault: with MCR3's centre tap on vb1, the whole-chain drive at four of the five corners still moved by 0.002 dB over its judged window, about 0.07 dB to go, so the bench's steady-state check stopped it and model_gain gave no value there, which is no catch (CI log, faults section). The same run took 3681 s, of which 1922 s for the specification's rows and 1457 s for the faults, because the model bench ran its decks one after another and the fault's five model runs took as long as the drive. Fix: the chain's drive now runs beside the block fits, at the input that the chain's small-signal gain (in place of the model's) sets for 6 dBm out, and where the model's small-signal gain already differs from the chain's by more than the specification's model_gain limit, read from signoff/pyrstag.limits.toml, the bench stops the drive and prints the small-signal difference as gain_error_db, a lower bound that fails the row, and says so in its log. With the fault applied to a copy of the tree the bench reads 2.79 dB at tt (261 s) and 2.74 dB at slow_hot (469 s, with eleven simulations on the machine); without it, 0.081 dB at tt against 0.084 dB before (``signoff sim signoff/pyrstag.toml model --corner C --samples 0``, schematic with the extracted power stage). The idle bench now reads its currents from the operating point in place of a 200 ns transient: a scratch copy of each deck gave the same icq_error_pct, pdc_mw, i1_ma and ivddb_ma within 1e-5 % at four cases (tt, slow_cold, fast_cold and slow_hot, with mismatch samples 2, 4, 6 and 17 of a sign-off run, ``ngspice -b``) in about half the time. Making the preset runs of the drive decks cheaper did not work: run at reltol 1e-3, all three or the first two of them, they left 0.13 to 0.29 dB and 0.07 dB to go at fast_cold, against 0.012 dB at the deck's reltol (scratch copies of the model bench's chain deck, ``ngspice -b``), so they stay as they are.
 
 Trim bench and datasheet
 ------------------------

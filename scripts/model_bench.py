@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
-import time
+import tomllib
 
 import numpy as np
 
@@ -17,7 +17,9 @@ import settle
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 DECKS = os.path.join(ROOT, "benches", "model")
 MODEL = os.path.join(ROOT, "model")
+LIMITS = os.path.join(ROOT, "signoff", "pyrstag.limits.toml")
 TOP_DBM = 6.0
+DRIVE_OUT_DBM = 6.0
 MARGIN = 1.25
 RAMP = {"ramp_time": "10n", "ramp_db": 40, "ramp_start": "0.3n", "rsource_side": 100}
 STEP = "0.5p"
@@ -44,27 +46,66 @@ def spice_environment():
     return environment
 
 
+class Run:
+    """One ngspice run of a filled deck in folder, started at once, in a process of its own.
+
+    The model bench runs the whole chain's drive beside the block fits, one ngspice
+    thread each, so that its time is that of the longer of the two.
+    """
+
+    def __init__(self, folder, deck, name, values):
+        text = open(os.path.join(DECKS, deck)).read()
+        for key, value in values.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+        if left:
+            raise BenchError(f"{deck}: placeholders left: {' '.join(left)}")
+        self.name = name
+        self.path = os.path.join(folder, f"{name}.sp")
+        self.log_path = os.path.join(folder, f"{name}.log")
+        with open(self.path, "w") as handle:
+            handle.write(text)
+        with open(self.log_path, "w") as output:
+            self.process = subprocess.Popen(["ngspice", "-b", self.path], cwd=folder, stdout=output,
+                                            stderr=subprocess.STDOUT, env=spice_environment())
+
+    def wait(self):
+        """Wait for the run; return its log, or raise if ngspice failed."""
+        code = self.process.wait()
+        report = open(self.log_path).read()
+        if code != 0 or "rror" in report.replace("reltol", ""):
+            lines = [line for line in report.splitlines() if "rror" in line]
+            raise BenchError(f"ngspice failed on {self.name} (exit {code}): {' | '.join(lines[:3])}")
+        log(f"{self.name} done")
+        return report
+
+    def stop(self):
+        """End the run if it is still going; its results are not used."""
+        if self.process.poll() is None:
+            self.process.terminate()
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+
 def simulate(folder, deck, name, values):
     """Fill a deck's placeholders, run it in ngspice in folder and return its log."""
-    text = open(os.path.join(DECKS, deck)).read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
-    if left:
-        raise BenchError(f"{deck}: placeholders left: {' '.join(left)}")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    started = time.process_time()
-    with open(os.path.join(folder, f"{name}.log"), "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=spice_environment())
-    report = open(os.path.join(folder, f"{name}.log")).read()
-    if result.returncode != 0 or "rror" in report.replace("reltol", ""):
-        lines = [line for line in report.splitlines() if "rror" in line]
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): {' | '.join(lines[:3])}")
-    log(f"{name} done")
-    return report
+    return Run(folder, deck, name, values).wait()
+
+
+def model_gain_limit(path=LIMITS):
+    """The largest model_gain_error that the specification allows, from its limits file."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the model_gain limit from {path}: {error}") from error
+    for row in rows:
+        if row.get("name") == "model_gain" and isinstance(row.get("max"), (int, float)):
+            return float(row["max"])
+    raise BenchError(f"{path} gives no max for the model_gain row")
 
 
 def read_row(path):
@@ -203,6 +244,16 @@ def run_model(folder, vcc, vddb, drive_dbm):
     return figures, sweep
 
 
+def start_block(folder, places, index, needed, taps):
+    """Start the fit run of block index, whose ramp takes its input to MARGIN times needed."""
+    name = f"block{index}"
+    block_folder = os.path.join(folder, name)
+    os.makedirs(block_folder, exist_ok=True)
+    shutil.copy(os.path.join(folder, ".spiceinit"), block_folder)
+    return Run(block_folder, f"{name}.sp", name, dict(places, INPUT_PEAK=f"{MARGIN * needed:.6g}",
+                                                      TAP_CURRENTS=" ".join(taps)))
+
+
 def bench(folder):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -235,78 +286,102 @@ def bench(folder):
     with open(os.path.join(folder, "params.spice"), "w") as handle:
         handle.write(f".param {parameters}\n.param {ramp}\n.param rsense_side={SENSE_SIDE}\n")
 
-    # drive detector alone on a staircase of drive levels, each held until it settles
-    text, steps, ends, length = staircase()
-    simulate(folder, "boost.sp", "boost", dict(places, STAIRCASE=text, STAIR_TIME=f"{length:.6g}"))
-    record = rfmeas.read_wrdata(os.path.join(folder, "boost.txt"))
-    levels = modelfit.staircase_levels(record, ends, STAIR["hold"])
-    detector = modelfit.fit_detector(levels)
-    boost = {"detector": detector, "levels": levels,
-             "tau_s": modelfit.step_time_constant(record, steps, ends)}
-    log(f"boost: {levels['tap3'].max() * 1e6:.1f} uA into ct3 at {levels['amplitude'].max():.3f} V, "
-        f"threshold {detector['threshold_v']:.3f} V, fit within {detector['fit_ua']:.2f} uA, "
-        f"{boost['tau_s'] * 1e9:.2f} ns")
-    taps = {2: tap_currents(levels["tap2"].max()), 3: tap_currents(levels["tap3"].max())}
-    blocks = []
-    needed = modelfit.amplitude_dbm(TOP_DBM)
-    for index in (1, 2, 3):
-        name = f"block{index}"
-        block_folder = os.path.join(folder, name)
-        os.makedirs(block_folder, exist_ok=True)
-        shutil.copy(os.path.join(folder, ".spiceinit"), block_folder)
-        simulate(block_folder, f"{name}.sp", name, dict(places, INPUT_PEAK=f"{MARGIN * needed:.6g}",
-                                                         TAP_CURRENTS=" ".join(taps.get(index, []))))
-        frequency, gain = read_ac(os.path.join(block_folder, "block_ac.txt"))
-        reference, delay = modelfit.small_signal(frequency, gain)
-        columns = rfmeas.read_wrdata(os.path.join(block_folder, "block.txt"))
-        amplitude, ramp_gain, current, base_current = modelfit.envelope_gain(columns, delay)
-        if amplitude.max() < needed:
-            raise BenchError(f"{name}: the ramp reached {amplitude.max():.3f} V at the input, "
-                             f"the model needs {needed:.3f} V for {TOP_DBM:g} dBm at rfin")
-        law = modelfit.fit_block(amplitude, ramp_gain, current, base_current, reference)
-        law["delay_s"] = delay
-        blocks.append(law)
-        if index in taps:
-            tap = read_taps(block_folder, taps[index])
-            boost[f"tap{index}"] = tap
-            log(f"{name}: {tap['gain_slope_db']:.4f} dB/uA to {tap['gain_knee_ua']:.0f} uA, "
-                f"{tap['supply_slope_a'] * 1e3:.4f} mA/uA, tap {tap['resistance_ohm']:.0f} ohm and "
-                f"{tap['lag_s'] * 1e9:.2f} ns, fit within {tap['fit_db']:.3f} dB")
-        needed = float(modelfit.block_output(law, needed))
-        if index == 2:
-            needed_sense = needed
-        log(f"{name}: {law['gain_db']:.3f} dB, {delay * 1e12:.1f} ps, fit within {law['fit_db']:.3f} dB "
-            f"and {law['fit_deg']:.2f} deg")
-
-    if levels["amplitude"].max() < MARGIN * needed_sense:
-        raise BenchError(f"the detector staircase reached {levels['amplitude'].max():.3f} V, "
-                         f"the model needs {MARGIN * needed_sense:.3f} V at the stage-2 collectors")
-
-    # model at this corner
-    write_params(os.path.join(folder, "pyrstag_params.svh"), bias, blocks, boost, timing, corner)
-    model_small = sum(law["gain_db"] for law in blocks)
-    drive_dbm = 6.0 - model_small
-    model, sweep = run_model(folder, vcc, vddb, drive_dbm)
-    point = modelfit.compression_point(rfmeas.read_wrdata(sweep))
-
-    # whole chain on transistors: small signal, then one drive from the model's own gain
+    # The whole chain on transistors: small signal, then one drive at the input that its own
+    # small-signal gain takes to 6 dBm out. The drive, the longest run of the bench, goes on in
+    # a process of its own beside the detector and block fits below.
+    limit = model_gain_limit()
     simulate(folder, "chain_ac.sp", "chain_ac", places)
     frequency, gain = read_ac(os.path.join(folder, "chain_ac.txt"))
     chain_reference, chain_delay = modelfit.small_signal(frequency, gain)
     chain_small = 20 * math.log10(abs(chain_reference))
     chain_op = read_row(os.path.join(folder, "chain_op.txt"))
+    drive_dbm = DRIVE_OUT_DBM - chain_small
     drive_peak = 2 * modelfit.amplitude_dbm(drive_dbm)
-    simulate(folder, "chain_drive.sp", "chain_drive", dict(places, DRIVE_PEAK=f"{drive_peak:.6g}"))
-    chain_drive = modelfit.drive_gain(rfmeas.read_wrdata(os.path.join(folder, "chain_drive.txt")))
+    chain = Run(folder, "chain_drive.sp", "chain_drive", dict(places, DRIVE_PEAK=f"{drive_peak:.6g}"))
+    first = None
+    try:
+        # block 1 has no centre-tap boost, so its fit starts beside the detector's staircase
+        needed = modelfit.amplitude_dbm(TOP_DBM)
+        first = start_block(folder, places, 1, needed, [])
 
-    error = modelfit.gain_error(model["model_gss_db"], chain_small, model["model_gain_drive_db"], chain_drive)
+        # drive detector alone on a staircase of drive levels, each held until it settles
+        text, steps, ends, length = staircase()
+        simulate(folder, "boost.sp", "boost", dict(places, STAIRCASE=text, STAIR_TIME=f"{length:.6g}"))
+        record = rfmeas.read_wrdata(os.path.join(folder, "boost.txt"))
+        levels = modelfit.staircase_levels(record, ends, STAIR["hold"])
+        detector = modelfit.fit_detector(levels)
+        boost = {"detector": detector, "levels": levels,
+                 "tau_s": modelfit.step_time_constant(record, steps, ends)}
+        log(f"boost: {levels['tap3'].max() * 1e6:.1f} uA into ct3 at {levels['amplitude'].max():.3f} V, "
+            f"threshold {detector['threshold_v']:.3f} V, fit within {detector['fit_ua']:.2f} uA, "
+            f"{boost['tau_s'] * 1e9:.2f} ns")
+        taps = {2: tap_currents(levels["tap2"].max()), 3: tap_currents(levels["tap3"].max())}
+
+        # each stage with its input MCR, loaded by the rest of the chain; each block's ramp
+        # reaches 1.25 times what the fitted law of the block before it puts out
+        blocks = []
+        for index in (1, 2, 3):
+            run = first if index == 1 else start_block(folder, places, index, needed, taps.get(index, []))
+            run.wait()
+            block_folder = os.path.join(folder, f"block{index}")
+            frequency, gain = read_ac(os.path.join(block_folder, "block_ac.txt"))
+            reference, delay = modelfit.small_signal(frequency, gain)
+            columns = rfmeas.read_wrdata(os.path.join(block_folder, "block.txt"))
+            amplitude, ramp_gain, current, base_current = modelfit.envelope_gain(columns, delay)
+            if amplitude.max() < needed:
+                raise BenchError(f"block{index}: the ramp reached {amplitude.max():.3f} V at the input, "
+                                 f"the model needs {needed:.3f} V for {TOP_DBM:g} dBm at rfin")
+            law = modelfit.fit_block(amplitude, ramp_gain, current, base_current, reference)
+            law["delay_s"] = delay
+            blocks.append(law)
+            if index in taps:
+                tap = read_taps(block_folder, taps[index])
+                boost[f"tap{index}"] = tap
+                log(f"block{index}: {tap['gain_slope_db']:.4f} dB/uA to {tap['gain_knee_ua']:.0f} uA, "
+                    f"{tap['supply_slope_a'] * 1e3:.4f} mA/uA, tap {tap['resistance_ohm']:.0f} ohm and "
+                    f"{tap['lag_s'] * 1e9:.2f} ns, fit within {tap['fit_db']:.3f} dB")
+            needed = float(modelfit.block_output(law, needed))
+            if index == 2:
+                needed_sense = needed
+            log(f"block{index}: {law['gain_db']:.3f} dB, {delay * 1e12:.1f} ps, fit within {law['fit_db']:.3f} dB "
+                f"and {law['fit_deg']:.2f} deg")
+
+        if levels["amplitude"].max() < MARGIN * needed_sense:
+            raise BenchError(f"the detector staircase reached {levels['amplitude'].max():.3f} V, "
+                             f"the model needs {MARGIN * needed_sense:.3f} V at the stage-2 collectors")
+
+        # model at this corner, driven as the chain is
+        write_params(os.path.join(folder, "pyrstag_params.svh"), bias, blocks, boost, timing, corner)
+        model, sweep = run_model(folder, vcc, vddb, drive_dbm)
+        point = modelfit.compression_point(rfmeas.read_wrdata(sweep))
+
+        # Where the small-signal gains alone already differ by more than the specification's
+        # model_gain limit, no drive figure can bring the row back within it: the drive run is
+        # stopped, and the figure printed is the small-signal part, a lower bound of the whole.
+        small_error = abs(model["model_gss_db"] - chain_small)
+        if math.isfinite(small_error) and small_error > limit:
+            chain.stop()
+            log(f"the model's small-signal gain differs from the chain's by {small_error:.3f} dB, above the "
+                f"{limit:g} dB limit of model_gain, so the chain's drive run was stopped; gain_error_db is "
+                f"the small-signal part alone, a lower bound")
+            chain_drive = None
+            error = small_error
+        else:
+            chain.wait()
+            chain_drive = modelfit.drive_gain(rfmeas.read_wrdata(os.path.join(folder, "chain_drive.txt")))
+            error = modelfit.gain_error(model["model_gss_db"], chain_small, model["model_gain_drive_db"],
+                                        chain_drive)
+    finally:
+        chain.stop()
+        if first is not None:
+            first.stop()
+
     figures = {
         "gain_error_db": error,
         "gss_db": model["model_gss_db"],
         "gss_chain_db": chain_small,
         "drive_dbm": drive_dbm,
         "gain_drive_db": model["model_gain_drive_db"],
-        "gain_drive_chain_db": chain_drive,
         "op1db_dbm": point["op1db_dbm"],
         "ip1db_dbm": point["ip1db_dbm"],
         "ampm_op1db_deg": point["ampm_op1db_deg"],
@@ -321,6 +396,8 @@ def bench(folder):
         "turn_off_ns": model["model_turn_off_ns"],
         "turn_off_block_ns": timing["off_ns"],
     }
+    if chain_drive is not None:
+        figures["gain_drive_chain_db"] = chain_drive
     for index, law in enumerate(blocks, start=1):
         figures[f"fit{index}_db"] = law["fit_db"]
         figures[f"fit{index}_deg"] = law["fit_deg"]

@@ -228,6 +228,26 @@ def test_read_row(tmp_path):
         model_bench.read_row(str(tmp_path / "missing.txt"))
 
 
+def test_model_gain_limit(tmp_path):
+    print("the model_gain limit from a limits file, then files without it, garbled or missing")
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "models"\n[[spec]]\nname = "gain_change"\nmin = -1\nmax = 1\n'
+                    '[[spec]]\nname = "model_gain"\nfigure = "model.gain_error_db"\nmax = 0.5\n')
+    assert model_bench.model_gain_limit(str(path)) == 0.5
+    assert model_bench.model_gain_limit() == 1.0
+    path.write_text('[[spec]]\nname = "gain_change"\nmax = 1\n')
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_gain_limit(str(path))
+    path.write_text('[[spec]]\nname = "model_gain"\nmax = "one"\n')
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_gain_limit(str(path))
+    path.write_text('[[spec]\nname = model_gain\n')
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_gain_limit(str(path))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_gain_limit(str(tmp_path / "missing.toml"))
+
+
 def test_detector_law_values():
     print("B 10 uA, AB 0.1 V, N 2, ceiling 500 uA: 0 at and below AB, 30 uA at 0.2 V")
     law = (10.0, 0.1, 2.0, 500.0)
