@@ -20,7 +20,7 @@ BENCHES := sparam stability loop idle startup drive sweep trim model
 CELLS := $(basename $(notdir $(wildcard xschem/pa_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist layout layout-picture stage-y mcr mcr-check bench results trim datasheet signoff tests model-test model-params check clean
+.PHONY: signoff-all all setup netlist layout layout-picture stage-y mcr mcr-check bench results trim datasheet signoff tests model-test model-params check clean
 
 all: netlist
 
@@ -30,8 +30,10 @@ setup:
 
 netlist: $(NETLISTS)
 
-# the power stage drawn by its Magic script
-layout:
+# the power stage drawn by its Magic script, again whenever the script changes
+layout: build/layout/pa_stage3.gds
+
+build/layout/pa_stage3.gds: layout/pa_stage3.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/pa_stage3.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -53,7 +55,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
 
 # the drawn power stage as the sign-off extracts it
-build/extracted/pa_stage3.spice: layout build/netlist/pa_stage3.spice
+build/extracted/pa_stage3.spice: build/layout/pa_stage3.gds build/netlist/pa_stage3.spice
 	signoff extract signoff/pyrstag_stage3.toml pa_stage3
 
 # stage Y parameters at tt, with the extracted power stage, then the MCR values from them
@@ -113,11 +115,14 @@ model-params:
 	@test -s $(MODEL_RUN)/pyrstag_params.svh || { echo "no $(MODEL_RUN)/pyrstag_params.svh; run the model bench first"; exit 1; }
 	cp $(MODEL_RUN)/pyrstag_params.svh model/pyrstag_tt.svh
 
-# the tests, then the whole sign-off on every configuration; the netlists and the drawn
-# stage first, then the three independent test targets side by side, one thread each
+# the tests and the whole sign-off on every configuration; the netlists and the drawn
+# stage first, then the three test targets and the sign-off side by side (the tests take
+# one thread each and are done within the sign-off's first bench wave). Both must pass.
 check:
 	$(MAKE) -j4 netlist layout
-	$(MAKE) -j3 --output-sync=target tests model-test mcr-check
+	$(MAKE) -j4 --output-sync=target tests model-test mcr-check signoff-all
+
+signoff-all:
 	bash scripts/signoff_all.sh
 
 clean:

@@ -27,6 +27,8 @@ STAIR = {"levels": 13, "top_v": 3.0, "bottom_v": 0.06, "start": 3e-9, "hold": 10
 SENSE_SIDE = 150
 TAP_FRACTIONS = (0, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 1)
 TAP_MARGIN = 1.1
+# scheduling priority of the fit runs beside the chain drive (see Run)
+FIT_NICE = 10
 
 
 class BenchError(Exception):
@@ -50,10 +52,12 @@ class Run:
     """One ngspice run of a filled deck in folder, started at once, in a process of its own.
 
     The model bench runs the whole chain's drive beside the block fits, one ngspice
-    thread each, so that its time is that of the longer of the two.
+    thread each, so that its time is that of the longer of the two. The drive is the
+    longer, so the fits run at a lower priority (nice) and take only the time that it
+    leaves on a loaded machine.
     """
 
-    def __init__(self, folder, deck, name, values):
+    def __init__(self, folder, deck, name, values, nice=0):
         text = open(os.path.join(DECKS, deck)).read()
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
@@ -67,7 +71,8 @@ class Run:
             handle.write(text)
         with open(self.log_path, "w") as output:
             self.process = subprocess.Popen(["ngspice", "-b", self.path], cwd=folder, stdout=output,
-                                            stderr=subprocess.STDOUT, env=spice_environment())
+                                            stderr=subprocess.STDOUT, env=spice_environment(),
+                                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
 
     def wait(self):
         """Wait for the run; return its log, or raise if ngspice failed."""
@@ -90,9 +95,9 @@ class Run:
                 self.process.wait()
 
 
-def simulate(folder, deck, name, values):
+def simulate(folder, deck, name, values, nice=0):
     """Fill a deck's placeholders, run it in ngspice in folder and return its log."""
-    return Run(folder, deck, name, values).wait()
+    return Run(folder, deck, name, values, nice).wait()
 
 
 def model_gain_limit(path=LIMITS):
@@ -251,7 +256,7 @@ def start_block(folder, places, index, needed, taps):
     os.makedirs(block_folder, exist_ok=True)
     shutil.copy(os.path.join(folder, ".spiceinit"), block_folder)
     return Run(block_folder, f"{name}.sp", name, dict(places, INPUT_PEAK=f"{MARGIN * needed:.6g}",
-                                                      TAP_CURRENTS=" ".join(taps)))
+                                                      TAP_CURRENTS=" ".join(taps)), nice=FIT_NICE)
 
 
 def bench(folder):
@@ -306,7 +311,8 @@ def bench(folder):
 
         # drive detector alone on a staircase of drive levels, each held until it settles
         text, steps, ends, length = staircase()
-        simulate(folder, "boost.sp", "boost", dict(places, STAIRCASE=text, STAIR_TIME=f"{length:.6g}"))
+        simulate(folder, "boost.sp", "boost", dict(places, STAIRCASE=text, STAIR_TIME=f"{length:.6g}"),
+                 nice=FIT_NICE)
         record = rfmeas.read_wrdata(os.path.join(folder, "boost.txt"))
         levels = modelfit.staircase_levels(record, ends, STAIR["hold"])
         detector = modelfit.fit_detector(levels)
