@@ -13,28 +13,28 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-The gain_change, vce_peak and model_gain rows below come from the drive and model benches of this revision, run by `signoff run signoff/pyrstag.toml` in a CI run of this revision whose remaining checks were not recorded (schematic with the extracted power stage pa_stage3, capacitance only). The model_gain figure at fast_xcap comes from a second CI run, after the model bench's detector staircase was taken to 3.0 V, because in the first that corner stopped at the staircase's coverage check. The other rows are those of the previous revision's sign-off run (1524 s, SIGNOFF OPEN); the drive detector adds at most 6.5 nA at idle (idle bench, ten corner and supply cases), so the idle, loop and startup figures are the servo's, and the MCRs were sized again by less than 2%. Every other figure of this section is from that earlier run unless it says otherwise.
+Every row below comes from one `bash .ci/run` of this revision on a fresh clone beside the shared folder, with an empty HOME, on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ends in SIGNOFF PASS. The design notes name the runs behind every other figure.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt: S21 at 28 GHz | at least 15 dB | 26.79 dB | (tt only) | met |
-| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.31 dB | 20.14 dB, slow_hot | met |
-| ripple: in-band gain ripple | at most 3 dB | 0.61 dB | 1.24 dB, slow_cold | met |
+| function_tt: S21 at 28 GHz | at least 15 dB | 26.78 dB | (tt only) | met |
+| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.30 dB | 20.13 dB, slow_hot | met |
+| ripple: in-band gain ripple | at most 3 dB | 0.61 dB | 1.25 dB, slow_cold | met |
 | gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.09 dB | +0.69 dB, slow_cold; -0.56 dB, slow_hot | met |
 | vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.20 V | 1.29 V, fast_cold | met |
-| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.179 dB | (tt only) | met |
-| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.5 to +3.9% | -5.7%, slow_cold at vcc 0.945 V; +5.2%, fast_cold and fast_xcap at vcc 0.855 V | met |
-| pdc: DC power, undriven | at most 85 mW | 77.2 mW | (tt only) | met |
-| loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.1 deg | 81.9 deg, slow_hot at vcc 0.855 V | met |
-| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.028, fast_xcap | met |
-| startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 676 ns | 750 ns, fast_xcap at vcc 0.855 V | met |
-| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.084 dB | 0.303 dB, slow_hot; fast_xcap 0.109 dB from a second CI run | met |
-| pae (stretch): peak PAE of the drive sweep | at least 18% | 16.0% | (tt only) | missed, stretch |
-| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.11 deg | (tt only) | missed, stretch |
+| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.178 dB | (tt only) | met |
+| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.5 to +3.3% | -5.8%, slow_cold at vcc 0.945 V; +4.7%, fast_cold and fast_xcap at vcc 0.855 V | met |
+| pdc: DC power, undriven | at most 85 mW | 77.3 mW | (tt only) | met |
+| loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.2 deg | 81.8 deg, slow_hot at vcc 0.855 V | met |
+| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.027, fast_xcap | met |
+| startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 411 ns | 749 ns, fast_xcap at vcc 0.855 V | met |
+| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.081 dB | 0.347 dB, slow_hot | met |
+| pae (stretch): peak PAE of the drive sweep, 10 ns ramp (unsettled, see Open work) | at least 18% | 17.7% | (tt only) | missed, stretch |
+| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.01 deg | (tt only) | missed, stretch |
 
-Other figures of the same run: at tt the stage currents are 5.96, 11.92 and 47.75 mA (idle bench) and vddb draws 15.14 mA. The input return loss is at least 12.7 dB in band at every corner (sparam bench). At the 6 dBm drive the output transformer with its balun loses 1.30 dB at tt and up to 1.42 dB at the other corners (drive bench, balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 8.7%, and the off-state stage-3 current is at most 23 uA (slow_hot). The model bench gives an output 1 dB compression point of 5.4 dBm at tt (3.4 dBm at slow_hot to 7.0 dBm at fast_cold) with 0.9 degrees of AM-PM there, and it matches the whole chain's idle vcc current within 0.03 mA and its group delay within 0.1 ps at every corner. Both planted faults are caught. The last line of that run is SIGNOFF OPEN: every failing item stands in signoff/pending.
+Other figures of the same run: at tt the stage currents are 5.96, 11.92 and 47.77 mA (idle bench, from the operating point) and vddb draws 15.20 mA. The input return loss is at least 12.9 dB in band at every corner (sparam bench). At the 6 dBm drive the output transformer with its balun loses 1.31 dB at tt and up to 1.42 dB at the other corners (drive bench, balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 9.7%, and the off-state stage-3 current is at most 22.4 uA (slow_hot). The least mu of any stage from 1 to 150 GHz, which no row judges, is 1.008 (stage 3, fast_xcap, at 150 GHz; stability bench, mu_min_150). The model bench matches the whole chain's idle vcc current within 0.03 mA and its group delay within 0.35 ps at every corner. Its compression point, op1db_dbm, reads 14.8 dBm at tt (12.0 dBm at slow_hot to 18.6 dBm at fast_xcap); that figure comes from the model's boost law above the comparison drive, where the laws are not fitted (design notes, "Boost at high drive"), so the datasheet does not quote it. Both planted faults are caught: the model bench with the wrong_base_line fault reads model_gain 2.5 to 3.5 dB at the five corners, from the small-signal gains alone. The pyrstag_stage3 configuration of the same CI run ends in SIGNOFF PASS.
 
-The trim bench, which no row runs, was run at the five corners of the same revision with `make trim` (`signoff sim signoff/pyrstag.toml trim --samples 0`): each trim code moves every stage current by 4.0% of its code-4 value, and the stage-3 current at tt runs from 40.13 mA (code 0) to 53.47 mA (code 7). doc/datasheet.rst gives the whole table and the characteristics over the five corners, written by `make datasheet` from these two run folders.
+The trim bench, which no row runs, was run at the five corners of the revision before the drive detector (which adds at most 6.5 nA at idle, design notes, section Adaptive bias) with `make trim` (`signoff sim signoff/pyrstag.toml trim --samples 0`): each trim code moves every stage current by 4.0% of its code-4 value, and the stage-3 current at tt runs from 40.13 mA (code 0) to 53.47 mA (code 7). doc/datasheet.rst gives the whole table and the characteristics over the five corners, written by `make datasheet` from that revision's two run folders; it has not been written again for this revision (see Open work).
 
 The drawn power stage has its own configuration of kind analog, signoff/pyrstag_stage3.toml. Its last `signoff run` ends in SIGNOFF PASS: the kit's DRC deck finds no error, LVS matches the schematic, and the extracted stage alone meets its row at every corner.
 
@@ -44,7 +44,7 @@ The drawn power stage has its own configuration of kind analog, signoff/pyrstag_
 
 The cell is 542.5 by 223.5 um (doc/pa_stage3_layout.png, made by `make layout-picture`). The design notes record its floorplan, its extracted capacitances and the resistance and inductance that the extraction leaves out.
 
-The sweep bench serves a row of the typical corner only, so `signoff run` runs it at tt. On the first revision, with the schematic power stage, it was also run once at the other four corners (`signoff sim signoff/pyrstag.toml sweep --corner C --samples 0`): the peak PAE was 15.7% at slow_cold, 12.6% at slow_hot, 18.8% at fast_cold and 19.4% at fast_xcap. Those runs were not repeated for this revision.
+The sweep bench serves a row of the typical corner only, so `signoff run` runs it at tt. It was also run once at the other four corners on this revision, in the clone of the CI run above (`signoff sim signoff/pyrstag.toml sweep --corner C --samples 0`, schematic with the extracted power stage): the peak PAE is 16.5% at slow_cold, 13.3% at slow_hot, 19.3% at fast_cold and 19.7% at fast_xcap, against 17.7% at tt. Like the tt figure, these come from the 10 ns ramp, which reads the drive detector's boost unsettled (signoff/pending, sweep_steady).
 
 The crossings of the specification's ranges that CI does not run were run once and are recorded in the design notes (section Crossings) with their commands.
 
@@ -55,7 +55,7 @@ Two commands do all the set-up on a fresh machine. Both install what the flow us
 | Command | What it does |
 |---|---|
 | `make setup results` | netlists every cell, draws the power stage, and runs every bench at the typical corner, then prints the results table (build/results/table.md) |
-| `bash .ci/run` | the tests: netlists and the drawn power stage, the measurement and MCR tests (`make tests`), the model's self-checking testbench in Icarus (`make model-test`), a fresh MCR sizing against the committed values, then `signoff run` on each configuration in signoff/ |
+| `bash .ci/run` | the tests: netlists and the drawn power stage, the measurement and MCR tests (`make tests`), the model's self-checking testbench in Icarus (`make model-test`), a fresh MCR sizing against the committed values, and beside them `signoff run` on each configuration in signoff/ (`make check`); it fails if any of them fails |
 
 The flow needs these tools on the machine: xschem, ngspice 45, Magic, Icarus Verilog (iverilog and vvp, 12 or later), make, Python 3.11 or later, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and CI passes on it. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
 
@@ -111,29 +111,25 @@ signoff/pending lists every row and part that is not met, each with its reason. 
 - The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB), for the redrawn power stage.
 - The replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, for the redrawn power stage.
 - The stage-3 current under overdrive: 3 dB beyond the 6 dBm drive the detector lifts it to 83 mA at tt, above the 60 mA for which the power stage is sized.
-- The drive sweep, which still ramps in 10 ns and reads the boost unsettled (see Results).
+- The drive sweep, which still ramps in 10 ns and reads the boost unsettled (see Results), and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's.
+- The crossing of ss MOS, wcs HBT and bcs passives at 85 C and low supplies, run once outside CI, where gain_change reads -1.23 dB (design notes, section Crossings).
+- The CI time (see Run time): 29.5 minutes on this machine, with no margin under the 30 minutes aimed at.
 - The two stretch rows, PAE and phase sigma.
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
 ## Run time
 
-CPU seconds of each bench at tt, one run each on this machine (user time of `signoff sim signoff/pyrstag.toml BENCH --corner tt --samples 0`, with the extracted power stage). loop, idle and startup run at both ends of vcc, so their figure covers two simulations.
+The CI run behind the Results section (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 1770 s, 29.5 minutes, and 181 CPU minutes. It took 22 s of set-up, about 50 s of netlists, the drawn stage and its extraction, then the tests (105 measurement and MCR tests in 172 s, the model's testbench and a fresh MCR sizing) beside `signoff run signoff/pyrstag.toml`, whose specification rows took 1249 s and whose two planted faults took 482 s, and then `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) in about 30 s. The same CI run of the commit before, which ran the model bench's block fits at the priority of its chain drive and the tests before the sign-off, took 2100 s (spec 1440 s, faults 463 s).
 
-| Bench | CPU seconds |
-|---|---|
-| sparam | 5.2 |
-| stability | 29 |
-| loop (two supply cases) | 22 |
-| idle (two supply cases) | 7.8 |
-| startup (two supply cases) | 47 |
-| drive (its .ac, three coarse drives of 8 to 10 ns that preset the centre taps, and one 4 ns drive at 0.5 ps) | 168 |
-| sweep (one 10 ns amplitude-ramped transient) | 164 |
-| model (the bias block, the drive detector's 133 ns staircase, three 10 ns block ramps with their .ac and centre-tap sweeps, the model in Icarus, the whole chain's .ac and one 2.5 ns drive) | 301 |
-| trim (eight 200 ns transients; no row runs it) | 28.5 |
+Within the specification rows, the sign-off starts the runs in the order of the rows of the locked limits, eight at a time:
 
-The drive and model rows were measured after those benches moved to the continuous-wave steady state (design notes, section Gain change at the 6 dBm drive), with two other simulations running on the machine. At slow_hot the drive bench takes 277 s and the model bench 480 s. The whole-run and CI times below predate that change, which adds about 130 s to each model bench run at tt and makes each drive bench run about 3.4 times longer at tt.
+| Bench | Runs | Wall time in that run |
+|---|---|---|
+| sparam | 35 (5 corners and 30 samples at tt) | 14:44:35 to 14:45:16 |
+| drive | 5 (each: its .ac, a 10 ns coarse drive and three 8 ns preset drives that find the centre taps, and one 4 ns drive at 0.5 ps) | 14:44:35 to 14:52:08 |
+| idle | 301 (operating points: 30 samples at ten corner and supply cases, and tt) | 14:45:14 to 14:50:32 |
+| loop, stability, startup, sweep | 10, 5, 10 and 1 | 14:50:31 to 14:55:35 |
+| model | 5 (each: bias block, drive-detector staircase, three block ramps, the model in Icarus and the whole chain's drive, the last beside the others) | 14:51:55 to 15:05:22 |
 
-The whole `signoff run signoff/pyrstag.toml`, with five corners, 30 mismatch samples of sparam at tt, 30 of idle at each of the ten corner and supply cases, the model bench at five corners and the two planted circuit faults, took 25 minutes 24 seconds on 8 cores (86.4 CPU minutes), with the five trim runs beside it at its start. Within the CI run below, alone on the machine, the same sign-off took about 16.5 minutes (spec 549 s, faults 437 s). The model bench at slow_hot took about 15 minutes on its own until each of its decks started its operating point at the bias (design notes, section Real-number model); the wrong_base_line fault reruns the model bench at the five corners. `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) takes about one CPU minute.
-
-The whole CI run (`bash .ci/run` in a fresh clone beside the shared folder, with an empty HOME, on 8 cores) took 20 minutes 14 seconds, under the 30 minutes aimed at: about 4 minutes of set-up, netlists, layout, tests (86 tests), the model's testbench and a fresh MCR sizing, then both sign-off runs. On 2 cores it would take about 45 minutes, over that aim.
+The model bench starts last, and its slow_hot run, whose whole-chain drive took 12.7 minutes, ends the specification rows. The wrong_base_line fault reruns the model bench at the five corners on four cores; with the fault the bench stops at its small-signal comparison, so each run takes the block fits only, in two waves. That is just under the 30 minutes aimed at, with no margin: on a slower machine it will take longer. The drive decks' preset runs take most of it, and making them cheaper left the drive unsettled (design notes, "Faulted chain that never settled").
