@@ -113,7 +113,7 @@ signoff/pending lists every row and part that is not met, each with its reason. 
 - The stage-3 current under overdrive: 3 dB beyond the 6 dBm drive the detector lifts it to 83 mA at tt, above the 60 mA for which the power stage is sized.
 - The drive sweep, which still ramps in 10 ns and reads the boost unsettled (see Results), and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's.
 - The crossing of ss MOS, wcs HBT and bcs passives at 85 C and low supplies, run once outside CI, where gain_change reads -1.23 dB (design notes, section Crossings).
-- The CI time (see Run time): 29.5 minutes on this machine, with no margin under the 30 minutes aimed at.
+- The CI time (see Run time): 29.5 and 30.6 minutes in two runs on this machine, at the 30 minutes aimed at with no margin.
 - The two stretch rows, PAE and phase sigma.
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
@@ -132,4 +132,4 @@ Within the specification rows, the sign-off starts the runs in the order of the 
 | loop, stability, startup, sweep | 10, 5, 10 and 1 | 14:50:31 to 14:55:35 |
 | model | 5 (each: bias block, drive-detector staircase, three block ramps, the model in Icarus and the whole chain's drive, the last beside the others) | 14:51:55 to 15:05:22 |
 
-The model bench starts last, and its slow_hot run, whose whole-chain drive took 12.7 minutes, ends the specification rows. The wrong_base_line fault reruns the model bench at the five corners on four cores; with the fault the bench stops at its small-signal comparison, so each run takes the block fits only, in two waves. That is just under the 30 minutes aimed at, with no margin: on a slower machine it will take longer. The drive decks' preset runs take most of it, and making them cheaper left the drive unsettled (design notes, "Faulted chain that never settled").
+The model bench starts last, and its slow_hot run, whose whole-chain drive took 12.7 minutes, ends the specification rows. The wrong_base_line fault reruns the model bench at the five corners on four cores; with the fault the bench stops at its small-signal comparison, so each run takes the block fits only, in two waves. A second CI run, of the commit that records these figures (documents and pending reasons only), gave the same figures in every row and took 1835 s (spec 1267 s, faults 514 s), 30.6 minutes: the run sits at the 30 minutes aimed at, with no margin, and on a slower machine it will take longer. The drive decks' preset runs take most of it, and making them cheaper left the drive unsettled (design notes, "Faulted chain that never settled").
