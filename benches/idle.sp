@@ -23,7 +23,7 @@ op
 let i1 = @l.xdut.xcore.xmcr2.xtf1.lpb[i] - @l.xdut.xcore.xmcr2.xtf1.lpa[i]
 let i2 = @l.xdut.xcore.xmcr3.xtf1.lpb[i] - @l.xdut.xcore.xmcr3.xtf1.lpa[i]
 let i3 = @l.xdut.xcore.xmcr4.xtf1.lpb[i] - @l.xdut.xcore.xmcr4.xtf1.lpa[i]
-let pdc_avg = v(vcc) * (-i(vvcc)) + v(vddb) * (-i(vvddb))
+let pdc = v(vcc) * (-i(vvcc)) + v(vddb) * (-i(vvddb))
 let ivddb = i(vvddb)
 
 * stage-3 error against the 48 mA design value
@@ -31,7 +31,7 @@ let icq_error = (i3 / 48e-3 - 1) * 100
 let i1_ma = i1 * 1e3
 let i2_ma = i2 * 1e3
 let i3_ma = i3 * 1e3
-let pdc_mw = pdc_avg * 1e3
+let pdc_mw = pdc * 1e3
 let ivddb_ma = -ivddb * 1e3
 echo "icq_error_pct = $&icq_error"
 echo "pdc_mw = $&pdc_mw"

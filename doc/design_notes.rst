@@ -1098,7 +1098,7 @@ Ramp checks of the model testbench
    The self-checking testbench held each step of its ramp for the chain delay only and checked that the gain never rose above small signal and fell at every step once 0.1 dB compressed. With the boost, the tt set gains up to 3.8 dB over small signal near -17 dBm, after a dip of 0.2 dB near -24 dBm. Each step is now held for the chain delay plus eight times TAUB and the slower centre-tap lag, the gain must fall at every step after its peak, and a second instance with a known set checks the boost law against figures worked out from its equations (30 dB in the dead zone, 32.5285 dB, -6.3084 degrees, 89 mA and 15.45 mA in the clamp, and 1 - 1/e of the clamp current one TAUB after turn-on).
 
 Faulted chain that never settled
-   The first CI run of the adaptive-bias revision failed at the wrong_base_line fault: with MCR3's centre tap on vb1, the whole-chain drive at four of the five corners still moved by 0.002 dB over its judged window, about 0.07 dB to go, so the bench's steady-state check stopped it and model_gain gave no value there, which is no catch (CI log, faults section). The same run took 3681 s, of which 1922 s for the specification's rows and 1457 s for the faults, because the model bench ran its decks one after another and the fault's five model runs took as long as the drive. Fix: the chain's drive now runs beside the block fits, at the input that the chain's small-signal gain (in place of the model's) sets for 6 dBm out, and where the model's small-signal gain already differs from the chain's by more than the specification's model_gain limit, read from signoff/pyrstag.limits.toml, the bench stops the drive and prints the small-signal difference as gain_error_db, a lower bound that fails the row, and says so in its log. With the fault applied to a copy of the tree the bench reads 2.79 dB at tt (261 s) and 2.74 dB at slow_hot (469 s, with eleven simulations on the machine); without it, 0.081 dB at tt against 0.084 dB before (``signoff sim signoff/pyrstag.toml model --corner C --samples 0``, schematic with the extracted power stage). The idle bench now reads its currents from the operating point in place of a 200 ns transient: a scratch copy of each deck gave the same icq_error_pct, pdc_mw, i1_ma and ivddb_ma within 1e-5 % at four cases (tt, slow_cold, fast_cold and slow_hot, with mismatch samples 2, 4, 6 and 17 of a sign-off run, ``ngspice -b``) in about half the time. Making the preset runs of the drive decks cheaper did not work: run at reltol 1e-3, all three or the first two of them, they left 0.13 to 0.29 dB and 0.07 dB to go at fast_cold, against 0.012 dB at the deck's reltol (scratch copies of the model bench's chain deck, ``ngspice -b``), so they stay as they are. In a CI run of the tree with these changes (``bash .ci/run`` on a fresh clone, alone on the 8-core machine) the fault read 2.48 to 3.54 dB at the five corners, and the whole run took 2100 s (spec 1440 s, faults 463 s): the block fits, run beside the five chain drives at the same priority, left the slow_hot drive 15 minutes. With the fits at a lower priority (nice 10) and the tests beside the sign-off, the next CI run took 1770 s (spec 1249 s, faults 482 s), with the same figures in every row.
+   The first CI run of the adaptive-bias revision failed at the wrong_base_line fault: with MCR3's centre tap on vb1, the whole-chain drive at four of the five corners still moved by 0.002 dB over its judged window, about 0.07 dB to go, so the bench's steady-state check stopped it and model_gain gave no value there, which is no catch (CI log, faults section). The same run took 3681 s, of which 1922 s for the specification's rows and 1457 s for the faults, because the model bench ran its decks one after another and the fault's five model runs took as long as the drive. Fix: the chain's drive now runs beside the block fits, at the input that the chain's small-signal gain (in place of the model's) sets for 6 dBm out, and where the model's small-signal gain already differs from the chain's by more than the specification's model_gain limit, read from signoff/pyrstag.limits.toml, the bench stops the drive and prints the small-signal difference as gain_error_db, a lower bound that fails the row, and says so in its log. With the fault applied to a copy of the tree the bench reads 2.79 dB at tt (261 s) and 2.74 dB at slow_hot (469 s, with eleven simulations on the machine); without it, 0.081 dB at tt against 0.084 dB before (``signoff sim signoff/pyrstag.toml model --corner C --samples 0``, schematic with the extracted power stage). The idle bench now reads its currents from the operating point in place of a 200 ns transient: a scratch copy of each deck gave the same icq_error_pct, pdc_mw, i1_ma and ivddb_ma within 1e-5 % at four cases (tt, slow_cold, fast_cold and slow_hot, with mismatch samples 2, 4, 6 and 17 of a sign-off run, ``ngspice -b``) in about half the time. Making the preset runs of the drive decks cheaper did not work: run at reltol 1e-3, all three or the first two of them, they left 0.13 to 0.29 dB and 0.07 dB to go at fast_cold, against 0.012 dB at the deck's reltol (scratch copies of the model bench's chain deck, ``ngspice -b``), so they stay as they are. The KLU solver (``.option klu``) did not speed the chain deck: its 10 ns coarse run took 62.6 s against 49.9 s without it, both beside a CI run on the same machine (scratch copies at tt, ``ngspice -b``), and the run was stopped there. In a CI run of the tree with these changes (``bash .ci/run`` on a fresh clone, alone on the 8-core machine) the fault read 2.48 to 3.54 dB at the five corners, and the whole run took 2100 s (spec 1440 s, faults 463 s): the block fits, run beside the five chain drives at the same priority, left the slow_hot drive 15 minutes. With the fits at a lower priority (nice 10) and the tests beside the sign-off, the next CI run took 1770 s (spec 1249 s, faults 482 s), with the same figures in every row.
 
 Trim bench and datasheet
 ------------------------
