@@ -20,7 +20,7 @@ BENCHES := sparam stability loop idle startup drive sweep trim model
 CELLS := $(basename $(notdir $(wildcard xschem/pa_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: signoff-all all setup netlist layout layout-picture stage-y mcr mcr-check bench results trim datasheet signoff tests model-test model-params check clean
+.PHONY: signoff-all all setup netlist layout layout-picture stage-y mcr mcr-check bench results trim overdrive boost-loop datasheet signoff tests model-test model-params check clean
 
 all: netlist
 
@@ -91,6 +91,18 @@ results: netlist layout
 TRIM_RUN := build/signoff/pyrstag.sim.trim
 trim: netlist layout
 	signoff sim $(CONFIG) trim --samples 0
+
+# the drive bench 3 and 6 dB beyond the 6 dBm drive at eight corners, and a step to
+# 6 dB beyond at tt and fast_cold; no row judges them
+OVERDRIVE_JOBS ?= 6
+LIMIT_MA ?= 70
+overdrive: netlist layout
+	$(PYTHON) scripts/overdrive.py --jobs $(OVERDRIVE_JOBS) --limit-ma $(LIMIT_MA) --out build/overdrive
+
+# the boost loop's gain from a 10% step of MPS at the 6 dBm drive and 2 dB beyond, five corners
+boost-loop: netlist layout
+	$(PYTHON) scripts/overdrive.py --jobs $(OVERDRIVE_JOBS) --corners --step-corners \
+	    --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --out build/boost_loop
 
 # datasheet figures and tables from a sign-off run folder and the trim runs
 datasheet: layout

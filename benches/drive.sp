@@ -6,8 +6,9 @@ pyrstag single-drive transient at 28 GHz
 ven en_drive 0 {vddb}
 ren en_drive en 1k
 
-* 50 ohm source and load
-vin source 0 dc 0 ac 1 sin(0 0.01 28e9)
+* 50 ohm source and load, with a second source in series that steps the drive
+vin source step dc 0 ac 1 sin(0 0.01 28e9)
+vstep step 0 dc 0 sin(0 0 28e9 1n)
 rsource source rfin 50
 rload rfout 0 50
 
@@ -17,12 +18,41 @@ rload rfout 0 50
 * rest (it would take hundreds of ns to get there).
 .param drive_tap1=0 drive_tap2=0 drive_tap3=0 drive_detector=0
 .ic v(xdut.xcore.xmcr1.ct)={drive_tap1} v(xdut.xcore.ct2)={drive_tap2} v(xdut.xcore.ct3)={drive_tap3}
-+ v(xdut.xcore.xboost.det)={drive_detector}
++ v(xdut.det)={drive_detector}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Drive settings, each of which a run may set with ngspice -D NAME=VALUE: the drive
+* raised beyond the 6 dBm drive (dB), a step of the drive 1 ns into the judged run
+* (dB), and the judged run's step, length and record. The bench uses the defaults.
+if $?drive_raise_db = 0
+  set drive_raise_db = 0
+end
+if $?drive_step_db = 0
+  set drive_step_db = 0
+end
+if $?drive_tstep = 0
+  set drive_tstep = 0.5p
+end
+if $?drive_stop = 0
+  set drive_stop = 4n
+end
+if $?drive_record = 0
+  set drive_record = 2n
+end
+if $?detector_step = 0
+  set detector_step = 0
+end
+
+* Scale MPS, which feeds the detector's subtraction into its mirror node, by
+* 1 + detector_step in every driven run: a small current step into that node, from
+* which the boost loop's gain is taken. Each reset restores the device, so the scale
+* is set again after it, and the undriven operating points keep MPS as drawn.
+let subtraction = 1 + $detector_step
+set subtraction = "$&subtraction"
 
 * small-signal gain at 28 GHz
 save v(source) v(rfout)
@@ -31,13 +61,15 @@ let s21db = db(2 * v(rfout) / v(source))
 meas ac gss find s21db at=28e9
 wrdata drive_ac.txt s21db
 
-* available input 6 dBm - G_ss + 1 dB into 50 ohm
-let pav = 1e-3 * 10 ^ ((6 - gss + 1) / 10)
+* available input 6 dBm - G_ss + 1 dB into 50 ohm, raised by drive_raise_db
+let pav = 1e-3 * 10 ^ ((6 - gss + 1 + $drive_raise_db) / 10)
 let amplitude = sqrt(8 * 50 * pav)
 set amplitude = "$&amplitude"
+let stepped = amplitude * (10 ^ ($drive_step_db / 20) - 1)
+set stepped = "$&stepped"
 
 * base lines and centre taps at rest
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
+save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
 op
 let rest1 = v(xdut.vb1)
 let rest2 = v(xdut.vb2)
@@ -51,100 +83,102 @@ let tap3 = v(xdut.xcore.ct3)
 alterparam drive_tap1 = $&tap1
 alterparam drive_tap2 = $&tap2
 alterparam drive_tap3 = $&tap3
-let detector = v(xdut.xcore.xboost.det)
+let detector = v(xdut.det)
 alterparam drive_detector = $&detector
 reset
 
 * Find the centre-tap drops and the detector's mirror node under drive with free
-* steps, once from rest at reltol 1e-3 and three times from the last presets at the deck's
-* reltol. Each drop grows with its base line while the servo restores it, and a
-* preset run takes out only a half to two thirds of the error, so the last two runs
-* are extrapolated to where the drop would stop moving. The mirror node must come
-* from the deck's reltol: read at 1e-3 it left the boost a few uA off, and the
-* servos then drifted by 0.1 mV/ns through the judged run.
-alter @vin[sin] = [ 0 $amplitude 28e9 ]
-option reltol=1e-3
+* steps, once from rest at reltol 1e-3 and four times from the last presets at the
+* deck's reltol. Each drop grows with its base line while the servo restores it, and
+* a preset run takes out only a half to two thirds of the error, so the last two
+* runs are extrapolated to where each preset would stop moving. The extrapolation
+* still falls short by about a fifth of its step, and with three preset runs the
+* taps left about 0.06 dB of gain to come at slow_cold. The mirror node follows the
+* drops through the stage-2 swing and is extrapolated with them. It must come from
+* the deck's reltol: read at 1e-3 it left the boost a few uA off, and the servos
+* then drifted by 0.1 mV/ns through the judged run.
+* The presets are the entries of the vectors now, last and older, kept in the const
+* plot so that they outlive every run: the drops of MCR1, MCR2 and MCR3, then the
+* mirror node. A further preset needs its .ic, its measure in the loop and its
+* alterparam in the loop and after it.
 set nostepsizelimit
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
-tran 1p 10n 9n
-let detector = v(xdut.xcore.xboost.det)
-meas tran settle_detector avg detector from=9n to=10n
-alterparam drive_detector = $&settle_detector
-let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
-let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
-meas tran settle_drop1 avg drop1 from=9n to=10n
-meas tran settle_drop2 avg drop2 from=9n to=10n
-meas tran settle_drop3 avg drop3 from=9n to=10n
-set drop1 = "$&settle_drop1"
-set drop2 = "$&settle_drop2"
-set drop3 = "$&settle_drop3"
-set last1 = "$drop1"
-set last2 = "$drop2"
-set last3 = "$drop3"
-repeat 3
-  set older1 = "$last1"
-  set older2 = "$last2"
-  set older3 = "$last3"
-  set last1 = "$drop1"
-  set last2 = "$drop2"
-  set last3 = "$drop3"
-  let tap1 = $rest1 - $drop1
-  let tap2 = $rest2 - $drop2
-  let tap3 = $rest3 - $drop3
-  alterparam drive_tap1 = $&tap1
-  alterparam drive_tap2 = $&tap2
-  alterparam drive_tap3 = $&tap3
-  reset
+setplot const
+let pass = 0
+repeat 5
+  if pass > 0
+    let older = last
+    let last = now
+    let preset1 = $rest1 - now[0]
+    let preset2 = $rest2 - now[1]
+    let preset3 = $rest3 - now[2]
+    let preset4 = now[3]
+    alterparam drive_tap1 = $&preset1
+    alterparam drive_tap2 = $&preset2
+    alterparam drive_tap3 = $&preset3
+    alterparam drive_detector = $&preset4
+    reset
+  end
   alter @vin[sin] = [ 0 $amplitude 28e9 ]
-  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
-  tran 1p 8n 7n
-  let detector = v(xdut.xcore.xboost.det)
-  meas tran settle_detector avg detector from=7n to=8n
-  alterparam drive_detector = $&settle_detector
-  let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-  let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
-  let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
-  meas tran settle_drop1 avg drop1 from=7n to=8n
-  meas tran settle_drop2 avg drop2 from=7n to=8n
-  meas tran settle_drop3 avg drop3 from=7n to=8n
-  set drop1 = "$&settle_drop1"
-  set drop2 = "$&settle_drop2"
-  set drop3 = "$&settle_drop3"
+  alter @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[mult] = $subtraction
+  alter @vstep[sin] = [ 0 0 28e9 1n ]
+  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
+  if pass = 0
+    option reltol=1e-3
+    tran 1p 10n 9n
+    set settle_from = 9n
+  else
+    tran 1p 8n 7n
+    set settle_from = 7n
+  end
+  let found1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
+  let found2 = v(xdut.vb2) - v(xdut.xcore.ct2)
+  let found3 = v(xdut.vb3) - v(xdut.xcore.ct3)
+  let found4 = v(xdut.det)
+  meas tran settle1 avg found1 from=$settle_from
+  meas tran settle2 avg found2 from=$settle_from
+  meas tran settle3 avg found3 from=$settle_from
+  meas tran settle4 avg found4 from=$settle_from
+  set found = "( $&settle1 ) ( $&settle2 ) ( $&settle3 ) ( $&settle4 )"
+  setplot const
+  compose now values $found
+  if pass = 0
+    let last = now
+  end
+  let pass = pass + 1
 end
 unset nostepsizelimit
 
-* Preset each centre tap to its base line at rest less the extrapolated drop. The
-* ratio of the last two changes is kept within 0 to 0.8 so that a drop that has
-* already stopped moving, or a noisy one, is not pushed away.
-let change1 = $last1 - $older1
-let usable1 = abs(change1) gt 1e-7
-let ratio1 = usable1 * ($drop1 - $last1) / (change1 + 1 - usable1)
-let ratio1 = ratio1 * (ratio1 gt 0)
-let ratio1 = ratio1 + (0.8 - ratio1) * (ratio1 gt 0.8)
-let tap1 = $rest1 - $drop1 - ($drop1 - $last1) * ratio1 / (1 - ratio1)
-let change2 = $last2 - $older2
-let usable2 = abs(change2) gt 1e-7
-let ratio2 = usable2 * ($drop2 - $last2) / (change2 + 1 - usable2)
-let ratio2 = ratio2 * (ratio2 gt 0)
-let ratio2 = ratio2 + (0.8 - ratio2) * (ratio2 gt 0.8)
-let tap2 = $rest2 - $drop2 - ($drop2 - $last2) * ratio2 / (1 - ratio2)
-let change3 = $last3 - $older3
-let usable3 = abs(change3) gt 1e-7
-let ratio3 = usable3 * ($drop3 - $last3) / (change3 + 1 - usable3)
-let ratio3 = ratio3 * (ratio3 gt 0)
-let ratio3 = ratio3 + (0.8 - ratio3) * (ratio3 gt 0.8)
-let tap3 = $rest3 - $drop3 - ($drop3 - $last3) * ratio3 / (1 - ratio3)
-alterparam drive_tap1 = $&tap1
-alterparam drive_tap2 = $&tap2
-alterparam drive_tap3 = $&tap3
-print ratio1 ratio2 ratio3 tap1 tap2 tap3
+* Preset each node to its extrapolated value. The ratio of the last two changes is
+* kept within 0 to 0.8 so that a preset that has already stopped moving, or a noisy
+* one, is not pushed away.
+let change = last - older
+let usable = abs(change) gt 1e-7
+let ratio = usable * (now - last) / (change + 1 - usable)
+let ratio = ratio * (ratio gt 0)
+let ratio = ratio + (0.8 - ratio) * (ratio gt 0.8)
+let target = now + (now - last) * ratio / (1 - ratio)
+let preset1 = $rest1 - target[0]
+let preset2 = $rest2 - target[1]
+let preset3 = $rest3 - target[2]
+let preset4 = target[3]
+alterparam drive_tap1 = $&preset1
+alterparam drive_tap2 = $&preset2
+alterparam drive_tap3 = $&preset3
+alterparam drive_detector = $&preset4
+print ratio now target
+print preset1 preset2 preset3 preset4
 reset
 
 * judged drive at 0.5 ps from the preset operating point, last 2 ns recorded
 alter @vin[sin] = [ 0 $amplitude 28e9 ]
-save @r.xdut.xcore.xmcr4.xtf1.rp1[i] @r.xdut.xcore.xmcr4.xtf1.rp2[i] v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.c1p) v(xdut.xcore.c1n) v(xdut.rep1) v(xdut.xcore.xstage1.tail) v(xdut.xcore.xstage1.rtail) v(xdut.xcore.c2p) v(xdut.xcore.c2n) v(xdut.rep2) v(xdut.xcore.xstage2.tail) v(xdut.xcore.xstage2.rtail) v(xdut.xcore.c3p) v(xdut.xcore.c3n) v(xdut.rep3) v(xdut.xcore.xstage3.tail) v(xdut.xcore.xstage3.rtail)
-tran 0.5p 4n 2n 0.5p
+alter @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[mult] = $subtraction
+alter @vstep[sin] = [ 0 $stepped 28e9 1n ]
+let record_start = $drive_stop - $drive_record
+set record_start = "$&record_start"
+save @r.xdut.xcore.xmcr4.xtf1.rp1[i] @r.xdut.xcore.xmcr4.xtf1.rp2[i] v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det) v(xdut.xcore.c1p) v(xdut.xcore.c1n) v(xdut.rep1) v(xdut.xcore.xstage1.tail) v(xdut.xcore.xstage1.rtail) v(xdut.xcore.c2p) v(xdut.xcore.c2n) v(xdut.rep2) v(xdut.xcore.xstage2.tail) v(xdut.xcore.xstage2.rtail) v(xdut.xcore.c3p) v(xdut.xcore.c3n) v(xdut.rep3) v(xdut.tail3) v(xdut.rtail3)
++ @q.xdut.xcore.xboost.xqp1.qnpn13g2[ic] @q.xdut.xcore.xboost.xqp2.qnpn13g2[ic] @q.xdut.xcore.xboost.xqn1.qnpn13g2[ic]
++ @q.xdut.xcore.xboost.xqn2.qnpn13g2[ic] @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[ids]
+tran $drive_tstep $drive_stop $record_start $drive_tstep
 * collector-emitter voltage of every HBT group
 let vce_s1p = v(xdut.xcore.c1p) - v(xdut.xcore.xstage1.tail)
 let vce_s1n = v(xdut.xcore.c1n) - v(xdut.xcore.xstage1.tail)
@@ -152,9 +186,9 @@ let vce_s1r = v(xdut.rep1) - v(xdut.xcore.xstage1.rtail)
 let vce_s2p = v(xdut.xcore.c2p) - v(xdut.xcore.xstage2.tail)
 let vce_s2n = v(xdut.xcore.c2n) - v(xdut.xcore.xstage2.tail)
 let vce_s2r = v(xdut.rep2) - v(xdut.xcore.xstage2.rtail)
-let vce_s3p = v(xdut.xcore.c3p) - v(xdut.xcore.xstage3.tail)
-let vce_s3n = v(xdut.xcore.c3n) - v(xdut.xcore.xstage3.tail)
-let vce_s3r = v(xdut.rep3) - v(xdut.xcore.xstage3.rtail)
+let vce_s3p = v(xdut.xcore.c3p) - v(xdut.tail3)
+let vce_s3n = v(xdut.xcore.c3n) - v(xdut.tail3)
+let vce_s3r = v(xdut.rep3) - v(xdut.rtail3)
 * output transformer input, for its loss with the balun
 let vc3p = v(xdut.xcore.c3p)
 let vc3n = v(xdut.xcore.c3n)
@@ -169,6 +203,14 @@ let vb3 = v(xdut.vb3)
 let rest1 = 0 * vb1 + $rest1
 let rest2 = 0 * vb2 + $rest2
 let rest3 = 0 * vb3 + $rest3
-wrdata drive.txt vsrc vout vc3p vc3n ic3p ic3n vce_s1p vce_s1n vce_s1r vce_s2p vce_s2n vce_s2r vce_s3p vce_s3n vce_s3r vb1 vb2 vb3 rest1 rest2 rest3
+* centre taps and the detector's mirror node, for the drift checks
+let tap1 = v(xdut.xcore.xmcr1.ct)
+let tap2 = v(xdut.xcore.ct2)
+let tap3 = v(xdut.xcore.ct3)
+let det = v(xdut.det)
+* detector pair and subtraction currents, for the boost loop's gain
+let ipair = @q.xdut.xcore.xboost.xqp1.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqp2.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqn1.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqn2.qnpn13g2[ic]
+let imps = @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[ids]
+wrdata drive.txt vsrc vout vc3p vc3n ic3p ic3n vce_s1p vce_s1n vce_s1r vce_s2p vce_s2n vce_s2r vce_s3p vce_s3n vce_s3r vb1 vb2 vb3 rest1 rest2 rest3 tap1 tap2 tap3 det ipair imps
 .endc
 .end

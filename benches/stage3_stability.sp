@@ -9,13 +9,13 @@ vvddb vddb 0 dc {vddb}
 * The stage's own buses are in the extracted netlist, so the fixture adds
 * no wire-load estimate.
 * 48 mA, replica 8 mA, R_ct 250 ohm; d1, d2 differential, c1, c2 common mode
-xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 pa_stage3
+xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 t3d1 rt3d1 pa_stage3
 xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc stage_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
-xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 pa_stage3
+xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 t3d2 rt3d2 pa_stage3
 xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc stage_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
-xs3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc 0 pa_stage3
+xs3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc 0 t3c1 rt3c1 pa_stage3
 xf3c1 b3c1p b3c1n c3c1p c3c1n vb3c1 r3c1 vcc stage_fixture inom=8m rct=250 a1p=1 a1n=1
-xs3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc 0 pa_stage3
+xs3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc 0 t3c2 rt3c2 pa_stage3
 xf3c2 b3c2p b3c2n c3c2p c3c2n vb3c2 r3c2 vcc stage_fixture inom=8m rct=250 a2p=1 a2n=1
 
 .control

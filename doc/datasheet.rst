@@ -49,6 +49,8 @@ Model validity                                    Vce 0.4 to 2.0 V,      header 
 
 The highest peak Vce measured is 1.265 V (drive bench, fast_cold), below the least BVCEO of the process. Breakdown of the supplies, the RF input and the control pins has not been characterized, so you must keep them within the operating conditions below. The drive sweep takes the input up to 2.0 dBm available at tt, deep into saturation, but it does not record the peak Vce there.
 
+Under overdrive a limiter holds the stage-3 average current at 1.44 times its idle current, 68.3 to 69.3 mA at trim code 4 over the five corners and about 81 mA at code 7 with three sigma of mismatch (loop bench with the boost held at the limit, schematic with the extracted power stage). Its loop crosses over at 0.3 to 1.5 MHz, so after a step of the drive the current can stand above the limit for microseconds. The drive bench 3 dB beyond the drive that gives 6 dBm out read a peak Vce of 1.477 V at fast_cold, and 6 dB beyond 1.640 V, above the rating, in runs that had not settled (design notes, section "Drive bench, boost loop and overdrive", schematic with the extracted power stage). You must keep the input drive within 3 dB of the 6 dBm drive.
+
 Operating conditions
 --------------------
 

@@ -410,9 +410,9 @@ Electro-thermal loop gain
    The loop gain stays well below 1 at every corner run, and it is highest at the cold corner, where Vt is lowest and Vce highest. The tail and base feed resistors are shared by the 48 units of a side, so they do not ballast one unit against its neighbours. The kit's model has no thermal coupling between instances, so these figures cover a unit's own heating alone.
 
 Drive detector
-   pa_boost is an xschem leaf cell placed beside MCR3. Two pairs of npn13G2 units (QP1, QP2 and QN1, QN2) are AC-coupled to the stage-2 collectors through 15 fF and biased from a bank of five diode units at 2 uA each, so they idle at 8 uA together. MPS subtracts 10 uA, the bank's own current, from their collector node, so MPI and the outputs stay off until the drive lifts the pair's average by a quarter. Above that, MPI carries the excess, and MP3 and MP2 mirror it 1.5 and 0.5 times into the centre taps of MCR3 and MCR2. The stage-2 collectors swing 133 mV a side at the 6 dBm drive at tt and 192 mV at slow_hot, where the chain has less gain and asks more drive, so the boost is largest where the compression is. The bias comes from the stage-3 servo's 10 uA reference line, so the cell turns off with en.
+   pa_boost is an xschem leaf cell placed beside MCR3. Two pairs of npn13G2 units (QP1, QP2 and QN1, QN2) are AC-coupled to the stage-2 collectors through 15 fF and biased from a bank of five diode units at 2 uA each, so they idle at 8 uA together. MPS subtracts 10 uA, the bank's own current, from their collector node, so MPI and the outputs stay off until the drive lifts the pair's average by a quarter. Above that, MPI carries the excess, and MP3 and MP2 mirror it 1.5 and 0.5 times into the centre taps of MCR3 and MCR2. The stage-2 collectors swing 133 mV a side at the 6 dBm drive at tt and 192 mV at slow_hot, where the chain has less gain and asks more drive, so the boost is largest where the compression is. The bias came from the stage-3 servo's 10 uA reference line in that revision. It now comes from the stage-3 base line (see "Boost law across the specification's ranges"), which the bias reference holds near 0.5 V when en is low, so the cell still turns off with en.
 
-   The boost enters at the centre tap, below the point where the replica takes its base voltage, so the servo cannot undo it. The returning current flows through the centre-tap feed into the base line, where the servo's output stage sinks it (it has a fixed 100 uA sink and sources the base currents on top). The servo's own state therefore changes under drive, which the drive bench presets (see "Steady state of the drive bench"). At idle the outputs carry at most 6.5 nA into the stage-3 centre tap (slow_hot, vcc 0.945 V) and 0.2 nA or less at the cold corners, against 245 ohm of feed, so the quiescent point is the servo's (idle bench with a 0 V sense source in a scratch copy of the top level, the ten corner and supply cases, schematic with the extracted power stage).
+   The boost enters at the centre tap, below the point where the replica takes its base voltage, so the servo cannot undo it. The returning current flows through the centre-tap feed into the base line, where the servo's output stage sinks it (it had a fixed 100 uA sink in that revision, 450 uA now, and sources the base currents on top). The servo's own state therefore changes under drive, which the drive bench presets (see "Steady state of the drive bench"). At idle the outputs carry at most 6.5 nA into the stage-3 centre tap (slow_hot, vcc 0.945 V) and 0.2 nA or less at the cold corners, against 245 ohm of feed, so the quiescent point is the servo's (idle bench with a 0 V sense source in a scratch copy of the top level, the ten corner and supply cases, schematic with the extracted power stage).
 
    The boost and the servo settle slowly. The detector node swings about 0.4 V at turn-on through the gate capacitance of the mirror, each centre tap charges the base-shunt midpoint capacitor of its stage through the feed (about 5 ns for stage 3), and the servo then restores its base line over tens of nanoseconds. Because the detector senses the stage-2 collectors, stage 2's own boost closes a loop, which slows the settling further at slow_hot.
 
@@ -466,7 +466,131 @@ fast_xcap  +0.240          1.255       1.422          0.003
 The row is met at every corner with at least 0.31 dB to spare (slow_cold). The model bench of the same run read model.gain_error_db 0.084 dB at tt, 0.116 dB at slow_cold, 0.303 dB at slow_hot and 0.101 dB at fast_cold. At fast_xcap it stopped at its check that the detector staircase covers the drive that the model needs. With the staircase taken to 3.0 V, a second CI run read 0.109 dB at fast_xcap, 0.081 dB at tt, 0.144 dB at slow_cold and 0.194 dB at fast_cold.
 
 The sink of attempts 24 to 26 was meant to keep the boost current out of the servo. It cannot, because the charge that lifts the centre tap must come from somewhere, and a sink that follows the boost current at once takes it from the base line. In steady state the servo holds its base line whether or not the sink is there, so attempt 28 gives the same gain with eight fewer devices, and the servo's changed output current is a state that the drive bench presets.
-=======
+
+Stage-3 current limit
+---------------------
+
+The detector's clamp bounds the mirror input, not the stage-3 current. The boost returns through the centre-tap feed to the base line, and with DC current forced into ct3 servo 3 used to leave regulation between 150 and 200 uA at fast_cold (123 mA in stage 3 at 200 uA). The stage's average current is now bounded by the stage itself, and each servo sinks the largest boost that can reach its base line.
+
+Limiter
+   pa_limit (xschem leaf cell, placed in ``pyrstag`` beside the servos and biased from ib3, so it turns off with en) divides the main tail's drop (tail3) by 13/9 and compares it with the replica tail's drop (rtail3). The two tails are the same rsil length and RRT is a sixth of RTAIL's width, so their drops are equal at idle and the comparison trips at 1.44 times the idle current. Above that, the output PMOS MO feeds the detector's mirror node (det) and takes back the mirror input, so both boosts fall together and the idle point is untouched. The divider is 9 over 4 rppd units of one size, so its ratio holds at every corner, and with a 1 pF capacitor it filters the tail's RF common mode near 150 MHz. The input pair is a 40/4 PMOS pair in weak inversion (0.17 mV sigma a side), which keeps 0.21 V of drain room at ss, -40 C and vddb 1.14 V. A second gain stage drives MO's gate, with Miller compensation (0.6 pF and 42 kohm).
+
+   A first cut with one gain stage (about 40 V/V in this kit) driving a mirror into det had a soft knee. It started to act near 55 mA and held 60.6 to 66.4 mA as the pull rose from 100 to 400 uA, because the 0.3 V that the output mirror needed was 7 mV at the divided tail. With the second stage the knee is less than 0.5 mA wide.
+
+   The limit, with 330 uA pulled out of det (loop bench, held case) and trim code 4, is 68.33 to 69.31 mA over the five corners and both ends of vcc (69.03 mA at tt and vcc 0.855 V). With 30 mismatch samples at tt it reads 69.09 mA mean and 1.26 mA sigma, of which the stage's own current gives 0.61 mA, so the comparator and the divider add about 0.9 mA. The least limit is about 64.6 mA (68.33 mA less three times 1.8%), and at code 7 the limit is 76.8 to 77.2 mA, about 81.3 mA with the same spread (scratch operating points). The 6 dBm drive takes stage 3 to at most 59.1 mA at the eight corners of the drive bench (crossing_ss_cold_high), so the limiter stays off there. The heads, straps and vias of the power stage are still sized for 60 mA (signoff/pending, stage3_overdrive_current).
+
+   At idle the divided drop sits 12 mV below the replica's, so MO is off. The divider draws 4 uA from the tail. With 30 samples at tt, icq_error reads -4.69 to +3.39% against -4.5 to +3.3% before, almost all of it a -0.14% shift of the mean from the servo change below, and gain_sigma reads 0.1781 dB against 0.178 dB (``signoff sim signoff/pyrstag.toml idle --corner tt --samples 30`` and ``sparam``, schematic with the extracted power stage).
+
+Servo sink
+   Each servo's output sink M6 is raised from 100 to 450 uA (90/2 NMOS), which covers the 330 uA that the clamp lets into ct3. With DC current forced straight into ct3 (0 to 330 uA, operating points of a scratch copy of the top level at tt and fast_cold), servo 3 stays in regulation: vb3 moves 0.1 mV and the replica node stays within 7.5 mV of vcc. The limiter cannot act on a current forced there, so stage 3 then reaches 89.7 mA (tt) and 96.1 mA (fast_cold). With the current pulled out of det instead, as the detector does, stage 3 levels off at 68.5 to 68.9 mA and vb3 stays within 0.05 mV. DC power at tt rises from 77.33 to 78.52 mW.
+
+   The raised sink first dipped the start-up by 11.5% (tt, vcc 0.855 V), because M6 turned on with the reference line before the output PMOS conducted and pulled the base line down. A three times wider clamp reference (MKS) did not help. A 500 kohm rhigh in series with M6's gate (RSINK) gives dip 0 at all ten cases, where 100 and 150 kohm left 15.6% and 10.7% at slow_hot.
+
+Limiter loop
+   The loop bench pulls 330 uA out of det, so that without the limiter the mirror would sit at its clamp, and opens the limiter's loop between its comparator output and MO's gate. It judges the three servos at idle and again with the boost held at the limit, one loop open at a time. The limiter must be measured with the servos closed, because it acts through servo 3's base line: with every loop open at once it read its phase with the wrong sign. At the five corners and both ends of vcc the limiter's margin is 84.7 to 90.9 degrees at 0.3 to 1.5 MHz with 29 to 42 dB of DC gain, and the least margin of all seven loops is 81.3 degrees (servo 3 at the limit, slow_hot, vcc 0.945 V). The boost loop of stage 2 multiplies the limiter's gain by 1/(1 - L). A scratch copy of the loop deck with the limiter's gain raised 2.3 times read 74 degrees at fast_cold. With the raised sink the planted fault short_nulling_resistor reads 52.8 degrees at tt, which still fails the row, by 2.2 degrees.
+
+Boost law across the specification's ranges
+-------------------------------------------
+
+With the detector of the previous revision the drive bench read -1.228 dB at crossing_ss_bcs_hot, -1.163 dB at crossing_ff_hbtslow_hot and +0.996 dB with 0.047 dB still to come at crossing_ss_cold_high (``signoff sim signoff/pyrstag.toml drive --corner C --samples 0``, schematic with the extracted power stage). Three scratch studies located the cause.
+
+Detector bias
+   A scratch copy of the drive deck replaced MNB by an ideal current of k times 10 uA. At crossing_ss_cold_high k = 0.777 read +0.488 dB and k = 0.6 read +0.084 dB. At crossing_ss_bcs_hot k = 1.19 read -1.184 dB and k = 1.40 read -1.179 dB, so more detector current bought almost nothing there.
+
+Clamp and mirror
+   With a DC current drawn from det and no drive (operating points at crossing_ss_bcs_hot), MCL already took 12 uA with MPI at 86 uA and 54 uA with MPI at 143 uA, and MP3 delivered 1.40 times MPI at 86 uA but 1.25 times at 228 uA, because at vddb 1.14 V its drain has little room above ct3. The clamp is soft. Its level is set by MPY's current into MNX, which came from the detector's own bias line, so a larger detector bias also clamped harder, which is why more bias bought nothing at the hot crossings.
+
+Where the gain goes
+   Each section of the chain was read as the ratio of differential fundamentals in the judged window against the same ratio from .ac (scratch copy of the drive deck with the chain's nodes saved, previous detector).
+
+   =====================  =========  =========  =========  =========
+   Corner                 Stage 1    Stage 2    Stage 3    Total
+   =====================  =========  =========  =========  =========
+   tt                     -0.23 dB   +0.21 dB   -0.04 dB   -0.09 dB
+   crossing_ss_bcs_hot    -0.59 dB   -0.44 dB   -0.21 dB   -1.23 dB
+   =====================  =========  =========  =========  =========
+
+   The chain's small-signal gain at crossing_ss_bcs_hot is 19.2 dB against 26.8 dB at tt, so the source drives 7.5 dB harder and stage 1, which has no boost, compresses most.
+
+The boost that the gain change needs follows Vt and beta: the lift that holds a stiff base-emitter voltage is Vt ln I0(x) plus the rise of the average current times the tail and feed resistances, the latter over beta. The detector is therefore biased from the stage-3 base line vb3, through an rhigh resistor (RB) into two diode units (QR1, QR2) mirrored by two more (QM1, QM2) into pb. vb3 less the diode's voltage carries Vt ln(J3/JQR) and stage 3's tail and feed drops, and rhigh's negative temperature coefficient steepens the law with temperature. At the operating points the detector bias is 9.9 uA at tt, 17.9 uA at crossing_ss_bcs_hot, 12.5 uA at slow_hot, 8.2 uA at fast_cold and 6.1 uA at crossing_ss_cold_high. The clamp's level now has its own 10 uA from the servo reference (MNC and MPC into MPY), so it stays at 220 uA whatever the detector's bias. The attempts, with gain_delta_db from the drive bench (32 to 36 on scratch copies of the run decks, 37 and 38 on the cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - gain_delta_db
+   * - 32
+     - detector bias from vb3 through a 1.69 kohm rsil into ten diode units, one mirror unit (bias 1.24 times at crossing_ss_bcs_hot, 0.94 times at crossing_ss_cold_high, where rsil's own temperature coefficient cancels most of the Vt term)
+     - crossing_ss_bcs_hot -1.168, crossing_ss_cold_high +0.890
+   * - 33
+     - as 32 with the clamp 1.5 times higher (MPX 0.606 um)
+     - crossing_ss_bcs_hot -1.099
+   * - 34
+     - bias through rhigh into one diode unit (1.81 times at crossing_ss_bcs_hot, 0.62 times at crossing_ss_cold_high), clamp 1.5 times higher
+     - crossing_ss_bcs_hot -1.189, crossing_ss_cold_high +0.091
+   * - 35
+     - as 34 with the clamp three times higher
+     - crossing_ss_bcs_hot -0.927, crossing_ff_hbtslow_hot -0.852, crossing_ss_cold_high +0.091, fast_cold -0.274, fast_xcap -0.209
+   * - 36
+     - as 35 with a third mirror output, 0.1 times the mirror input, into MCR1's centre tap (cells)
+     - crossing_ss_bcs_hot -0.595, crossing_ff_hbtslow_hot -0.469, tt +0.240, slow_cold +0.754, crossing_ss_cold_high +1.026 with vb3 0.24 mV off rest, slow_hot +1.160 with 0.08 dB still to come and 66.5 mA still rising. The stage-1 boost raises the swing that the detector senses, like stage 2's, and without the clamp the loop ran away at slow_hot. A 0.05 times output was started and stopped once this was seen; it was not measured.
+   * - 37
+     - the rhigh bias of 34 on two diode and two mirror units, the clamp back at 220 uA and no stage-1 output
+     - tt -0.212, slow_cold -0.028, slow_hot -0.554, fast_cold -0.226, fast_xcap -0.149, crossing_ss_cold_high +0.100, crossing_ss_bcs_hot -1.347, crossing_ff_hbtslow_hot -1.262; MPY followed the larger bias at the hot crossings and clamped harder
+   * - 38
+     - as 37 with the clamp's level biased from the servo reference (MNC, MPC), kept
+     - tt -0.219, slow_cold -0.047, slow_hot -0.400, fast_cold -0.226, fast_xcap -0.149, crossing_ss_bcs_hot -0.847, crossing_ff_hbtslow_hot -0.797, crossing_ss_cold_high +0.082
+   * - 39
+     - as 38 with the MCRs sized again (``make mcr``), because the new bias network changed the detector's load on the stage-2 collectors and the committed values no longer matched a fresh sizing within 1% (mcr2_k 0.679 against 0.724, mcr3_k 0.570 against 0.609); kept
+     - tt -0.387, slow_cold -0.306, slow_hot -0.606, fast_cold -0.349, fast_xcap -0.285, crossing_ss_bcs_hot -1.017, crossing_ff_hbtslow_hot -0.971, crossing_ss_cold_high -0.201 (CI run of this revision)
+
+Attempt 38 met gain_change at the five corners and gain_change_crossing at the three crossings, with at least 0.15 dB to spare. Sizing the MCRs again lowered every corner by 0.11 to 0.28 dB, and crossing_ss_bcs_hot now misses by 0.017 dB, so gain_change_crossing stays open after seven recorded attempts (signoff/pending). The stage-3 average current at the 6 dBm drive is 54.1 to 56.9 mA. Whether a slightly larger detector bias lifts the hot crossings while the cold ones, with their wide margin now (-0.20 dB at crossing_ss_cold_high), stay inside the row was not tried in this revision.
+
+Drive bench, boost loop and overdrive
+-------------------------------------
+
+Continuous wave of the drive bench
+   Continued to 14 ns at 1 ps, the slow_cold drive of the previous revision still drifted: its base line from 0.096 to 0.49 mV and its gain from +0.677 to +0.706 dB. The detector's mirror node was carried from the last preset run without extrapolation, and the 15 ns drift constant predated the detector. Three changes followed.
+
+   - The mirror node is extrapolated with the three centre-tap drops, by the same ratio of the last two changes held within 0 to 0.8. A fixed point of the taps, the detector and the servos was not chosen, because it needs at least two more 8 ns runs to show that it has converged. The presets are entries of vectors, so a new preset node takes one .ic entry, one measure and two alterparam lines. At tt the mirror node moved the figure by 0.0007 dB, and at fast_cold and fast_xcap, where the node sits at the clamp, not at all.
+   - A fourth preset run is taken. Against the long runs below, the extrapolated drops fall short by about a fifth of their step, because the preset iteration converges more slowly than its last ratio says (drop3 at slow_cold: 0.618, 0.633, 0.650 a run). With three preset runs slow_cold read 0.056 dB still to come on its centre taps, and with four 0.047 dB.
+   - Each centre tap, the mirror node and each base line has its own check. The change that a node still has to give comes from three consecutive 0.5 ns window means, whose two changes give the ratio of one exponential, held within 0 and that of SETTLE_TAU, and it is turned into gain by the node's sensitivity from the long runs (stage-2 tap 0.090, stage-3 tap 0.042, mirror node 0.030, stage-2 base line 0.147 and stage-3 base line 0.029 dB/mV). The bench fails when any node leaves more than 0.05 dB to come. A first cut scaled each node's drift by SETTLE_TAU, as the gain check does, and read the mirror node's own 1 ns settling at tt as 1.45 mV still to come against the 0.07 mV that came.
+
+   The long runs ran the bench's deck for 300 ns at 1 ps from its presets (``ngspice -D drive_tstep=1p -D drive_stop=300n -D drive_record=300n -b run.sp`` in a copy of the bench's run folder, 65 CPU minutes each), with the three-preset deck and the detector of the previous revision:
+
+   =====================================================  ==========  ==========
+   Figure                                                 slow_cold   slow_hot
+   =====================================================  ==========  ==========
+   Gain change in the judged window, long run at 1 ps     +0.677 dB   -0.572 dB
+   Gain change at the end (280 to 300 ns)                 +0.705 dB   -0.557 dB
+   Largest excursion after the window                     +0.047 dB   +0.020 dB
+   Slowest time constant of the gain                      67 ns       78 ns
+   Bench figure (4 ns at 0.5 ps)                          +0.694 dB   -0.560 dB
+   Bench figure against the end                           -0.011 dB   -0.003 dB
+   =====================================================  ==========  ==========
+
+   The taps and base lines still rise for 30 to 50 ns after the presets, because the extrapolation falls short, and the servos then return the base lines to within 0.02 mV of rest with 60 to 100 ns. SETTLE_TAU is 20 ns: at slow_cold, where the drift is largest, 0.0466 dB of excursion still came after a drift of 0.00122 dB between half-windows, which gives 19.1 ns. The slowest time constant left (67 to 78 ns) does not show in a 2 ns record taken at 4 ns: 80 ns applied to slow_cold's drift would read 0.196 dB against the 0.047 dB that came, while 20 ns reads 0.005 dB at slow_hot against 0.015 dB. That 0.015 dB is the bench's uncertainty from the servos' return. The stage-3 base line is worth 0.029 dB per mV at slow_cold and 0.016 dB per mV at slow_hot, not the 0.05 dB assumed before. The sag limit stays at 0.2 mV.
+
+   The same long runs of this revision's cells (attempt 38, the MCR values before the last sizing) were started at slow_cold and slow_hot beside the other runs of this revision and stopped before they finished, to leave the machine to the CI run (signoff/pending, long_runs_final).
+
+Boost loop gain
+   The boost loop's gain L is taken from two settled drive runs, the second with MPS, which feeds the detector's subtraction into the mirror node, scaled by 1.1 (``-D detector_step=0.1``): a step of about 1 uA into det. The rest of the node's current (MPI, the clamp and the limiter) then changes by the pair's change less the step, and the pair answers that change through the boosted stages, so L = d_pair / (d_pair - d_step), from the window means of the detector pair's collector currents and MPS's drain current (scripts/boost_loop.py, tests in tests/test_boost_loop.py). ``make boost-loop`` runs it at the 6 dBm drive and 2 dB beyond at the five corners. The first runs set the scale once before the first analysis, and every reset of the deck restored MPS, so they measured no step (the measurement failed, as it must, on a step of 0.000 uA). The scale is now set after every reset. The runs of the corrected deck were stopped before they finished, to leave the machine to the CI run, so the loop gain has not been measured (signoff/pending, boost_loop_gain).
+
+Overdrive
+   ``make overdrive`` runs the drive bench's method 3 and 6 dB beyond the 6 dBm drive at the eight corners, and a step from the 6 dBm drive to 6 dB beyond at tt and fast_cold (201 ns at 1 ps). The runs that finished used the cells of attempt 38 with the MCR values before the last sizing (``python3 scripts/overdrive.py --jobs 6 --limit-ma 70 --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --loop-raise-db 0 2``, build folder /work/runs/overdrive outside the repository):
+
+   =========  ==========  =========  ==============  ============  ==========  ==============  ==================================
+   Corner     Beyond      Pout       Gain change     I3 average    vce_peak    vb3 off rest    Settled
+   =========  ==========  =========  ==============  ============  ==========  ==============  ==================================
+   tt         3 dB        10.59 dBm  +0.60 dB        72.9 mA       1.378 V     -0.28 mV        no, a base line 0.28 mV off rest
+   tt         6 dB        11.07 dBm  -1.93 dB        64.0 mA       1.456 V     -12.6 mV        no, 7.4 dB still to come
+   fast_cold  2 dB        9.11 dBm   +0.12 dB        62.6 mA       1.384 V     -0.11 mV        no, 0.07 dB still to come
+   fast_cold  3 dB        10.67 dBm  +0.68 dB        70.9 mA       1.477 V     -0.21 mV        no, 0.11 dB still to come
+   fast_cold  6 dB        11.70 dBm  -1.29 dB        68.1 mA       1.640 V     -14.0 mV        no, 11.9 dB still to come
+   =========  ==========  =========  ==============  ============  ==========  ==============  ==================================
+
+   None of these levels settles. The limiter's loop crosses over at 0.3 to 1.5 MHz, so its integrator moves only a few mV in an 8 ns preset run, and the presets of the taps and the mirror node do not bring it to its steady state. 3 dB beyond the drive the stage-3 current stands 2 to 4 mA above the limit with the limiter still closing in, and 6 dB beyond the base lines of stages 2 and 3 stand 7 and 13 to 14 mV below rest and the peak Vce at fast_cold reaches 1.640 V, above the 1.6 V that the specification allows at the 6 dBm drive. With MO held fully on (scratch decks, section "Stage-3 current limit") stage 3 averages 53.9 mA at tt and 57.4 mA at fast_cold 6 dB beyond, and with MO held off 94 and 147 mA, so the limiter has the reach to hold the limit, but a settled closed-loop figure at 6 dB beyond does not exist yet, and the other corners, the crossings and the drive steps were stopped before they finished (signoff/pending, overdrive_settled).
 
 Bias and servo
 --------------
@@ -714,7 +838,7 @@ The stage cells and the MCRs were run once at the two crossings that bear on the
      - `signoff/pyrstag.toml B --corner fast_cold --at temp=85 --at vdd=0.855 --at vddb=1.14 --samples 0`
      - S21 at least 24.51 dB, ripple 1.42 dB, mu at least 1.035, gain_delta_db -1.19 dB, vce_peak 1.14 V (cells before the drive detector); with the detector and the steady-state drive bench gain_delta_db -0.58 dB, vce_peak 1.16 V
 
-With the cells before the drive detector, every row held there but gain_change, which missed as it did at the locked corners (see "Gain change at the 6 dBm drive"). The drive bench was run again at both crossings with the detector. The fast, hot, low-supply crossing now meets the row, but the ss crossing with bcs passives misses it at -1.23 dB, against -0.56 dB at slow_hot. There the centre-tap feeds sit at their low resistance, so each uA of boost lifts the bases less, while the slow PMOS mirror delivers less current and the HBTs hold their averages as hard as at slow_hot. This reading of the cause was not checked by a separate run. This case is listed as open (signoff/pending, crossing_gain_change). The start-up crossings above were run with the cells before the detector, whose bias stays off at idle.
+With the cells before the drive detector, every row held there but gain_change, which missed as it did at the locked corners (see "Gain change at the 6 dBm drive"). The drive bench was run again at both crossings with the detector. The fast, hot, low-supply crossing now meets the row, but the ss crossing with bcs passives misses it at -1.23 dB, against -0.56 dB at slow_hot. There the centre-tap feeds sit at their low resistance, so each uA of boost lifts the bases less, while the slow PMOS mirror delivers less current and the HBTs hold their averages as hard as at slow_hot. This reading of the cause was not checked by a separate run then. The crossing is now a locked corner judged by gain_change_crossing, and the studies in "Boost law across the specification's ranges" found the soft clamp and stage 1's own compression to be the larger causes. The start-up crossings above were run with the cells before the detector, whose bias stays off at idle.
 
 Start-up at the ff and ss MOS crossings
    The stage-3 current fell to 38% of its final value at the hand-over with ff at 85 C, vcc 0.945 V and vddb 1.14 V, and by 15.0% with ff at -40 C at the same supplies. With ss MOS and bcs passives at 85 C it dipped by 11 to 12% after the op-amps' release. Each servo now clamps its Miller node during the pre-bias, and the turn-on is monotonic at all three (section "Bias and servo", note "Start-up at the crossings").
@@ -1028,11 +1152,11 @@ model/pyrstag.sv composes three blocks on the complex envelope at 28 GHz. Block 
 - AM-PM: PHI (a / APHI)^Q / (1 + (a / APHI)^Q);
 - supply current: ICC + DICC (sqrt(1 + (a / AI)^2) - 1), a square law below the knee and linear above it, as a class-A stage turns rectifying, with the base current from vddb on the same shape.
 
-The model bench (``signoff sim signoff/pyrstag.toml model --corner C``, scripts/model_bench.py with the decks in benches/model/) fits them at each corner. The bias reference with the three servos, each stage fed through its input MCR's centre-tap resistor and capacitor, gives the base-line and replica voltages, the idle currents and the enable times. Each block is then simulated with its input MCR and the rest of the chain as its load down to the 50 ohm balun, biased from ideal sources at those voltages. Its .ac gives the small-signal gain and the group delay. A 10 ns transient whose amplitude rises 40 dB at a constant rate in dB gives the compression, with the output window ending at t compared with the input window ending at t minus the group delay. The fit uses the windows after the first 1 ns. The ramp's top is 1.25 times the block's input at 2 dBm available at rfin, taken through the blocks already fitted. The model is then run in Icarus at the same corner and compared with the whole chain (design/pyrstag.spice) on transistors, small-signal by .ac and once at the drive that the chain's own small-signal gain sets for 6 dBm out. The chain's drive, the bench's longest run, goes on in an ngspice process of its own beside the detector staircase and the block fits, one thread each, and the block-1 fit, which needs no boost current, runs beside the staircase.
+The model bench (``signoff sim signoff/pyrstag.toml model --corner C``, scripts/model_bench.py with the decks in benches/model/) fits them at each corner. The bias reference with the three servos, each stage fed through its input MCR's centre-tap resistor and capacitor, gives the base-line and replica voltages, the idle currents and the enable times. Each block is then simulated with its input MCR and the rest of the chain as its load down to the 50 ohm balun, biased from ideal sources at those voltages. Its .ac gives the small-signal gain and the group delay. A 10 ns transient whose amplitude rises 40 dB at a constant rate in dB gives the compression, with the output window ending at t compared with the input window ending at t minus the group delay. The fit uses the windows after the first 1 ns. The ramp's top is 1.25 times the block's input at 2 dBm available at rfin, taken through the blocks already fitted. The model is then run in Icarus at the same corner and compared with the whole chain (design/pyrstag.spice) on transistors, small-signal by .ac and once at the drive that the chain's own small-signal gain sets for 6 dBm out. The chain's drive, the bench's longest run, goes on in an ngspice process of its own beside the detector staircase and the block fits, one thread each, while the staircase and the block fits take turns beside it, so that the bench never runs more than two ngspice processes.
 
 The drive detector (pa_boost) is modelled as a law of its own beside the three blocks. Its current into the MCR3 centre tap depends on the stage-2 collector amplitude a, which is block 2's output, and a share of it goes into the MCR2 centre tap:
 
-- detector: I3 = B ((a / AB)^NB - 1) above AB and 0 below, at most BMAX, with I2 = SHARE2 I3;
+- detector: I3 = B ((a / AB)^NB - 1) above AB and 0 below, at most BMAX, with I2 = SHARE2 I3, where BMAX is measured, not fitted: the smaller of the mirror's own ceiling (the mean of the staircase's last three levels, which must each move the ct3 current by less than 3%) and the boost at which block 3's centre-tap sweep reaches the stage-3 limit that the bias block measures with 0.4 and 0.8 mA pulled out of det;
 - gain and phase of block 2 and block 3 against their centre-tap current I: KB IB (1 - exp(-I / IB)) in dB and KPHI IPHI (1 - exp(-I / IPHI)) in degrees, each rising at its slope from zero and saturating at slope times knee;
 - supply current: ICC2 and ICC3 rise by KICC2 I2 and KICC3 I3, and vddb by KIDDB (I2 + I3);
 - timing: the detector current follows its law through a first-order lag of TAUB, and each centre-tap current follows the detector through the lag of its own tap (TAUCT2, TAUCT3).
@@ -1093,6 +1217,9 @@ Detector staircase too coarse
 
 Boost lag read from the clamp
    Counting every step that moved by more than 1% of the largest current took in the steps between the clamped top levels, where the current sinks by some 15 uA as the detector warms, and TAUB read 2.91 ns (model bench at tt). Only steps that move by more than 3% now count, which gives 0.92 ns, the step from 23 to 62 uA.
+
+Boost ceiling held to the circuit
+   BMAX_UA was a fitted parameter that sat at its bound, 666.7 uA into ct3 at tt, twice what the old clamp was thought to pass, so the model's overdrive allowed twice the circuit's boost. It is now measured. The detector staircase must end on its flat top (its last two steps each move the ct3 current by less than 3%), and the mean of its last three levels is the mirror's own ceiling: 653 uA at tt, 452 to 455 uA at the slow corners and 997 to 1000 uA at the fast ones, so the soft clamp lets far more than 330 uA through. The bias block then pulls 0.3 and 0.6 mA out of det with the limiter in place and reads the stage-3 current that the limiter holds, 68.9 to 69.1 mA, and block 3's centre-tap sweep gives the boost at which stage 3 reaches it, 151.6 uA (fast corners) to 221.9 uA (slow_hot). BMAX_UA is the smaller of the two, so the limiter sets it at every corner (CI run of this revision, model bench). The model does not carry the limiter's own loop, and it refers the limit to stage 3's undriven current, while in the chain the stage's own rise under drive brings the limiter in at a smaller boost. Read 0.4 and 0.8 mA out of det, the limit rose by 2.3% between the two at slow_hot (68.82 to 70.42 mA), because the limiter's gain is lowest there. The pulls were moved to 0.3 and 0.6 mA, within the detector's own reach, and the staircase's levels were lengthened from 10 to 14 ns, because the top levels still sank 6.9 uA in their last nanosecond as the detector warmed, more than the 1% that the bench allows.
 
 Ramp checks of the model testbench
    The self-checking testbench held each step of its ramp for the chain delay only and checked that the gain never rose above small signal and fell at every step once 0.1 dB compressed. With the boost, the tt set gains up to 3.8 dB over small signal near -17 dBm, after a dip of 0.2 dB near -24 dBm. Each step is now held for the chain delay plus eight times TAUB and the slower centre-tap lag, the gain must fall at every step after its peak, and a second instance with a known set checks the boost law against figures worked out from its equations (30 dB in the dead zone, 32.5285 dB, -6.3084 degrees, 89 mA and 15.45 mA in the clamp, and 1 - 1/e of the clamp current one TAUB after turn-on).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13, a review of the first landing added findings 14 to 24, the reading of the model plan added finding 25, and the review of the third landing and of its revised plan added findings 26 to 33 below.
+The plan was reviewed before any design work by readers who had only the specification, the plan, the locked limits and the kit notes. Each finding below was worked through a concrete case, and the plan was revised before the circuits were drawn. The figures in the failing cases are the reviewers' hand calculations on the plan, not simulations; the benches named in the last column give the figures of the present circuit. No limit was eased. A second reading of the revised plan added findings 12 and 13, a review of the first landing added findings 14 to 24, the reading of the model plan added finding 25, the review of the third landing and of its revised plan added findings 26 to 33, and the review of the fourth landing and of its revised plan added findings 34 to 45 below.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,63 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - A cold-mode NMOS across the stage-3 bases at zero Vds sits at about 0.9 V with 0.9 V of source-to-body bias, so its gate cannot be biased from a 1.14 V vddb at ss and -40 C.
      - The drive detector meets the row, so the cold-mode predistorter was not built.
      - none needed; no predistorter is in the design
+   * - 34
+     - serious
+     - The clamp did not bound the stage-3 current. Servo 3's output sank a fixed 100 uA, and the boost returns through the centre-tap feed to its base line, so with DC current forced into ct3 servo 3 left regulation between 150 and 200 uA at fast_cold (123 mA in stage 3), and at the clamp's 330 uA stage 3 drew 219 mA at fast_cold.
+     - pa_limit compares the main tail's drop, divided by 13/9, with the replica tail's drop and above 1.44 times the idle current takes back the detector's mirror input through MO (69.0 mA at tt). Each servo's sink is 450 uA.
+     - loop bench with 330 uA pulled out of det (stage 3 held at 68.3 to 69.3 mA, five corners, both ends of vcc); make overdrive (design notes, Overdrive)
+   * - 35
+     - serious
+     - gain_change missed inside the specification's ranges: -1.23 dB at crossing_ss_bcs_hot, -1.16 dB at crossing_ff_hbtslow_hot, +1.00 dB at crossing_ss_cold_high, because a class-B detector biased from a fixed current turns on at a swing proportional to Vt while the compression follows beta, the gain ahead and the tail and feed drops.
+     - The detector is biased from the stage-3 base line through rhigh into a diode pair, so its bias carries Vt ln(J3/JQR) and the tail and feed drops, and the clamp's level has its own reference (attempts 32 to 38 in the design notes).
+     - drive bench, gain_change_crossing at the three crossings and gain_change at the five corners
+   * - 36
+     - serious
+     - The drive bench was not at its continuous wave at slow_cold: continued to 14 ns the base line drifted from 0.096 to 0.49 mV and the gain from +0.677 to +0.706 dB, and the detector node was carried from the last preset run without extrapolation, with a drift constant that predated the detector.
+     - The detector node is extrapolated with the centre taps, a fourth preset run is taken, each tap, the detector node and each base line has a check of what it still has to give in dB, and SETTLE_TAU is 20 ns from long runs.
+     - drive bench at eight corners; the long runs at slow_cold and slow_hot (design notes, Continuous wave of the drive bench)
+   * - 37
+     - serious
+     - Stage 2's boost raises the swing that its own detector senses, and nothing checked for a loop gain near 1 or a second state.
+     - The boost loop's gain is measured by a 10% step of MPS, the current fed into the mirror node, at the 6 dBm drive and 2 dB beyond, and kept below 0.5. A stage-1 boost output, tried for the hot crossings, raised this loop's gain until it ran away at slow_hot and was dropped.
+     - make boost-loop at five corners (design notes, Boost loop gain)
+   * - 38
+     - moderate
+     - A stray merge line in the design notes turned the paragraph above it into a heading.
+     - Removed.
+     - reading the notes
+   * - 39
+     - moderate
+     - The model's boost ceiling at tt was 666.7 uA, fitted at its bound and twice what the clamp lets through, so the model's overdrive allowed twice the circuit's boost.
+     - BMAX_UA is the smaller of the detector's own ceiling, read from a staircase that reaches the clamp, and the boost at which block 3 reaches the limiter's limit, which the bias block measures.
+     - model bench at every corner; make overdrive at tt
+   * - 40
+     - serious
+     - No current fitted the limiter: the 6 dBm drive needs 56 to 60 mA, and a limit referred to the replica carries its own spread, the comparator's offset and the trim.
+     - The limit is 1.44 times the idle current: at least 64.6 mA at minus three sigma at any corner, about 81.3 mA at code 7 plus three sigma. The 6 dBm drive takes at most 59.1 mA. The redrawn stage must size its metal for 81.3 mA.
+     - loop bench (held case); idle-bench samples with the pull (design notes, Stage-3 current limit); signoff/pending, stage3_overdrive_current
+   * - 41
+     - serious
+     - A staircase whose levels start from rest cannot find a second state, and a loop gain of 0.9 shows no hysteresis at all.
+     - The loop gain is measured directly at each level here. The staircase with a downward pass belongs to the large-signal characterisation, which this revision does not contain.
+     - make boost-loop; signoff/pending, sweep_steady
+   * - 42
+     - serious
+     - The crossings, a two-way staircase and the overdrive runs would take CI far past its 30-minute aim.
+     - CI runs the three crossings on the drive bench only; the overdrive levels, the drive steps, the boost loop's gain and the long runs are recorded make targets and scratch runs.
+     - CI time in the README
+   * - 43
+     - serious
+     - The limiter is a loop inside the positive boost loop, with the centre tap's lag in it, and a loop bench that forces ct3 with an ideal current leaves it dead.
+     - The loop bench opens the limiter between its comparator and MO's gate with 330 uA pulled out of det, so it is live, and judges the servos there too. A drive step to 6 dB beyond the 6 dBm drive prints the peak current and the time above the limit.
+     - loop bench, loop_pm; make overdrive (the step at tt and fast_cold)
+   * - 44
+     - moderate
+     - The plan cited a boost loop gain above 1 from notes that predated the clamp.
+     - The plan's text was corrected.
+     - reading the plan
+   * - 45
+     - moderate
+     - A crossing row beside gain_change must not leave the crossings' transient unjudged for vce_peak, and the crossings must be fully defined.
+     - Three fully defined crossing corners in the locked limits; gain_change_crossing judges them and vce_peak runs at all eight corners.
+     - the locked limits; drive bench at eight corners

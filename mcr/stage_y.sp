@@ -31,11 +31,12 @@ vvddb vddb 0 dc {vddb}
 ibias vddb dib 10u
 xmbias dib dib 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
 vtap tap 0 dc 0.88
-xdet2d1 c2d1p c2d1n tap tap dib vddb 0 pa_boost
-xdet2d2 c2d2p c2d2n tap tap dib vddb 0 pa_boost
-xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 pa_stage3
+vline line 0 dc 0.9
+xdet2d1 c2d1p c2d1n tap tap dib vddb 0 line detd1 pa_boost
+xdet2d2 c2d2p c2d2n tap tap dib vddb 0 line detd2 pa_boost
+xs3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc 0 t3d1 rt3d1 pa_stage3
 xf3d1 b3d1p b3d1n c3d1p c3d1n vb3d1 r3d1 vcc stage_fixture inom=8m rct=250 a1p=0.5 a1n=-0.5
-xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 pa_stage3
+xs3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc 0 t3d2 rt3d2 pa_stage3
 xf3d2 b3d2p b3d2n c3d2p c3d2n vb3d2 r3d2 vcc stage_fixture inom=8m rct=250 a2p=0.5 a2n=-0.5
 
 .control

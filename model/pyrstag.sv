@@ -184,7 +184,8 @@ module pyrstag (
     endfunction
 
     // boost current into the MCR3 centre tap against the stage-2 collector
-    // amplitude: B ((a / AB)^N - 1) above AB, at most BMAX
+    // amplitude: B ((a / AB)^N - 1) above AB, at most BMAX, the first ceiling
+    // that the circuit reaches
     function automatic real detector_current(input real amplitude);
         real current;
         if (!(amplitude > AB_V))

@@ -22,8 +22,11 @@ def small_signal_db(columns):
     return float(np.interp(FREQUENCY, frequency, gain))
 
 
-def measure(ac_columns, columns):
-    """Figures of one drive transient against its small-signal gain."""
+def measure(ac_columns, columns, judge=True):
+    """Figures of one drive transient against its small-signal gain.
+
+    With judge set, a record that has not reached its continuous-wave steady state fails.
+    """
     gain_ss = small_signal_db(ac_columns)
     time = rfmeas.column(columns, "time")
     source = rfmeas.column(columns, "vsrc")
@@ -40,7 +43,10 @@ def measure(ac_columns, columns):
     gain = 10 * math.log10(delivered / available)
 
     # check the continuous-wave steady state
-    drift, pending, sag = rfmeas.steady_state(columns, FREQUENCY, CYCLES)
+    if judge:
+        steady = rfmeas.steady_state(columns, FREQUENCY, CYCLES)
+    else:
+        steady = rfmeas.steady_figures(columns, FREQUENCY, CYCLES)
 
     # take the power into the output transformer from both collectors
     collector = 0.0
@@ -52,11 +58,18 @@ def measure(ac_columns, columns):
         raise rfmeas.MeasureError(f"power into the output transformer {collector:.4g} W is below "
                                   f"half the output {delivered:.4g} W")
 
+    # Take the stage-3 average current from both primary halves. They are counted out
+    # of the collectors, so the supply current is their negated sum.
+    stage3 = -rfmeas.window_mean(time, rfmeas.column(columns, "ic3p") + rfmeas.column(columns, "ic3n"),
+                                 stop - CYCLES / FREQUENCY, stop)
+    if stage3 <= 0:
+        raise rfmeas.MeasureError(f"stage-3 average current {stage3 * 1e3:.3g} mA is not positive")
+
     # take the peak over every HBT group
     peaks = []
     for name in VCE_COLUMNS:
         peaks.append(float(np.max(rfmeas.column(columns, name))))
-    return {
+    figures = {
         "gss_db": gain_ss,
         "pin_avail_dbm": rfmeas.dbm(available),
         "pout_dbm": rfmeas.dbm(delivered),
@@ -64,10 +77,10 @@ def measure(ac_columns, columns):
         "gain_delta_db": gain - gain_ss,
         "vce_peak_v": max(peaks),
         "balun_loss_db": 10 * math.log10(collector / delivered),
-        "window_drift_db": drift,
-        "pending_db": pending,
-        "base_sag_mv": sag * 1e3,
+        "i3_avg_ma": stage3 * 1e3,
     }
+    figures.update(steady)
+    return figures
 
 
 def main():

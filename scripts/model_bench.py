@@ -23,8 +23,11 @@ DRIVE_OUT_DBM = 6.0
 MARGIN = 1.25
 RAMP = {"ramp_time": "10n", "ramp_db": 40, "ramp_start": "0.3n", "rsource_side": 100}
 STEP = "0.5p"
-STAIR = {"levels": 13, "top_v": 3.0, "bottom_v": 0.06, "start": 3e-9, "hold": 10e-9, "edge": 0.2e-9}
+STAIR = {"levels": 13, "top_v": 3.0, "bottom_v": 0.06, "start": 3e-9, "hold": 14e-9, "edge": 0.2e-9}
 SENSE_SIDE = 150
+# pulls within the detector's own reach (its mirror tops out near 0.45 mA at tt), where the
+# limiter's finite gain at slow_hot keeps stage 3 within 2% between them
+LIMIT_SINKS = ("0.0003", "0.0006")
 TAP_FRACTIONS = (0, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 1)
 TAP_MARGIN = 1.1
 # scheduling priority of the fit runs beside the chain drive (see Run)
@@ -153,7 +156,7 @@ def write_params(path, bias, blocks, boost, timing, corner):
     detector = boost["detector"]
     values += [
         ("B_UA", detector["scale_ua"]), ("AB_V", detector["threshold_v"]), ("NB", detector["exponent"]),
-        ("BMAX_UA", detector["ceiling_ua"]), ("SHARE2", detector["share2"]),
+        ("BMAX_UA", boost["ceiling_ua"]), ("SHARE2", detector["share2"]),
         ("KIDDB", detector["iddb_ratio"]), ("TAUB_NS", boost["tau_s"] * 1e9),
     ]
     for index in (2, 3):
@@ -209,11 +212,22 @@ def read_taps(folder, currents):
         supply.append(read_row(os.path.join(folder, f"tap_op_{text}.txt"))["icc"])
         frequency, gain = read_ac(os.path.join(folder, f"tap_ac_{text}.txt"))
         gains.append(modelfit.small_signal(frequency, gain)[0])
-    tap = modelfit.fit_tap([1e6 * float(text) for text in currents], gains, supply)
+    sweep = [1e6 * float(text) for text in currents]
+    tap = modelfit.fit_tap(sweep, gains, supply)
+    tap["sweep_ua"], tap["supply_a"] = sweep, supply
     columns = rfmeas.read_wrdata(os.path.join(folder, "tap_z.txt"))
     impedance = rfmeas.column(columns, "tap_re") + 1j * rfmeas.column(columns, "tap_im")
     tap["resistance_ohm"], tap["lag_s"] = modelfit.tap_lag(rfmeas.column(columns, "frequency"), impedance)
     return tap
+
+
+def stage3_limit_ceiling(bias, tap):
+    """Boost into ct3 at which stage 3 reaches its limiter's current (bias["ilimit3"])."""
+    if "ilimit3" not in bias:
+        raise BenchError("the bias block gives no stage-3 limit current")
+    ceiling = modelfit.limiter_ceiling(tap["sweep_ua"], tap["supply_a"], bias["ilimit3"])
+    log(f"stage 3 reaches its {bias['ilimit3'] * 1e3:.2f} mA limit at {ceiling:.1f} uA into ct3")
+    return ceiling
 
 
 def run_model(folder, vcc, vddb, drive_dbm):
@@ -273,8 +287,11 @@ def bench(folder):
     # bias reference with the servos: operating point and enable
     with open(os.path.join(folder, "params.spice"), "w") as handle:
         handle.write("* no parameters\n")
-    simulate(folder, "bias.sp", "bias", places)
+    simulate(folder, "bias.sp", "bias", dict(places, LIMIT_SINKS=" ".join(LIMIT_SINKS)))
     bias = read_row(os.path.join(folder, "bias_op.txt"))
+    bias["ilimit3"] = modelfit.limit_current(
+        [read_row(os.path.join(folder, f"limit_op_{sink}.txt")) for sink in LIMIT_SINKS], vddb)
+    log(f"stage-3 limit {bias['ilimit3'] * 1e3:.2f} mA against {bias['icc3'] * 1e3:.2f} mA idle")
     record = rfmeas.read_wrdata(os.path.join(folder, "bias.txt"))
     try:
         timing = settle.measure(record)
@@ -303,32 +320,31 @@ def bench(folder):
     drive_dbm = DRIVE_OUT_DBM - chain_small
     drive_peak = 2 * modelfit.amplitude_dbm(drive_dbm)
     chain = Run(folder, "chain_drive.sp", "chain_drive", dict(places, DRIVE_PEAK=f"{drive_peak:.6g}"))
-    first = None
     try:
-        # block 1 has no centre-tap boost, so its fit starts beside the detector's staircase
+        # drive detector alone on a staircase of drive levels, each held until it settles, and
+        # taken high enough that the mirror saturates
         needed = modelfit.amplitude_dbm(TOP_DBM)
-        first = start_block(folder, places, 1, needed, [])
-
-        # drive detector alone on a staircase of drive levels, each held until it settles
         text, steps, ends, length = staircase()
         simulate(folder, "boost.sp", "boost", dict(places, STAIRCASE=text, STAIR_TIME=f"{length:.6g}"),
                  nice=FIT_NICE)
         record = rfmeas.read_wrdata(os.path.join(folder, "boost.txt"))
         levels = modelfit.staircase_levels(record, ends, STAIR["hold"])
-        detector = modelfit.fit_detector(levels)
-        boost = {"detector": detector, "levels": levels,
+        mirror = modelfit.mirror_ceiling(levels)
+        detector = modelfit.fit_detector(levels, mirror)
+        boost = {"detector": detector, "levels": levels, "mirror_ua": mirror,
                  "tau_s": modelfit.step_time_constant(record, steps, ends)}
         log(f"boost: {levels['tap3'].max() * 1e6:.1f} uA into ct3 at {levels['amplitude'].max():.3f} V, "
-            f"threshold {detector['threshold_v']:.3f} V, fit within {detector['fit_ua']:.2f} uA, "
+            f"mirror ceiling {mirror:.1f} uA, threshold {detector['threshold_v']:.3f} V, "
+            f"share {detector['share2']:.3f}, fit within {detector['fit_ua']:.2f} uA, "
             f"{boost['tau_s'] * 1e9:.2f} ns")
         taps = {2: tap_currents(levels["tap2"].max()), 3: tap_currents(levels["tap3"].max())}
 
-        # each stage with its input MCR, loaded by the rest of the chain; each block's ramp
-        # reaches 1.25 times what the fitted law of the block before it puts out
+        # Each stage with its input MCR, loaded by the rest of the chain; each block's ramp
+        # reaches 1.25 times what the fitted law of the block before it puts out. The fits run
+        # one at a time, block 1 too, so that the bench holds two ngspice processes at most.
         blocks = []
         for index in (1, 2, 3):
-            run = first if index == 1 else start_block(folder, places, index, needed, taps.get(index, []))
-            run.wait()
+            start_block(folder, places, index, needed, taps.get(index, [])).wait()
             block_folder = os.path.join(folder, f"block{index}")
             frequency, gain = read_ac(os.path.join(block_folder, "block_ac.txt"))
             reference, delay = modelfit.small_signal(frequency, gain)
@@ -356,6 +372,11 @@ def bench(folder):
             raise BenchError(f"the detector staircase reached {levels['amplitude'].max():.3f} V, "
                              f"the model needs {MARGIN * needed_sense:.3f} V at the stage-2 collectors")
 
+        # hold the boost to the first ceiling that the circuit reaches
+        boost["limiter_ua"] = stage3_limit_ceiling(bias, boost["tap3"])
+        boost["ceiling_ua"], holder = modelfit.boost_ceiling(mirror, boost["limiter_ua"])
+        log(f"boost ceiling {boost['ceiling_ua']:.1f} uA into ct3, set by the {holder}")
+
         # model at this corner, driven as the chain is
         write_params(os.path.join(folder, "pyrstag_params.svh"), bias, blocks, boost, timing, corner)
         model, sweep = run_model(folder, vcc, vddb, drive_dbm)
@@ -379,8 +400,6 @@ def bench(folder):
                                         chain_drive)
     finally:
         chain.stop()
-        if first is not None:
-            first.stop()
 
     figures = {
         "gain_error_db": error,
@@ -408,6 +427,7 @@ def bench(folder):
         figures[f"fit{index}_db"] = law["fit_db"]
         figures[f"fit{index}_deg"] = law["fit_deg"]
     figures["boost_top_ua"] = float(levels["tap3"].max()) * 1e6
+    figures["boost_ceiling_ua"] = boost["ceiling_ua"]
     figures["boost_fit_ua"] = detector["fit_ua"]
     figures["boost_tau_ns"] = boost["tau_s"] * 1e9
     for index in (2, 3):

@@ -261,32 +261,126 @@ def step_time_constant(columns, starts, stops, name="itap3", significant=0.05, m
     return float(max(times))
 
 
-def fit_detector(levels):
-    """Detector law, the stage-2 share and the bias-supply draw from the staircase levels."""
+def mirror_ceiling(levels, flat=0.03, count=2):
+    """Largest boost current into ct3 in uA, read where the staircase's top levels stop rising.
+
+    Each of the last count steps must raise the ct3 current by less than flat
+    times its top, so that a staircase that ends on the rising part of the law
+    fails here instead of leaving the ceiling to the fit.
+    """
+    if "tap3" not in levels:
+        raise rfmeas.MeasureError("the staircase holds no ct3 current")
+    tap3 = np.asarray(levels["tap3"], dtype=float)
+    if tap3.size < count + 2 or np.any(~np.isfinite(tap3)):
+        raise rfmeas.MeasureError(f"the ceiling needs {count + 2} finite levels of ct3 current")
+    top = float(tap3.max())
+    if not top > 0:
+        raise rfmeas.MeasureError("the staircase draws no boost current into ct3")
+    rise = np.diff(tap3[-count - 1:])
+    if np.any(np.abs(rise) > flat * top):
+        step = float(np.max(np.abs(rise)))
+        raise rfmeas.MeasureError(f"the staircase ends with ct3 still moving {step * 1e6:.1f} uA a level "
+                                  f"at {tap3[-1] * 1e6:.1f} uA, above {flat:.0%} of it; the mirror is not "
+                                  f"saturated, so take the staircase higher")
+    return float(np.mean(tap3[-count - 1:])) * 1e6
+
+
+def fit_detector(levels, ceiling_ua):
+    """Detector law, the stage-2 share and the bias-supply draw from the staircase levels.
+
+    The ceiling is the one that the staircase read (mirror_ceiling), held in the fit.
+    """
     amplitude = np.asarray(levels["amplitude"], dtype=float)
     tap2 = np.asarray(levels["tap2"], dtype=float)
     tap3 = np.asarray(levels["tap3"], dtype=float)
     rise = np.asarray(levels["iddb"], dtype=float)
     if amplitude.size < 4 or np.any(~np.isfinite(amplitude)) or np.any(np.diff(amplitude) <= 0):
         raise rfmeas.MeasureError("the staircase needs four or more rising, finite amplitudes")
+    if not all(values.size == amplitude.size and np.all(np.isfinite(values)) for values in (tap2, tap3, rise)):
+        raise rfmeas.MeasureError("a staircase current is missing or not finite")
     rise = rise - rise[0]
     top = float(tap3.max())
     if not top > 0 or tap3[0] > 0.01 * top:
         raise rfmeas.MeasureError("the boost current must rise from zero at the lowest level")
+    if not 0.5 * top * 1e6 <= ceiling_ua <= 1.5 * top * 1e6:
+        raise rfmeas.MeasureError(f"a ceiling of {ceiling_ua:.1f} uA does not belong to a staircase that "
+                                  f"reaches {top * 1e6:.1f} uA")
     on = np.nonzero(tap3 > 0.01 * top)[0]
     threshold = 0.8 * float(amplitude[on[0]])
     scale = 1e6 * np.asarray(tap3)
     law = least_squares(
-        lambda x: detector_current(amplitude, *x) - scale,
-        [top * 1e6 / 10, threshold, 2.0, top * 1e6],
-        bounds=([1e-3, amplitude[0] * 0.1, 0.5, top * 1e6 * 0.5], [1e5, amplitude[-1], 8.0, top * 1e6 * 2]))
+        lambda x: detector_current(amplitude, *x, ceiling_ua) - scale,
+        [top * 1e6 / 10, threshold, 2.0],
+        bounds=([1e-3, amplitude[0] * 0.1, 0.5], [1e5, amplitude[-1], 8.0]))
     total = tap2 + tap3
     return {
-        "scale_ua": law.x[0], "threshold_v": law.x[1], "exponent": law.x[2], "ceiling_ua": law.x[3],
+        "scale_ua": law.x[0], "threshold_v": law.x[1], "exponent": law.x[2], "ceiling_ua": float(ceiling_ua),
         "share2": float(np.dot(tap3, tap2) / np.dot(tap3, tap3)),
         "iddb_ratio": float(np.dot(total, rise) / np.dot(total, total)),
         "fit_ua": float(np.max(np.abs(law.fun))),
     }
+
+
+def limit_current(rows, vddb, flat=0.02, active=0.2):
+    """Stage-3 current that the limiter holds, from operating points with the mirror input pulled past it.
+
+    rows hold isink, icc3 and vlimit (the comparator output), in rising isink.
+    Every row must have the comparator more than active volts below vddb, and
+    icc3 may differ by at most flat (relative) between the rows, so that a
+    limiter that never acts or gives way does not read as a limit.
+    """
+    if len(rows) < 2:
+        raise rfmeas.MeasureError(f"the limit needs two operating points, has {len(rows)}")
+    try:
+        sinks = np.array([row["isink"] for row in rows], dtype=float)
+        currents = np.array([row["icc3"] for row in rows], dtype=float)
+        outputs = np.array([row["vlimit"] for row in rows], dtype=float)
+    except KeyError as error:
+        raise rfmeas.MeasureError(f"a limit operating point lacks {error}") from error
+    if not (np.all(np.isfinite(sinks)) and np.all(np.isfinite(currents)) and np.all(np.isfinite(outputs))):
+        raise rfmeas.MeasureError("a limit operating point is not finite")
+    if np.any(np.diff(sinks) <= 0) or not np.all(currents > 0):
+        raise rfmeas.MeasureError("the limit's sinks must rise and its stage-3 currents be positive")
+    if np.any(outputs > vddb - active):
+        raise rfmeas.MeasureError(f"the limiter's comparator reads {outputs.min():.3f} to {outputs.max():.3f} V "
+                                  f"against vddb {vddb:.3f} V: it does not act at every sink")
+    spread = (currents.max() - currents.min()) / currents.max()
+    if spread > flat:
+        raise rfmeas.MeasureError(f"stage 3 moves {spread:.1%} between the limit's sinks "
+                                  f"({currents.min() * 1e3:.2f} to {currents.max() * 1e3:.2f} mA)")
+    return float(currents[-1])
+
+
+def limiter_ceiling(currents, supply, limit):
+    """Boost current into ct3 in uA at which block 3's supply current reaches limit (A).
+
+    currents (uA) and supply (A) are block 3's centre-tap sweep. A limit above
+    the whole sweep returns inf, since the limiter then never acts below the
+    sweep's top.
+    """
+    currents = np.asarray(currents, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if currents.size < 2 or supply.size != currents.size or currents[0] != 0 or np.any(np.diff(currents) <= 0):
+        raise rfmeas.MeasureError("the centre-tap sweep must start at 0 and rise, one supply current a step")
+    if not (np.all(np.isfinite(supply)) and limit is not None and math.isfinite(limit)):
+        raise rfmeas.MeasureError(f"a supply current or the limit ({limit}) is not finite")
+    if np.any(np.diff(supply) <= 0):
+        raise rfmeas.MeasureError("block 3's supply current does not rise with its centre-tap current")
+    if not limit > supply[0]:
+        raise rfmeas.MeasureError(f"the limit {limit * 1e3:.2f} mA is not above block 3's idle "
+                                  f"{supply[0] * 1e3:.2f} mA")
+    if limit >= supply[-1]:
+        return math.inf
+    return float(np.interp(limit, supply, currents))
+
+
+def boost_ceiling(mirror_ua, limiter_ua):
+    """The ceiling that holds first, and which one it is."""
+    if not (mirror_ua > 0 and limiter_ua > 0):
+        raise rfmeas.MeasureError(f"ceilings of {mirror_ua} and {limiter_ua} uA")
+    if limiter_ua < mirror_ua:
+        return float(limiter_ua), "limiter"
+    return float(mirror_ua), "mirror"
 
 
 def fit_tap(currents, gains, supply):

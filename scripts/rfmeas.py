@@ -131,15 +131,25 @@ def dip_after_reaching(time, value, edge, target, fraction):
     return 1.0 - least / target
 
 
-# A drive preset at its centre taps leaves the self-heating of the stages, coupled
-# through their bias, as its slowest motion (11 ns at tt and slow_hot), so a drift d
-# between half-windows 0.5 ns apart leaves about d * SETTLE_TAU / 0.5 ns to go.
-SETTLE_TAU = 15e-9
+# After the presets the gain still rises with the centre taps for some 40 ns and then
+# returns with the servos (time constant 70 to 80 ns). In the long runs from the
+# presets, a drift d between half-windows 0.5 ns apart at the end of the judged run
+# left d * SETTLE_TAU / 0.5 ns to go at slow_cold, where it is largest. At slow_hot
+# the servos' return left 0.015 dB that the drift does not show.
+SETTLE_TAU = 20e-9
 PENDING_DB = 0.05
 
 # Each servo returns its base line to the rest value over hundreds of ns, and the
-# stage-3 base line is worth about 0.05 dB of gain per mV.
+# stage-3 base line is worth about 0.03 dB of gain per mV in the long runs.
 SAG_V = 0.2e-3
+
+# Gain in dB per volt on each preset node, from the change between the judged
+# window and the end of the long runs at slow_cold and slow_hot (the larger of the
+# two); for the base lines, whose change there is below 0.1 mV, from the regression
+# of the gain on the line after 10 ns. Stage 1 takes no boost and its tap and base
+# line moved too little to give a figure, so they take stage 2's.
+NODE_DB_PER_V = {"tap1": 90.0, "tap2": 90.0, "tap3": 42.0, "det": 30.0,
+                 "vb1": 147.0, "vb2": 147.0, "vb3": 29.0}
 
 
 def gain_db(time, source, output, frequency, stop, cycles):
@@ -161,6 +171,38 @@ def pending_change(time, source, output, frequency, stop, cycles):
     return drift, abs(drift) * SETTLE_TAU / (half * period)
 
 
+def node_pending(columns, names, frequency, stop, cycles):
+    """Change still to come on the node of names worth most gain, and that gain.
+
+    Each node's means over three consecutive half-windows of whole cycles, the last
+    ending at stop, give two changes. Their ratio, held within 0 and the ratio of a
+    settling with SETTLE_TAU, is taken as that of a single exponential settling,
+    whose sum of later changes is what is left to go. A node still in a fast
+    settling (the detector's mirror node, about 1 ns) is so not read as slow.
+    Returns the signed change in V and the gain it is worth in dB (NODE_DB_PER_V).
+    """
+    time = column(columns, "time")
+    span = (cycles // 2) / frequency
+    slowest = math.exp(-span / SETTLE_TAU)
+    worst = None
+    for name in names:
+        if name not in NODE_DB_PER_V:
+            raise MeasureError(f"no gain sensitivity for node {name}")
+        value = column(columns, name)
+        means = [window_mean(time, value, stop - (3 - index) * span, stop - (2 - index) * span)
+                 for index in range(3)]
+        earlier, later = means[1] - means[0], means[2] - means[1]
+        ratio = later / earlier if earlier != 0 else slowest
+        ratio = min(max(ratio, 0.0), slowest)
+        pending = later * ratio / (1 - ratio)
+        gain = abs(pending) * NODE_DB_PER_V[name]
+        if worst is None or gain > worst[1]:
+            worst = (pending, gain)
+    if worst is None:
+        raise MeasureError("no node to check")
+    return worst
+
+
 def base_sag(columns, start, stop):
     """Mean offset from rest of the base line that lies furthest off (vb1..vb3 against rest1..rest3)."""
     time = column(columns, "time")
@@ -176,22 +218,55 @@ def base_sag(columns, start, stop):
     return worst
 
 
-def steady_state(columns, frequency, cycles):
-    """Check that a drive record ends in its continuous-wave steady state.
+TAPS = ["tap1", "tap2", "tap3"]
+BASES = ["vb1", "vb2", "vb3"]
 
-    Returns the drift between the half-windows, the change that it leaves and the
-    worst base-line offset, and fails when either is too large.
+
+def steady_figures(columns, frequency, cycles):
+    """Figures of how far a drive record is from its continuous-wave steady state.
+
+    Returns the gain drift between the half-windows and the change that it leaves,
+    the worst base-line offset from rest, and for the centre taps, the detector's
+    mirror node (det) and the base lines the change still to come on the node worth
+    most gain, with that gain.
     """
     time = column(columns, "time")
     stop = time[-1]
     drift, pending = pending_change(time, column(columns, "vsrc"), column(columns, "vout"),
                                     frequency, stop, cycles)
-    if pending > PENDING_DB:
-        raise MeasureError(f"output still moves {drift:.2g} dB over the window, about {pending:.2f} dB to go")
-    sag = base_sag(columns, stop - cycles / frequency, stop)
-    if abs(sag) > SAG_V:
-        raise MeasureError(f"a base line sits {sag * 1e3:.3f} mV from rest, so its servo has not settled")
-    return drift, pending, sag
+    figures = {
+        "window_drift_db": drift,
+        "pending_db": pending,
+        "base_sag_mv": base_sag(columns, stop - cycles / frequency, stop) * 1e3,
+    }
+    for label, names in (("tap", TAPS), ("detector", ["det"]), ("base", BASES)):
+        change, gain = node_pending(columns, names, frequency, stop, cycles)
+        figures[f"{label}_pending_mv"] = change * 1e3
+        figures[f"{label}_pending_db"] = gain
+    return figures
+
+
+def unsettled(figures):
+    """Reason why steady-state figures miss their limits, or None when they meet them."""
+    if figures["pending_db"] > PENDING_DB:
+        return (f"output still moves {figures['window_drift_db']:.2g} dB over the window, "
+                f"about {figures['pending_db']:.2f} dB to go")
+    if abs(figures["base_sag_mv"]) > SAG_V * 1e3:
+        return f"a base line sits {figures['base_sag_mv']:.3f} mV from rest, so its servo has not settled"
+    for label, name in (("a centre tap", "tap"), ("the detector's mirror node", "detector"), ("a base line", "base")):
+        if figures[f"{name}_pending_db"] > PENDING_DB:
+            return (f"{label} still has {figures[name + '_pending_mv']:.3f} mV to go, worth "
+                    f"{figures[name + '_pending_db']:.3f} dB of gain")
+    return None
+
+
+def steady_state(columns, frequency, cycles):
+    """Steady-state figures of a drive record, failing when any misses its limit."""
+    figures = steady_figures(columns, frequency, cycles)
+    reason = unsettled(figures)
+    if reason is not None:
+        raise MeasureError(reason)
+    return figures
 
 
 def dbm(power_w):

@@ -125,7 +125,7 @@ def test_fit_refuses_a_narrow_ramp():
         modelfit.fit_block(amplitude, np.ones(40), np.ones(40), np.ones(40), 1.0)
 
 
-def drive_record(gain_db, peak=0.1, length=2e-9, drift_db_per_ns=0.0, sag_mv=0.0):
+def drive_record(gain_db, peak=0.1, length=2e-9, drift_db_per_ns=0.0, sag_mv=0.0, tap_rate=0.0):
     time = np.arange(0, length, 0.5e-12)
     source = peak * np.sin(2 * math.pi * FREQUENCY * time)
     level = gain_db + drift_db_per_ns * (time - length) * 1e9
@@ -134,6 +134,8 @@ def drive_record(gain_db, peak=0.1, length=2e-9, drift_db_per_ns=0.0, sag_mv=0.0
     for stage, rest in zip((1, 2, 3), (0.84, 0.86, 0.90)):
         record[f"rest{stage}"] = np.full_like(time, rest)
         record[f"vb{stage}"] = rest + (sag_mv * 1e-3 if stage == 2 else 0.0) + 1e-3 * np.cos(4 * math.pi * FREQUENCY * time)
+    for name, level in (("tap1", 0.83), ("tap2", 0.86), ("tap3", 0.89), ("det", 0.68)):
+        record[name] = level + tap_rate * (time - length) * 1e9 + 2e-3 * np.cos(4 * math.pi * FREQUENCY * time)
     return record
 
 
@@ -151,7 +153,8 @@ def test_drive_gain_takes_a_slow_drift():
 
 
 def test_drive_gain_refuses_unsettled_or_garbled():
-    print("an output still rising, a drift of 5e-3 dB/ns, a base line off rest, a record without vsrc")
+    print("an output still rising, a drift of 5e-3 dB/ns, a base line off rest, a record without vsrc, "
+          "centre taps still moving, a record without det")
     record = drive_record(20.0)
     record["vout"] = record["vout"] * record["time"] / record["time"][-1]
     with pytest.raises(rfmeas.MeasureError):
@@ -168,6 +171,14 @@ def test_drive_gain_refuses_unsettled_or_garbled():
         modelfit.drive_gain(record)
     record = drive_record(20.0)
     del record["rest1"]
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.drive_gain(record)
+    allowed = rfmeas.PENDING_DB / rfmeas.NODE_DB_PER_V["tap1"] / rfmeas.SETTLE_TAU * 1e-9
+    for rate in (1.4 * allowed, -1.4 * allowed):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.drive_gain(drive_record(20.0, tap_rate=rate))
+    record = drive_record(20.0)
+    del record["det"]
     with pytest.raises(rfmeas.MeasureError):
         modelfit.drive_gain(record)
 
@@ -315,7 +326,9 @@ def test_staircase_levels_and_detector_fit_known():
     levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
     assert levels["amplitude"][-1] == pytest.approx(0.97 * model_bench.STAIR["top_v"], rel=1e-3)
     assert levels["tap3"][-1] == pytest.approx(800e-6, rel=1e-3)
-    fitted = modelfit.fit_detector(levels)
+    ceiling = modelfit.mirror_ceiling(levels)
+    assert ceiling == pytest.approx(800.0, rel=1e-3)
+    fitted = modelfit.fit_detector(levels, ceiling)
     assert fitted["share2"] == pytest.approx(0.35, rel=1e-3)
     assert fitted["iddb_ratio"] == pytest.approx(1.6, rel=1e-3)
     assert fitted["ceiling_ua"] == pytest.approx(800.0, rel=0.01)
@@ -324,6 +337,39 @@ def test_staircase_levels_and_detector_fit_known():
     got = modelfit.detector_current(probe, fitted["scale_ua"], fitted["threshold_v"], fitted["exponent"],
                                     fitted["ceiling_ua"])
     assert np.max(np.abs(got - expected)) < 0.02 * 800
+    print("a stage-2 share of 0.7 reads 0.7, not 0.35")
+    record, steps, ends = staircase_record(share=0.7)
+    levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    assert modelfit.fit_detector(levels, 800.0)["share2"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_mirror_ceiling_known():
+    print("a mirror that saturates at 800 uA, and one at 400 uA")
+    record, steps, ends = staircase_record()
+    levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    assert modelfit.mirror_ceiling(levels) == pytest.approx(800.0, rel=1e-3)
+    record, steps, ends = staircase_record(law=(1.1, 0.076, 3.0, 400.0))
+    levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    assert modelfit.mirror_ceiling(levels) == pytest.approx(400.0, rel=1e-3)
+    print("a fit held at the read ceiling keeps it")
+    assert modelfit.fit_detector(levels, 400.0)["ceiling_ua"] == 400.0
+
+
+def test_mirror_ceiling_refuses_a_staircase_that_never_reaches_it():
+    print("a law still rising at the top level, the top level falling back, no current, too few levels, "
+          "a NaN and no ct3 record")
+    record, steps, ends = staircase_record(law=(1.1, 0.076, 3.0, 1e5))
+    levels = modelfit.staircase_levels(record, ends, model_bench.STAIR["hold"])
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.mirror_ceiling(levels)
+    flat = {"tap3": np.array([0.0, 1e-4, 4e-4, 8e-4, 8e-4, 8e-4])}
+    assert modelfit.mirror_ceiling(flat) == pytest.approx(800.0, rel=1e-9)
+    for garbled in ([0.0, 1e-4, 4e-4, 8e-4, 8e-4, 7e-4], [0.0, 0.0, 0.0, 0.0, 0.0], [0.0, 8e-4, 8e-4],
+                    [0.0, 1e-4, 4e-4, 8e-4, math.nan, 8e-4]):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.mirror_ceiling({"tap3": np.array(garbled)})
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.mirror_ceiling({"tap2": flat["tap3"]})
 
 
 def test_step_time_constant_known():
@@ -360,18 +406,57 @@ def test_staircase_refuses_unsettled_short_or_garbled():
 
 
 def test_detector_fit_refuses_bad_levels():
-    print("falling amplitudes, a current that starts on, and no current")
+    print("falling amplitudes, a current that starts on, no current, a missing stage-2 current, "
+          "and a ceiling twice the staircase's top")
     levels = {"amplitude": np.array([0.4, 0.3, 0.2, 0.1]), "tap2": np.zeros(4),
               "tap3": np.array([0, 1e-5, 2e-5, 4e-5]), "iddb": np.zeros(4)}
     with pytest.raises(rfmeas.MeasureError):
-        modelfit.fit_detector(levels)
+        modelfit.fit_detector(levels, 40.0)
     levels["amplitude"] = levels["amplitude"][::-1].copy()
     levels["tap3"] = np.array([2e-5, 3e-5, 4e-5, 5e-5])
     with pytest.raises(rfmeas.MeasureError):
-        modelfit.fit_detector(levels)
+        modelfit.fit_detector(levels, 50.0)
     levels["tap3"] = np.zeros(4)
     with pytest.raises(rfmeas.MeasureError):
-        modelfit.fit_detector(levels)
+        modelfit.fit_detector(levels, 40.0)
+    levels["tap3"] = np.array([0, 1e-5, 2e-5, 4e-5])
+    levels["tap2"] = np.zeros(3)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_detector(levels, 40.0)
+    levels["tap2"] = np.zeros(4)
+    assert modelfit.fit_detector(levels, 40.0)["ceiling_ua"] == 40.0
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.fit_detector(levels, 80.0)
+
+
+def test_limiter_ceiling_known():
+    print("48 mA idle and 0.128 mA/uA reach a 70 mA limit at 171.9 uA; 0.256 mA/uA at 85.9 uA")
+    supply = 0.048 + 0.128e-3 * TAP_CURRENTS
+    assert modelfit.limiter_ceiling(TAP_CURRENTS, supply, 0.070) == pytest.approx(22 / 0.128, rel=1e-9)
+    supply = 0.048 + 0.256e-3 * TAP_CURRENTS
+    assert modelfit.limiter_ceiling(TAP_CURRENTS, supply, 0.070) == pytest.approx(22 / 0.256, rel=1e-9)
+    print("a limit above the sweep's top never acts within it")
+    assert modelfit.limiter_ceiling(TAP_CURRENTS, supply, 0.5) == math.inf
+
+
+def test_limiter_ceiling_refuses_bad_sweeps():
+    print("a limit below idle, a falling supply, a missing point, no limit, a NaN limit and no zero current")
+    supply = 0.048 + 0.128e-3 * TAP_CURRENTS
+    for currents, currents_supply, limit in ((TAP_CURRENTS, supply, 0.040), (TAP_CURRENTS, supply[::-1], 0.070),
+                                             (TAP_CURRENTS, supply[:5], 0.070), (TAP_CURRENTS, supply, None),
+                                             (TAP_CURRENTS, supply, math.nan), (TAP_CURRENTS + 10, supply, 0.070)):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.limiter_ceiling(currents, currents_supply, limit)
+
+
+def test_boost_ceiling_both_orders():
+    print("the smaller of 800 and 300 uA, either way round, and the mirror alone without a limiter")
+    assert modelfit.boost_ceiling(800.0, 300.0) == (300.0, "limiter")
+    assert modelfit.boost_ceiling(300.0, 800.0) == (300.0, "mirror")
+    assert modelfit.boost_ceiling(800.0, math.inf) == (800.0, "mirror")
+    for pair in ((0.0, 300.0), (800.0, -1.0), (math.nan, 300.0)):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.boost_ceiling(*pair)
 
 
 TAP_CURRENTS = np.array([0.0, 50.0, 100.0, 200.0, 400.0, 800.0])
@@ -438,3 +523,45 @@ def test_tap_lag_refuses_bad_records():
         modelfit.tap_lag(frequency, impedance)
     with pytest.raises(rfmeas.MeasureError):
         modelfit.tap_lag(frequency[:3], impedance[:3])
+
+
+def test_stage3_limit_ceiling_known():
+    print("70 mA on 48 mA and 0.128 mA/uA gives 171.9 uA")
+    tap = {"sweep_ua": list(TAP_CURRENTS), "supply_a": list(0.048 + 0.128e-3 * TAP_CURRENTS)}
+    assert model_bench.stage3_limit_ceiling({"icc3": 0.048, "ilimit3": 0.070}, tap) == pytest.approx(22 / 0.128)
+    print("a missing and a garbled limit fail")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.stage3_limit_ceiling({"icc3": 0.048}, tap)
+    with pytest.raises(rfmeas.MeasureError):
+        model_bench.stage3_limit_ceiling({"icc3": 0.048, "ilimit3": math.nan}, tap)
+
+
+def limit_rows(first=0.0690, second=0.0692, outputs=(0.35, 0.30)):
+    return [{"isink": 4e-4, "icc3": first, "vlimit": outputs[0]},
+            {"isink": 8e-4, "icc3": second, "vlimit": outputs[1]}]
+
+
+def test_limit_current_known():
+    print("69.2 mA held at both sinks, and 138.4 mA")
+    assert modelfit.limit_current(limit_rows(), 1.2) == pytest.approx(0.0692, rel=1e-12)
+    assert modelfit.limit_current(limit_rows(0.1380, 0.1384), 1.2) == pytest.approx(0.1384, rel=1e-12)
+
+
+def test_limit_current_refuses_a_limiter_that_does_not_hold():
+    print("stage 3 rising 10% between the sinks, either way round, a comparator at vddb, a missing vlimit, "
+          "a NaN, one row and falling sinks")
+    for first, second in ((0.0690, 0.0759), (0.0759, 0.0690)):
+        with pytest.raises(rfmeas.MeasureError):
+            modelfit.limit_current(limit_rows(first, second), 1.2)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.limit_current(limit_rows(outputs=(0.35, 1.19)), 1.2)
+    rows = limit_rows()
+    del rows[1]["vlimit"]
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.limit_current(rows, 1.2)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.limit_current(limit_rows(math.nan), 1.2)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.limit_current(limit_rows()[:1], 1.2)
+    with pytest.raises(rfmeas.MeasureError):
+        modelfit.limit_current(limit_rows()[::-1], 1.2)

@@ -124,7 +124,8 @@ def test_settle_longer_of_two_times():
 
 # Drive transient
 
-def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8, drift_db_per_ns=0.0, sag_mv=(0, 0, 0)):
+def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8, drift_db_per_ns=0.0, sag_mv=(0, 0, 0),
+                  rates=None, i3_ma=57.0):
     time = uneven_time(2e-9, 20000)
     source_peak = 0.2
     output_peak = source_peak / 2 * 10 ** ((gain_db + drift_db_per_ns * (time - 2e-9) * 1e9) / 20)
@@ -137,13 +138,18 @@ def drive_records(gain_db, gain_ss_db, vce=(1.1, 1.4, 0.9), loss_db=0.8, drift_d
     side_peak = np.sqrt(2 * side_power * 20)
     for side, sign in (("p", 1), ("n", -1)):
         columns[f"vc3{side}"] = 0.9 + sign * side_peak * carrier
-        columns[f"ic3{side}"] = 0.024 + sign * side_peak / 20 * carrier
+        columns[f"ic3{side}"] = -i3_ma / 2e3 + sign * side_peak / 20 * carrier
     for index, name in enumerate(drive_post.VCE_COLUMNS):
         columns[name] = 0.8 + (vce[index % len(vce)] - 0.8) * np.sin(2 * math.pi * F0 * time) ** 2
     # base lines with RF ripple about their offsets from rest
     for stage, rest in zip((1, 2, 3), (0.84, 0.86, 0.90)):
         columns[f"rest{stage}"] = np.full_like(time, rest)
         columns[f"vb{stage}"] = rest + sag_mv[stage - 1] * 1e-3 + 2e-3 * np.sin(4 * math.pi * F0 * time)
+    # centre taps and the detector's mirror node with RF ripple, ramped by rates (V/ns)
+    for name, level in (("tap1", 0.83), ("tap2", 0.86), ("tap3", 0.89), ("det", 0.68)):
+        columns[name] = level + 3e-3 * np.sin(4 * math.pi * F0 * time)
+    for name, rate in (rates or {}).items():
+        columns[name] = columns[name] + rate * (time - 1e-9) * 1e9
     ac = {"frequency": np.array([27.9e9, 28e9, 28.1e9]),
           "s21db": np.array([gain_ss_db + 0.1, gain_ss_db, gain_ss_db - 0.1])}
     return ac, columns
@@ -174,10 +180,22 @@ def test_drive_balun_loss():
 
 def test_drive_reversed_collector_current_fails():
     ac, columns = drive_records(20, 20)
-    columns["ic3p"] = 0.048 - columns["ic3p"]
-    columns["ic3n"] = 0.048 - columns["ic3n"]
+    columns["ic3p"] = -0.057 - columns["ic3p"]
+    columns["ic3n"] = -0.057 - columns["ic3n"]
     with pytest.raises(rfmeas.MeasureError):
         drive_post.measure(ac, columns)
+
+
+def test_drive_stage3_current():
+    print("stage-3 average current of 57 mA and of 114 mA")
+    assert drive_post.measure(*drive_records(20, 20))["i3_avg_ma"] == pytest.approx(57.0, abs=0.05)
+    assert drive_post.measure(*drive_records(20, 20, i3_ma=114.0))["i3_avg_ma"] == pytest.approx(114.0, abs=0.1)
+
+
+def test_drive_reversed_supply_current_fails():
+    print("primary currents counted into the collectors")
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(*drive_records(20, 20, i3_ma=-57.0))
 
 
 def test_drive_missing_group_fails():
@@ -196,18 +214,21 @@ def test_drive_unsettled_output_fails():
 
 
 def test_drive_pending_change_known_answer():
-    print("a drift of 1e-3 dB/ns, rising and falling, leaves 0.015 dB to go")
+    tau_ns = rfmeas.SETTLE_TAU * 1e9
+    print(f"a drift of 1e-3 dB/ns, rising and falling, leaves {1e-3 * tau_ns:.3f} dB to go")
     for rate in (1e-3, -1e-3):
         figures = drive_post.measure(*drive_records(20, 20, drift_db_per_ns=rate))
         assert figures["window_drift_db"] == pytest.approx(rate * 0.5, rel=0.05)
-        assert figures["pending_db"] == pytest.approx(0.015, rel=0.05)
+        assert figures["pending_db"] == pytest.approx(1e-3 * tau_ns, rel=0.05)
         assert figures["gain_delta_db"] == pytest.approx(-rate * 0.5, abs=2e-3)
 
 
 def test_drive_slow_drift_fails():
-    print("a drift of 3e-3 dB/ns leaves 0.045 dB, 4e-3 dB/ns leaves 0.06 dB")
-    drive_post.measure(*drive_records(20, 20, drift_db_per_ns=-3e-3))
-    for rate in (4e-3, -4e-3):
+    allowed = rfmeas.PENDING_DB / (rfmeas.SETTLE_TAU * 1e9)
+    print(f"a drift of 0.7 and 1.4 times {allowed:.2g} dB/ns, which leaves {rfmeas.PENDING_DB} dB")
+    for rate in (0.7 * allowed, -0.7 * allowed):
+        drive_post.measure(*drive_records(20, 20, drift_db_per_ns=rate))
+    for rate in (1.4 * allowed, -1.4 * allowed):
         with pytest.raises(rfmeas.MeasureError):
             drive_post.measure(*drive_records(20, 20, drift_db_per_ns=rate))
 
@@ -279,3 +300,84 @@ def test_pae_known_answer():
     assert figures["pae_peak_pct"] == pytest.approx(20.0, rel=0.03)
     figures = pae.measure({"time": time, "vsrc": source, "vin": node, "vout": output, "pdc": 2 * pdc})
     assert figures["pae_peak_pct"] == pytest.approx(10.0, rel=0.03)
+
+
+# Drift of the preset nodes
+
+def ramp_pending(rate):
+    """What a ramp of rate (V/ns) leaves to go: its last half-window change times q/(1 - q)."""
+    span = 14 / F0
+    slowest = math.exp(-span / rfmeas.SETTLE_TAU)
+    return rate * span * 1e9 * slowest / (1 - slowest)
+
+
+def test_node_pending_known_answer_both_signs():
+    print(f"a node ramp of 0.01 mV/ns, rising and falling, leaves {ramp_pending(1e-2):.3f} mV to go")
+    for rate in (1e-5, -1e-5):
+        for name, figure in (("tap2", "tap_pending_mv"), ("det", "detector_pending_mv"), ("vb3", "base_pending_mv")):
+            figures = drive_post.measure(*drive_records(20, 20, rates={name: rate}))
+            assert figures[figure] == pytest.approx(ramp_pending(rate * 1e3), rel=0.03)
+            assert figures[figure] == pytest.approx(rate * 1e3 * (rfmeas.SETTLE_TAU * 1e9 - 0.25), rel=0.03)
+            for other in ("tap_pending_mv", "detector_pending_mv", "base_pending_mv"):
+                if other != figure:
+                    assert abs(figures[other]) < 1e-3
+
+
+def test_node_pending_of_a_fast_settling():
+    print("a node settling by -2 mV with 1 ns leaves its own remainder, not a slow drift's")
+    ac, columns = drive_records(20, 20)
+    time = columns["time"]
+    columns["det"] = columns["det"] + 2e-3 * np.exp(-time / 1e-9)
+    span, stop = 14 / F0, time[-1]
+    # the last half-window's mean stands this far above the final value
+    remainder = 2e-3 * 1e-9 / span * (math.exp(-(stop - span) / 1e-9) - math.exp(-stop / 1e-9))
+    figures = drive_post.measure(ac, columns)
+    assert figures["detector_pending_mv"] == pytest.approx(-remainder * 1e3, rel=0.05)
+    columns["det"] = columns["det"] - 4e-3 * np.exp(-time / 1e-9)
+    figures = drive_post.measure(ac, columns)
+    assert figures["detector_pending_mv"] == pytest.approx(remainder * 1e3, rel=0.05)
+
+
+def test_node_pending_worst_in_both_orders():
+    print("the tap and the base line worth most gain, whichever they are")
+    rates = {"tap2": 1e-6, "tap3": -8e-6, "vb2": 1e-6, "vb3": -8e-6}
+    figures = drive_post.measure(*drive_records(20, 20, rates=rates))
+    assert figures["tap_pending_mv"] == pytest.approx(ramp_pending(-8e-3), rel=0.03)
+    assert figures["tap_pending_db"] == pytest.approx(abs(ramp_pending(-8e-6)) * rfmeas.NODE_DB_PER_V["tap3"], rel=0.03)
+    assert figures["base_pending_mv"] == pytest.approx(ramp_pending(-8e-3), rel=0.03)
+    rates = {"tap2": 5e-6, "tap3": -8e-6, "vb2": 2e-6, "vb3": -8e-6}
+    figures = drive_post.measure(*drive_records(20, 20, rates=rates))
+    assert figures["tap_pending_mv"] == pytest.approx(ramp_pending(5e-3), rel=0.03)
+    assert figures["tap_pending_db"] == pytest.approx(ramp_pending(5e-6) * rfmeas.NODE_DB_PER_V["tap2"], rel=0.03)
+    assert figures["base_pending_mv"] == pytest.approx(ramp_pending(2e-3), rel=0.03)
+    assert figures["base_pending_db"] == pytest.approx(ramp_pending(2e-6) * rfmeas.NODE_DB_PER_V["vb2"], rel=0.03)
+
+
+@pytest.mark.parametrize("name", ["tap1", "tap2", "tap3", "det", "vb1", "vb2", "vb3"])
+def test_node_pending_limit_within_a_factor_of_two(name):
+    print(f"{name} with 0.7 and 1.4 times the change worth {rfmeas.PENDING_DB} dB")
+    allowed = rfmeas.PENDING_DB / rfmeas.NODE_DB_PER_V[name] / ramp_pending(1.0)
+    for sign in (1, -1):
+        drive_post.measure(*drive_records(20, 20, rates={name: sign * 0.7 * allowed}))
+        with pytest.raises(rfmeas.MeasureError):
+            drive_post.measure(*drive_records(20, 20, rates={name: sign * 1.4 * allowed}))
+
+
+def test_node_without_sensitivity_fails():
+    ac, columns = drive_records(20, 20)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.node_pending(columns, ["vout"], F0, columns["time"][-1], 28)
+
+
+@pytest.mark.parametrize("name", ["tap1", "tap2", "tap3", "det"])
+def test_node_missing_or_garbled_fails(name, tmp_path):
+    print(f"a record without {name}, and one with {name} garbled")
+    ac, columns = drive_records(20, 20)
+    del columns[name]
+    with pytest.raises(rfmeas.MeasureError):
+        drive_post.measure(ac, columns)
+    ac, columns = drive_records(20, 20)
+    columns[name][len(columns[name]) // 2] = float("nan")
+    write(tmp_path / "drive.txt", columns)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.read_wrdata(str(tmp_path / "drive.txt"))

@@ -8,8 +8,9 @@ T {pa_boost drive detector and base boost} 0 -260 0 0 0.5 0.5 {}
 T {A class-B pair on the stage-2 collectors rectifies the drive, and what it draws above a subtracted reference} 400 -200 0 0 0.2 0.2 {}
 T {is mirrored into the centre taps of MCR2 and MCR3. The boost enters below the point where each replica} 400 -180 0 0 0.2 0.2 {}
 T {takes its base voltage, so the servo does not undo it: each servo holds its base line and sinks the} 400 -160 0 0 0.2 0.2 {}
-T {boost current that returns through the centre-tap feed. MCL holds the mirror below 220 uA, which bounds} 400 -140 0 0 0.2 0.2 {}
-T {the stage currents under overdrive and the loop that stage 2's boost of its own output closes.} 400 -120 0 0 0.2 0.2 {}
+T {boost current that returns through the centre-tap feed. The limiter beside the servos takes back the} 400 -140 0 0 0.2 0.2 {}
+T {mirror input at det once stage 3 reaches its current limit. MCL clamps the mirror softly, from about 100 uA,} 400 -120 0 0 0.2 0.2 {}
+T {which tempers the loop that stage 2's boost closes through the swing that the detector senses.} 400 -100 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 -160 0 0 {name=p1 lab=sensep}
 C {devices/ipin.sym} 0 -130 0 0 {name=p2 lab=sensen}
 C {devices/ipin.sym} 0 -100 0 0 {name=p3 lab=ct2}
@@ -17,12 +18,34 @@ C {devices/ipin.sym} 0 -70 0 0 {name=p4 lab=ct3}
 C {devices/ipin.sym} 0 -40 0 0 {name=p5 lab=ib}
 C {devices/iopin.sym} 0 -10 0 0 {name=p6 lab=vddb}
 C {devices/iopin.sym} 0 20 0 0 {name=p7 lab=gnd}
-T {bias from the stage-3 servo reference, 10 uA, off with en} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l1 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l2 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 380 400 0 1 {name=l3 sig_type=std_logic lab=ib}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {devices/ipin.sym} 0 50 0 0 {name=p8 lab=vbase}
+C {devices/iopin.sym} 0 80 0 0 {name=p9 lab=det}
+T {bias from the stage-3 base line through RB, about 10 uA at tt: it carries Vt ln(J3/JQR) and the tail and feed drops,} 340 240 0 0 0.2 0.2 {}
+T {so the boost rises with temperature and falling beta, and the negative TC of rhigh steepens it} 340 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RB w=1e-6 l=13e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l95 sig_type=std_logic lab=vbase}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l96 sig_type=std_logic lab=qr}
+C {sg13g2_pr/npn13G2.sym} 400 1360 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l97 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 380 1360 0 1 {name=l98 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 420 1390 0 0 {name=l99 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1360 0 0 {name=l100 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 1520 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 1490 0 0 {name=l101 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 380 1520 0 1 {name=l102 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 420 1550 0 0 {name=l103 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1520 0 0 {name=l104 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 1680 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l105 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 380 1680 0 1 {name=l106 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 420 1710 0 0 {name=l107 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1680 0 0 {name=l108 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 1840 0 0 {name=QM2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 1810 0 0 {name=l109 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 380 1840 0 1 {name=l110 sig_type=std_logic lab=qr}
+C {devices/lab_pin.sym} 420 1870 0 0 {name=l111 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 1840 0 0 {name=l112 sig_type=std_logic lab=gnd}
+T {two diode units against two mirror units, so pb carries what RB takes} 340 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 560 0 0 {name=MPB l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l5 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 420 590 0 0 {name=l6 sig_type=std_logic lab=pb}
@@ -118,7 +141,7 @@ C {devices/lab_pin.sym} 1620 690 0 0 {name=l71 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l72 sig_type=std_logic lab=ct2}
 C {devices/lab_pin.sym} 1580 720 0 1 {name=l73 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l74 sig_type=std_logic lab=vddb}
-T {clamp level, the Vsg of MPI at 220 uA} 1940 300 0 0 0.2 0.2 {}
+T {clamp level, set for the Vsg of MPI at 220 uA; MCL starts to take current near 100 uA} 1940 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MPX l=0.5u w=0.91u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l75 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l76 sig_type=std_logic lab=vcx}
@@ -132,7 +155,7 @@ C {devices/lab_pin.sym} 2020 560 0 0 {name=l82 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 720 0 0 {name=MPY l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 690 0 0 {name=l83 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 2020 750 0 0 {name=l84 sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 1980 720 0 1 {name=l85 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1980 720 0 1 {name=l85 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 2020 720 0 0 {name=l86 sig_type=std_logic lab=vddb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 880 0 0 {name=MNX l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 850 0 0 {name=l87 sig_type=std_logic lab=vcg}
@@ -145,3 +168,14 @@ C {devices/lab_pin.sym} 2420 370 0 0 {name=l91 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 2420 430 0 0 {name=l92 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 2380 400 0 1 {name=l93 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 2420 400 0 0 {name=l94 sig_type=std_logic lab=gnd}
+T {clamp bias from the servo reference, 10 uA, so that the clamp level stays put while the detector bias follows the corner} 1940 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MNC l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l117 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l118 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1980 1200 0 1 {name=l119 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l120 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1360 0 0 {name=MPC l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1330 0 0 {name=l121 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 2020 1390 0 0 {name=l122 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1980 1360 0 1 {name=l123 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2020 1360 0 0 {name=l124 sig_type=std_logic lab=vddb}

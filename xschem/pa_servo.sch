@@ -164,16 +164,22 @@ C {lab_pin.sym} 2640 370 0 0 {name=l57 sig_type=std_logic lab=vddb}
 N 2640 420 2660 420 {lab=vddb}
 C {lab_pin.sym} 2660 420 0 0 {name=l58 sig_type=std_logic lab=vddb}
 T {output PMOS, three times the width that the operating point needs: slew reserve for start-up and a higher output pole} 2560 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 420 0 0 {name=M6 l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 420 0 0 {name=M6 l=2u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3060 390 3060 370 {lab=out}
 C {lab_pin.sym} 3060 370 0 0 {name=l59 sig_type=std_logic lab=out}
-N 3020 420 3000 420 {lab=ib}
-C {lab_pin.sym} 3000 420 0 1 {name=l60 sig_type=std_logic lab=ib}
+N 3020 420 3000 420 {lab=sink}
+C {lab_pin.sym} 3000 420 0 1 {name=l60 sig_type=std_logic lab=sink}
 N 3060 450 3060 470 {lab=gnd}
 C {lab_pin.sym} 3060 470 0 0 {name=l61 sig_type=std_logic lab=gnd}
 N 3060 420 3080 420 {lab=gnd}
 C {lab_pin.sym} 3080 420 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {output sink, 100 uA: sets gm of M5 for the output pole} 2980 490 0 0 0.18 0.18 {}
+T {output sink, 450 uA: takes the 330 uA of boost that the detector clamp can send into a centre tap, with margin; at half the bias diode length its 180 um2 of gate loads the reference line little more than a 10x sink of full length} 2980 490 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 3460 420 0 0 {name=RSINK w=0.5e-6 l=184e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+N 3460 390 3460 370 {lab=ib}
+C {lab_pin.sym} 3460 370 0 0 {name=l115 sig_type=std_logic lab=ib}
+N 3460 450 3460 470 {lab=sink}
+C {lab_pin.sym} 3460 470 0 0 {name=l116 sig_type=std_logic lab=sink}
+T {500k into the sink gate, near 1 us with its gate: at turn-on the sink follows the output PMOS instead of leading it and pulling the base line down, which dipped the stage-3 current by up to 16% with 150k or less} 3400 490 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 100 740 0 0 {name=RZ w=1e-6 l=30e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 100 710 100 690 {lab=out}
 C {lab_pin.sym} 100 690 0 0 {name=l63 sig_type=std_logic lab=out}
@@ -306,3 +312,13 @@ C {lab_pin.sym} 3060 1110 0 0 {name=l113 sig_type=std_logic lab=gnd}
 N 3060 1060 3080 1060 {lab=gnd}
 C {lab_pin.sym} 3080 1060 0 0 {name=l114 sig_type=std_logic lab=gnd}
 T {clamp sink, 30 uA: more than the 20 uA that the mirror can push into x} 2980 1130 0 0 0.18 0.18 {}
+T {sink gate discharged with en low, so the sink leaves with the reference and not with RSINK's microsecond} 3400 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3460 740 0 0 {name=SS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3480 710 3480 690 {lab=sink}
+C {lab_pin.sym} 3480 690 0 0 {name=l117 sig_type=std_logic lab=sink}
+N 3440 740 3420 740 {lab=enb}
+C {lab_pin.sym} 3420 740 0 1 {name=l118 sig_type=std_logic lab=enb}
+N 3480 770 3480 790 {lab=gnd}
+C {lab_pin.sym} 3480 790 0 0 {name=l119 sig_type=std_logic lab=gnd}
+N 3480 740 3500 740 {lab=gnd}
+C {lab_pin.sym} 3500 740 0 0 {name=l120 sig_type=std_logic lab=gnd}

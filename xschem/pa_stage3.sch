@@ -14,6 +14,8 @@ C {devices/ipin.sym} 0 -640 0 0 {name=p_vbase lab=vbase}
 C {devices/iopin.sym} 0 -600 0 0 {name=p_rep lab=rep}
 C {devices/iopin.sym} 0 -560 0 0 {name=p_vcc lab=vcc}
 C {devices/iopin.sym} 0 -520 0 0 {name=p_gnd lab=gnd}
+C {devices/iopin.sym} 0 -480 0 0 {name=p_tail lab=tail}
+C {devices/iopin.sym} 0 -440 0 0 {name=p_rtail lab=rtail}
 C {sg13g2_pr/rsil.sym} 0 -600 0 0 {name=RBSP
 w=10e-6
 l=10.153e-6

@@ -37,10 +37,14 @@ xcct2 ct2 0 cap_cmim w={mcr2_cct_side} l={mcr2_cct_side} m=1
 xstage2 ct2 ct2 vcc2 vcc2 vb2 rep2 vcc 0 pa_stage2
 xrct3 vb3 ct3 0 rsil w={mcr_rsil_w} l={mcr3_rct_len} m=1 b=0
 xcct3 ct3 0 cap_cmim w={mcr3_cct_side} l={mcr3_cct_side} m=1
-xstage3 ct3 ct3 vcc3 vcc3 vb3 rep3 vcc 0 pa_stage3
+xstage3 ct3 ct3 vcc3 vcc3 vb3 rep3 vcc 0 tail3 rtail3 pa_stage3
 
-* drive detector, undriven, on the stage-2 collector supply
-xboost vcc2 vcc2 ct2 ct3 ib3 vddb 0 pa_boost
+* drive detector, undriven, on the stage-2 collector supply, and a sink on its mirror node
+xboost vcc2 vcc2 ct2 ct3 ib3 vddb 0 vb3 det pa_boost
+idet det 0 dc 0
+
+* stage-3 current limiter on the detector's mirror node
+xlimit tail3 rtail3 det limit limit ib3 vddb 0 pa_limit
 
 * base-line and replica wire loads
 xw_vb1 vb1 0 cparasitic c=30f
@@ -84,5 +88,16 @@ let i3 = -i(vvcc3)
 let icc = -i(vvcc) - i(vvcc1) - i(vvcc2) - i(vvcc3)
 let iddb = -i(vvddb)
 wrdata bias.txt en_v i3 icc iddb
+
+* stage-3 current with the mirror input pulled past the limit, twice
+save i(vvcc3) v(limit)
+foreach sink @LIMIT_SINKS@
+  alter idet dc = $sink
+  op
+  let isink = $sink
+  let icc3 = -i(vvcc3)
+  let vlimit = v(limit)
+  wrdata limit_op_{$sink}.txt isink icc3 vlimit
+end
 .endc
 .end

@@ -34,7 +34,7 @@ xstage1 b1p b1n c1p c1n vb1 rep1 vcc 0 pa_stage1
 xmcr2 c1p c1n b2p b2n vcc1 vb2 0 ct2 pa_mcr2
 xstage2 b2p b2n c2p c2n vb2 rep2 vcc 0 pa_stage2
 xmcr3 c2p c2n b3p b3n vcc2 vb3 0 ct3 pa_mcr3
-xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
+xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 tail3 rtail3 pa_stage3
 xmcr4 c3p c3n rfout vcc3 0 pa_mcr4
 rload rfout 0 50
 

@@ -36,7 +36,7 @@ xstage2 b2p b2n c2p c2n vb2 rep2 vcc 0 pa_stage2
 
 * load: the rest of the chain into 50 ohm
 xmcr3 c2p c2n b3p b3n vcc2 vb3 0 ct3 pa_mcr3
-xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
+xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 tail3 rtail3 pa_stage3
 xmcr4 c3p c3n rfout vcc3 0 pa_mcr4
 rload rfout 0 50
 

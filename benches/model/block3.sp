@@ -29,7 +29,7 @@ itap3 0 ct3 dc 0 ac 0
 
 * block 3
 xmcr3 c2p c2n b3p b3n vcc vb3 0 ct3 pa_mcr3
-xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 pa_stage3
+xstage3 b3p b3n c3p c3n vb3 rep3 vcc 0 tail3 rtail3 pa_stage3
 
 * load: the output MCR with its balun into 50 ohm
 xmcr4 c3p c3n rfout vcc3 0 pa_mcr4

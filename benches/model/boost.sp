@@ -7,10 +7,11 @@ pyrstag model bench: drive detector alone, a staircase of 28 GHz drive levels
 vvcc vcc 0 {vdd}
 vvddb vddb 0 {vddb}
 
-* centre taps and the servo's bias line at the bias block's operating point
+* centre taps, the stage-3 base line and the servo's bias line at the bias block's operating point
 vtap2 ct2 0 {vtap2}
 vtap3 ct3 0 {vtap3}
 vbias3 ib3 0 {vbias3}
+vline3 vb3 0 {vbase3}
 
 * 28 GHz across the sense inputs from vcc through rsense_side a side, close to the
 * stage-2 collectors' own impedance, its differential open-circuit amplitude held at
@@ -22,7 +23,7 @@ rsensep drivep sensep {rsense_side}
 rsensen driven sensen {rsense_side}
 
 * drive detector
-xboost sensep sensen ct2 ct3 ib3 vddb 0 pa_boost
+xboost sensep sensen ct2 ct3 ib3 vddb 0 vb3 det pa_boost
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ rload rfout 0 50
 * so that the servos start out supplying the driven base currents.
 .param drive_tap1=0 drive_tap2=0 drive_tap3=0 drive_detector=0
 .ic v(xdut.xcore.xmcr1.ct)={drive_tap1} v(xdut.xcore.ct2)={drive_tap2} v(xdut.xcore.ct3)={drive_tap3}
-+ v(xdut.xcore.xboost.det)={drive_detector}
++ v(xdut.det)={drive_detector}
 
 .control
 set num_threads=1
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * base lines and centre taps at rest
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
+save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
 op
 let rest1 = v(xdut.vb1)
 let rest2 = v(xdut.vb2)
@@ -47,88 +47,78 @@ let tap3 = v(xdut.xcore.ct3)
 alterparam drive_tap1 = $&tap1
 alterparam drive_tap2 = $&tap2
 alterparam drive_tap3 = $&tap3
-let detector = v(xdut.xcore.xboost.det)
+let detector = v(xdut.det)
 alterparam drive_detector = $&detector
 reset
 
-* find the centre-tap drops and the detector's mirror node under drive, as the drive bench does
-option reltol=1e-3
+* Find the centre-tap drops and the detector's mirror node under drive, and extrapolate
+* them, as the drive bench does. The presets are the entries of the vectors now, last
+* and older in the const plot (the drops of MCR1, MCR2 and MCR3, then the mirror node).
 set nostepsizelimit
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
-tran 1p 10n 9n
-let detector = v(xdut.xcore.xboost.det)
-meas tran settle_detector avg detector from=9n to=10n
-alterparam drive_detector = $&settle_detector
-let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
-let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
-meas tran settle_drop1 avg drop1 from=9n to=10n
-meas tran settle_drop2 avg drop2 from=9n to=10n
-meas tran settle_drop3 avg drop3 from=9n to=10n
-set drop1 = "$&settle_drop1"
-set drop2 = "$&settle_drop2"
-set drop3 = "$&settle_drop3"
-set last1 = "$drop1"
-set last2 = "$drop2"
-set last3 = "$drop3"
-repeat 3
-  set older1 = "$last1"
-  set older2 = "$last2"
-  set older3 = "$last3"
-  set last1 = "$drop1"
-  set last2 = "$drop2"
-  set last3 = "$drop3"
-  let tap1 = $rest1 - $drop1
-  let tap2 = $rest2 - $drop2
-  let tap3 = $rest3 - $drop3
-  alterparam drive_tap1 = $&tap1
-  alterparam drive_tap2 = $&tap2
-  alterparam drive_tap3 = $&tap3
-  reset
-  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.xcore.xboost.det)
-  tran 1p 8n 7n
-  let detector = v(xdut.xcore.xboost.det)
-  meas tran settle_detector avg detector from=7n to=8n
-  alterparam drive_detector = $&settle_detector
-  let drop1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
-  let drop2 = v(xdut.vb2) - v(xdut.xcore.ct2)
-  let drop3 = v(xdut.vb3) - v(xdut.xcore.ct3)
-  meas tran settle_drop1 avg drop1 from=7n to=8n
-  meas tran settle_drop2 avg drop2 from=7n to=8n
-  meas tran settle_drop3 avg drop3 from=7n to=8n
-  set drop1 = "$&settle_drop1"
-  set drop2 = "$&settle_drop2"
-  set drop3 = "$&settle_drop3"
+setplot const
+let pass = 0
+repeat 5
+  if pass > 0
+    let older = last
+    let last = now
+    let preset1 = $rest1 - now[0]
+    let preset2 = $rest2 - now[1]
+    let preset3 = $rest3 - now[2]
+    let preset4 = now[3]
+    alterparam drive_tap1 = $&preset1
+    alterparam drive_tap2 = $&preset2
+    alterparam drive_tap3 = $&preset3
+    alterparam drive_detector = $&preset4
+    reset
+  end
+  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
+  if pass = 0
+    option reltol=1e-3
+    tran 1p 10n 9n
+    set settle_from = 9n
+  else
+    tran 1p 8n 7n
+    set settle_from = 7n
+  end
+  let found1 = v(xdut.vb1) - v(xdut.xcore.xmcr1.ct)
+  let found2 = v(xdut.vb2) - v(xdut.xcore.ct2)
+  let found3 = v(xdut.vb3) - v(xdut.xcore.ct3)
+  let found4 = v(xdut.det)
+  meas tran settle1 avg found1 from=$settle_from
+  meas tran settle2 avg found2 from=$settle_from
+  meas tran settle3 avg found3 from=$settle_from
+  meas tran settle4 avg found4 from=$settle_from
+  set found = "( $&settle1 ) ( $&settle2 ) ( $&settle3 ) ( $&settle4 )"
+  setplot const
+  compose now values $found
+  if pass = 0
+    let last = now
+  end
+  let pass = pass + 1
 end
 unset nostepsizelimit
 
-* preset each centre tap to its base line at rest less the extrapolated drop
-let change1 = $last1 - $older1
-let usable1 = abs(change1) gt 1e-7
-let ratio1 = usable1 * ($drop1 - $last1) / (change1 + 1 - usable1)
-let ratio1 = ratio1 * (ratio1 gt 0)
-let ratio1 = ratio1 + (0.8 - ratio1) * (ratio1 gt 0.8)
-let tap1 = $rest1 - $drop1 - ($drop1 - $last1) * ratio1 / (1 - ratio1)
-let change2 = $last2 - $older2
-let usable2 = abs(change2) gt 1e-7
-let ratio2 = usable2 * ($drop2 - $last2) / (change2 + 1 - usable2)
-let ratio2 = ratio2 * (ratio2 gt 0)
-let ratio2 = ratio2 + (0.8 - ratio2) * (ratio2 gt 0.8)
-let tap2 = $rest2 - $drop2 - ($drop2 - $last2) * ratio2 / (1 - ratio2)
-let change3 = $last3 - $older3
-let usable3 = abs(change3) gt 1e-7
-let ratio3 = usable3 * ($drop3 - $last3) / (change3 + 1 - usable3)
-let ratio3 = ratio3 * (ratio3 gt 0)
-let ratio3 = ratio3 + (0.8 - ratio3) * (ratio3 gt 0.8)
-let tap3 = $rest3 - $drop3 - ($drop3 - $last3) * ratio3 / (1 - ratio3)
-alterparam drive_tap1 = $&tap1
-alterparam drive_tap2 = $&tap2
-alterparam drive_tap3 = $&tap3
-print ratio1 ratio2 ratio3 tap1 tap2 tap3
+* preset each node to its extrapolated value
+let change = last - older
+let usable = abs(change) gt 1e-7
+let ratio = usable * (now - last) / (change + 1 - usable)
+let ratio = ratio * (ratio gt 0)
+let ratio = ratio + (0.8 - ratio) * (ratio gt 0.8)
+let target = now + (now - last) * ratio / (1 - ratio)
+let preset1 = $rest1 - target[0]
+let preset2 = $rest2 - target[1]
+let preset3 = $rest3 - target[2]
+let preset4 = target[3]
+alterparam drive_tap1 = $&preset1
+alterparam drive_tap2 = $&preset2
+alterparam drive_tap3 = $&preset3
+alterparam drive_detector = $&preset4
+print ratio now target
+print preset1 preset2 preset3 preset4
 reset
 
 * judged drive at 0.5 ps from the preset operating point, last 2 ns recorded
-save v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3)
+save v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
 tran 0.5p 4n 2n 0.5p
 let vsrc = v(source)
 let vout = v(rfout)
@@ -138,6 +128,10 @@ let vb3 = v(xdut.vb3)
 let rest1 = 0 * vb1 + $rest1
 let rest2 = 0 * vb2 + $rest2
 let rest3 = 0 * vb3 + $rest3
-wrdata chain_drive.txt vsrc vout vb1 vb2 vb3 rest1 rest2 rest3
+let tap1 = v(xdut.xcore.xmcr1.ct)
+let tap2 = v(xdut.xcore.ct2)
+let tap3 = v(xdut.xcore.ct3)
+let det = v(xdut.det)
+wrdata chain_drive.txt vsrc vout vb1 vb2 vb3 rest1 rest2 rest3 tap1 tap2 tap3 det
 .endc
 .end

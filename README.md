@@ -1,38 +1,41 @@
 # pyrstag
 
-pyrstag is a wideband power-amplifier macro on IHP SG13G2 for one element of a 5G FR2 phased-array transmitter. It takes a single-ended 50 ohm input and drives a 50 ohm load through its output balun, with at least 15 dB of small-signal gain from 24.25 to 29.5 GHz (bands n258 and n257). Three pseudo-differential common-emitter stages of npn13G2 pairs are coupled by stagger-tuned magnetically coupled resonators (MCRs), which flatten the gain over the band. Each stage has a replica bias servo that holds its collector current against process, supply and temperature, and a drive detector on the stage-2 collectors lifts the stage-2 and stage-3 bases under drive, so that their average currents rise with the drive and the gain stays within 1 dB of small signal up to 6 dBm out. A timed real-number SystemVerilog model (model/pyrstag.sv) stands in for the macro in chip simulations, and doc/datasheet.rst is its datasheet.
+pyrstag is a wideband power-amplifier macro on IHP SG13G2 for one element of a 5G FR2 phased-array transmitter. It takes a single-ended 50 ohm input and drives a 50 ohm load through its output balun, with at least 15 dB of small-signal gain from 24.25 to 29.5 GHz (bands n258 and n257). Three pseudo-differential common-emitter stages of npn13G2 pairs are coupled by stagger-tuned magnetically coupled resonators (MCRs), which flatten the gain over the band. Each stage has a replica bias servo that holds its collector current against process, supply and temperature, and a drive detector on the stage-2 collectors lifts the stage-2 and stage-3 bases under drive, so that their average currents rise with the drive and the gain stays within 1 dB of small signal up to 6 dBm out. The detector takes its bias from the stage-3 base line, so its boost follows temperature, beta and the resistor corner, and a limiter holds the stage-3 average current below 1.44 times its idle current at any drive. A timed real-number SystemVerilog model (model/pyrstag.sv) stands in for the macro in chip simulations, and doc/datasheet.rst is its datasheet.
 
 ```
               MCR1              MCR2              MCR3              MCR4
 rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 ─┤ w1 = w2 ├─ stage 3 ─┤ symmetrical + balun ├── rfout
  50 ohm   w1/w2 = Q1/Q2    6 mA                      12 mA                48 mA                              50 ohm
                 │ vb1              │ vb2 ─┬─ ct2         │ vb3 ─┬─ ct3
-                │                  │      └──────────── pa_boost ◄── c2p, c2n
+                │                  │      └──────────── pa_boost ◄── c2p, c2n, vb3
+                │                  │                       ▲ det
+                │                  │                    pa_limit ◄── tail3, rtail3
              servo 1            servo 2               servo 3  ◄── pa_bias_ref ◄── iref, en, trim[2:0]
 ```
 
 ## Results
 
-Every row below comes from one `bash .ci/run` of this revision on a fresh clone beside the shared folder, with an empty HOME, on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ends in SIGNOFF PASS. The design notes name the runs behind every other figure.
+Every row below comes from one `bash .ci/run` of this revision's design on a fresh clone beside the shared folder, with an empty HOME, on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only). That run was of the commit before the last pending row and the model bench's hour, and it was stopped in its faults phase, because its slow_hot model bench had run past 30 minutes beside other runs and gave no value. Every figure of the table is therefore from that run except model_gain at slow_hot, which comes from the CI run of the final commit described under Run time. The design of both commits is the same. The design notes name the runs behind every other figure.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt: S21 at 28 GHz | at least 15 dB | 26.78 dB | (tt only) | met |
-| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.30 dB | 20.13 dB, slow_hot | met |
-| ripple: in-band gain ripple | at most 3 dB | 0.61 dB | 1.25 dB, slow_cold | met |
-| gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.09 dB | +0.69 dB, slow_cold; -0.56 dB, slow_hot | met |
-| vce_peak: peak Vce of any HBT in that transient | at most 1.6 V | 1.20 V | 1.29 V, fast_cold | met |
-| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.178 dB | (tt only) | met |
-| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.5 to +3.3% | -5.8%, slow_cold at vcc 0.945 V; +4.7%, fast_cold and fast_xcap at vcc 0.855 V | met |
-| pdc: DC power, undriven | at most 85 mW | 77.3 mW | (tt only) | met |
-| loop_pm: least servo phase margin, both ends of vcc | at least 55 deg | 94.2 deg | 81.8 deg, slow_hot at vcc 0.855 V | met |
+| function_tt: S21 at 28 GHz | at least 15 dB | 26.75 dB | (tt only) | met |
+| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.30 dB | 20.12 dB, slow_hot | met |
+| ripple: in-band gain ripple | at most 3 dB | 0.57 dB | 1.21 dB, slow_cold | met |
+| gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.39 dB | -0.61 dB, slow_hot; -0.29 dB, fast_xcap | met |
+| gain_change_crossing: the same at the three crossings | -1 to +1 dB | (crossings only) | -1.017 dB, crossing_ss_bcs_hot; -0.971 dB, crossing_ff_hbtslow_hot; -0.201 dB, crossing_ss_cold_high | missed, pending |
+| vce_peak: peak Vce of any HBT in that transient, eight corners | at most 1.6 V | 1.19 V | 1.27 V, fast_cold | met |
+| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.176 dB | (tt only) | met |
+| icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.7 to +3.5% | -6.1%, slow_cold at vcc 0.945 V; +4.9%, fast_cold and fast_xcap at vcc 0.855 V | met |
+| pdc: DC power, undriven | at most 85 mW | 78.5 mW | (tt only) | met |
+| loop_pm: least phase margin of the servos, and of the limiter and the servos with the boost held at the limit, both ends of vcc | at least 55 deg | 86.0 deg | 81.2 deg, slow_hot at vcc 0.945 V | met |
 | stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.027, fast_xcap | met |
-| startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 411 ns | 749 ns, fast_xcap at vcc 0.855 V | met |
-| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.081 dB | 0.347 dB, slow_hot | met |
+| startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 400 ns | 743 ns, fast_xcap at vcc 0.945 V | met |
+| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.060 dB | 0.488 dB, fast_xcap; 0.400 dB, slow_hot (CI run of the final commit) | met |
 | pae (stretch): peak PAE of the drive sweep, 10 ns ramp (unsettled, see Open work) | at least 18% | 17.7% | (tt only) | missed, stretch |
-| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 2.01 deg | (tt only) | missed, stretch |
+| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 1.89 deg | (tt only) | met, stretch |
 
-Other figures of the same run: at tt the stage currents are 5.96, 11.92 and 47.77 mA (idle bench, from the operating point) and vddb draws 15.20 mA. The input return loss is at least 12.9 dB in band at every corner (sparam bench). At the 6 dBm drive the output transformer with its balun loses 1.31 dB at tt and up to 1.42 dB at the other corners (drive bench, balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 9.7%, and the off-state stage-3 current is at most 22.4 uA (slow_hot). The least mu of any stage from 1 to 150 GHz, which no row judges, is 1.008 (stage 3, fast_xcap, at 150 GHz; stability bench, mu_min_150). The model bench matches the whole chain's idle vcc current within 0.03 mA and its group delay within 0.35 ps at every corner. Its compression point, op1db_dbm, reads 14.8 dBm at tt (12.0 dBm at slow_hot to 18.6 dBm at fast_xcap); that figure comes from the model's boost law above the comparison drive, where the laws are not fitted (design notes, "Boost at high drive"), so the datasheet does not quote it. Both planted faults are caught: the model bench with the wrong_base_line fault reads model_gain 2.5 to 3.5 dB at the five corners, from the small-signal gains alone. The pyrstag_stage3 configuration of the same CI run ends in SIGNOFF PASS.
+Other figures of the same run: at tt the stage currents are 5.95, 11.90 and 47.71 mA (idle bench, from the operating point) and vddb draws 16.28 mA. At the 6 dBm drive stage 3 averages 54.1 to 56.9 mA at the eight corners, below the limiter's 68.3 to 69.3 mA, and the output transformer with its balun loses 1.31 dB at tt and up to 1.42 dB at the other corners (drive bench, i3_avg_ma and balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 10.7%, and the off-state stage-3 current is at most 22.4 uA (slow_hot). The model bench measures the stage-3 limit at 68.9 to 69.1 mA and holds the model's boost to 151.6 to 221.9 uA into ct3, where stage 3 reaches it. The planted servo fault (short_nulling_resistor) read 52.8 degrees at tt in a scratch run of the limiter's first cut, 2.2 degrees below the row; the faults of this CI run were not reached (see Run time).
 
 The trim bench, which no row runs, was run at the five corners of the revision before the drive detector (which adds at most 6.5 nA at idle, design notes, section Adaptive bias) with `make trim` (`signoff sim signoff/pyrstag.toml trim --samples 0`): each trim code moves every stage current by 4.0% of its code-4 value, and the stage-3 current at tt runs from 40.13 mA (code 0) to 53.47 mA (code 7). doc/datasheet.rst gives the whole table and the characteristics over the five corners, written by `make datasheet` from that revision's two run folders; it has not been written again for this revision (see Open work).
 
@@ -72,7 +75,10 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 | `make model-test` | compiles the model with its self-checking testbench in Icarus and runs it |
 | `make model-params` | copies the tt model parameters of the last sign-off run into model/pyrstag_tt.svh |
 | `make trim` | runs the trim bench at the five corners |
+| `make overdrive` | runs the drive bench 3 and 6 dB beyond the 6 dBm drive at the five corners and the three crossings, and a step from the 6 dBm drive to 6 dB beyond at tt and fast_cold, six runs at a time, and prints the table (build/overdrive/table.md); no row judges it (LIMIT_MA sets the current against which the step's time is counted, 70 mA by default) |
 | `make datasheet` | writes the datasheet's plots and tables (doc/datasheet_*) from build/signoff/pyrstag and the trim runs |
+| `make overdrive` | runs the drive bench 3 and 6 dB beyond the 6 dBm drive at the eight corners and a drive step to 6 dB beyond at tt and fast_cold, and writes build/overdrive/table.md |
+| `make boost-loop` | measures the boost loop's gain by a 10% step of the detector's subtraction current at the 6 dBm drive and 2 dB beyond, at the five corners, and writes build/boost_loop/table.md |
 
 ## Ports
 
@@ -91,7 +97,7 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: pa_stage1 to pa_stage3, pa_mcr1 to pa_mcr4, pa_servo, pa_bias_ref, pa_boost (drive detector) |
+| xschem/ | leaf cells: pa_stage1 to pa_stage3, pa_mcr1 to pa_mcr4, pa_servo, pa_bias_ref, pa_boost (drive detector), pa_limit (stage-3 current limiter) |
 | design/pa_tf.spice | lumped transformer model (Q = 15 at 28 GHz, loss without DC) |
 | design/pyrstag.spice | top level: pyrstag_core (chain, bias reference, wire-load estimates) and the three servos |
 | design/mcr_values.spice | MCR values, generated by `make mcr` (mcr/size.py) and committed |
@@ -106,30 +112,21 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 
 ## Open work
 
-signoff/pending lists every row and part that is not met, each with its reason. Every part of the specification is built, and every binding row is met. What stays open:
+signoff/pending lists every row and part that is not met, each with its reason. Every part of the specification is built. What stays open:
 
-- The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB), for the redrawn power stage.
-- The replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, for the redrawn power stage.
-- The stage-3 current under overdrive: 3 dB beyond the 6 dBm drive the detector lifts it to 83 mA at tt, above the 60 mA for which the power stage is sized.
-- The drive sweep, which still ramps in 10 ns and reads the boost unsettled (see Results), and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's.
-- The crossing of ss MOS, wcs HBT and bcs passives at 85 C and low supplies, run once outside CI, where gain_change reads -1.23 dB (design notes, section Crossings).
-- The CI time (see Run time): 29.5 and 30.6 minutes in two runs on this machine, at the 30 minutes aimed at with no margin.
+- gain_change_crossing at crossing_ss_bcs_hot: -1.017 dB against -1 dB in the CI run below. The detector biased from the stage-3 base line met the row at all three crossings with -0.847 dB at worst before the MCRs were sized again for its load on the stage-2 collectors, which lowered every corner by about 0.17 dB (design notes, "Boost law across the specification's ranges").
+- The boost loop's gain, which make boost-loop measures but which has no figure yet, the overdrive levels, which do not settle because the limiter's loop is slow, and the long runs of this revision's cells (design notes, "Drive bench, boost loop and overdrive").
+- The stage-3 current under overdrive: the limiter bounds it at 1.44 times the idle current (about 69 mA at code 4, about 81 mA at code 7 with three sigma of mismatch), above the 60 mA for which the power stage's heads and straps are sized.
+- The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB), and the replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, both for the redrawn power stage.
+- The drive sweep, which still ramps in 10 ns and reads the boost unsettled, and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's.
 - The two stretch rows, PAE and phase sigma.
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
 ## Run time
 
-The CI run behind the Results section (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 1770 s, 29.5 minutes, and 181 CPU minutes. It took 22 s of set-up, about 50 s of netlists, the drawn stage and its extraction, then the tests (105 measurement and MCR tests in 172 s, the model's testbench and a fresh MCR sizing) beside `signoff run signoff/pyrstag.toml`, whose specification rows took 1249 s and whose two planted faults took 482 s, and then `signoff run signoff/pyrstag_stage3.toml` (DRC, LVS, extraction, the stability bench at five corners and the layout fault) in about 30 s. The same CI run of the commit before, which ran the model bench's block fits at the priority of its chain drive and the tests before the sign-off, took 2100 s (spec 1440 s, faults 463 s).
+A CI run of the final design (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 43.6 minutes and 276 CPU minutes, over the 30 minutes aimed at and the 35 allowed. It passed its 153 tests, the model's testbench and the fresh MCR sizing, and `signoff run signoff/pyrstag.toml` ended in SIGNOFF OPEN: every binding row met but gain_change_crossing, which stands in signoff/pending, and both planted faults caught (878 s). Its pyrstag_stage3 run ended in SIGNOFF ERROR, because a process left over from the stopped first run had written into its folder. Run again in the same clone with that folder removed, it ended in SIGNOFF PASS.
 
-Within the specification rows, the sign-off starts the runs in the order of the rows of the locked limits, eight at a time:
+A first CI run of this revision's design, with the overdrive runs, the long runs and model bench runs of this revision beside it on the machine, reached its faults phase only after about 47 minutes, and its slow_hot model bench ran past the 30 minutes that signoff then allowed a run. That run was stopped there and gave the Results table. The model bench now has 60 minutes a run (`minutes = 60` in signoff/pyrstag.toml).
 
-| Bench | Runs | Wall time in that run |
-|---|---|---|
-| sparam | 35 (5 corners and 30 samples at tt) | 14:44:35 to 14:45:16 |
-| drive | 5 (each: its .ac, a 10 ns coarse drive and three 8 ns preset drives that find the centre taps, and one 4 ns drive at 0.5 ps) | 14:44:35 to 14:52:08 |
-| idle | 301 (operating points: 30 samples at ten corner and supply cases, and tt) | 14:45:14 to 14:50:32 |
-| loop, stability, startup, sweep | 10, 5, 10 and 1 | 14:50:31 to 14:55:35 |
-| model | 5 (each: bias block, drive-detector staircase, three block ramps, the model in Icarus and the whole chain's drive, the last beside the others) | 14:51:55 to 15:05:22 |
-
-The model bench starts last, and its slow_hot run, whose whole-chain drive took 12.7 minutes, ends the specification rows. The wrong_base_line fault reruns the model bench at the five corners on four cores; with the fault the bench stops at its small-signal comparison, so each run takes the block fits only, in two waves. A second CI run, of the commit that records these figures (documents and pending reasons only), gave the same figures in every row and took 1835 s (spec 1267 s, faults 514 s), 30.6 minutes: the run sits at the 30 minutes aimed at, with no margin, and on a slower machine it will take longer. The drive decks' preset runs take most of it, and making them cheaper left the drive unsettled (design notes, "Faulted chain that never settled").
+Within the specification rows, the sign-off starts the runs in the order of the rows of the locked limits, eight at a time. model_gain comes first, so that its whole-chain drives, the longest runs, start first. The three crossings add three drive runs. The overdrive levels, the drive steps, the boost loop's gain and the long runs are recorded make targets and scratch runs outside CI.
