@@ -270,7 +270,28 @@ def start_block(folder, places, index, needed, taps):
     os.makedirs(block_folder, exist_ok=True)
     shutil.copy(os.path.join(folder, ".spiceinit"), block_folder)
     return Run(block_folder, f"{name}.sp", name, dict(places, INPUT_PEAK=f"{MARGIN * needed:.6g}",
-                                                      TAP_CURRENTS=" ".join(taps)), nice=FIT_NICE)
+                                                      TAP_CURRENTS=" ".join(taps), AC_ONLY="* whole run"),
+               nice=FIT_NICE)
+
+
+def start_block_ac(folder, places, index):
+    """Start block index's deck for its small-signal gain alone, in a folder of its own."""
+    name = f"block{index}"
+    block_folder = os.path.join(folder, f"{name}_ac")
+    os.makedirs(block_folder, exist_ok=True)
+    shutil.copy(os.path.join(folder, ".spiceinit"), block_folder)
+    return Run(block_folder, f"{name}.sp", f"{name}_ac",
+               dict(places, INPUT_PEAK="1", TAP_CURRENTS="0", AC_ONLY="quit"))
+
+
+def blocks_small_signal(folder):
+    """Sum of the three blocks' small-signal gains at 28 GHz (dB), from their first pass."""
+    total = 0.0
+    for index in (1, 2, 3):
+        frequency, gain = read_ac(os.path.join(folder, f"block{index}_ac", "block_ac.txt"))
+        reference, _ = modelfit.small_signal(frequency, gain)
+        total += 20 * math.log10(abs(reference))
+    return total
 
 
 def bench(folder):
@@ -321,6 +342,27 @@ def bench(folder):
     drive_peak = 2 * modelfit.amplitude_dbm(drive_dbm)
     chain = Run(folder, "chain_drive.sp", "chain_drive", dict(places, DRIVE_PEAK=f"{drive_peak:.6g}"))
     try:
+        # The model's small-signal gain is the product of the blocks' small-signal gains
+        # (G1_DB + G2_DB + G3_DB), so their .ac alone shows at once whether the chain and the
+        # blocks already differ by more than the model_gain limit. Where they do, no fit or
+        # drive can bring the row back within it: the chain's drive run is stopped, the fits
+        # are not run, and the figure printed is that difference, a lower bound of the whole.
+        for run in [start_block_ac(folder, places, index) for index in (1, 2, 3)]:
+            run.wait()
+        blocks_small = blocks_small_signal(folder)
+        small_error = abs(blocks_small - chain_small)
+        log(f"small signal: blocks {blocks_small:.3f} dB, chain {chain_small:.3f} dB")
+        if not math.isfinite(small_error):
+            raise BenchError("the blocks' or the chain's small-signal gain is not finite")
+        if small_error > limit:
+            chain.stop()
+            log(f"the blocks' small-signal gain differs from the chain's by {small_error:.3f} dB, above the "
+                f"{limit:g} dB limit of model_gain, so the chain's drive run was stopped and the blocks were "
+                f"not fitted; gain_error_db is the small-signal part alone, a lower bound")
+            return {"gain_error_db": small_error, "gss_blocks_db": blocks_small, "gss_chain_db": chain_small,
+                    "drive_dbm": drive_dbm, "icc_idle_chain_ma": chain_op["icc"] * 1e3,
+                    "iddb_idle_chain_ma": chain_op["iddb"] * 1e3}
+
         # drive detector alone on a staircase of drive levels, each held until it settles, and
         # taken high enough that the mirror saturates
         needed = modelfit.amplitude_dbm(TOP_DBM)
@@ -405,6 +447,7 @@ def bench(folder):
         "gain_error_db": error,
         "gss_db": model["model_gss_db"],
         "gss_chain_db": chain_small,
+        "gss_blocks_db": blocks_small,
         "drive_dbm": drive_dbm,
         "gain_drive_db": model["model_gain_drive_db"],
         "op1db_dbm": point["op1db_dbm"],

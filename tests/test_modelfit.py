@@ -565,3 +565,33 @@ def test_limit_current_refuses_a_limiter_that_does_not_hold():
         modelfit.limit_current(limit_rows()[:1], 1.2)
     with pytest.raises(rfmeas.MeasureError):
         modelfit.limit_current(limit_rows()[::-1], 1.2)
+
+
+def _block_ac(folder, gain, delay=20e-12):
+    """One block's three-point .ac record: a flat gain with a pure delay."""
+    folder.mkdir()
+    rows = [" frequency gain_re gain_im"]
+    for frequency in (27.9e9, 28e9, 28.1e9):
+        value = gain * np.exp(-2j * np.pi * frequency * delay)
+        rows.append(f" {frequency:.6e} {value.real:.9e} {value.imag:.9e}")
+    (folder / "block_ac.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_blocks_small_signal(tmp_path):
+    print("three blocks of 2, 3 and 4 times give 20 log 24 dB; a negative gain counts by its size")
+    _block_ac(tmp_path / "block1_ac", 2.0)
+    _block_ac(tmp_path / "block2_ac", -3.0)
+    _block_ac(tmp_path / "block3_ac", 4.0)
+    assert model_bench.blocks_small_signal(str(tmp_path)) == pytest.approx(20 * np.log10(24), abs=1e-3)
+
+
+def test_blocks_small_signal_needs_every_block(tmp_path):
+    print("a missing block record and a garbled one both fail")
+    _block_ac(tmp_path / "block1_ac", 2.0)
+    _block_ac(tmp_path / "block2_ac", 3.0)
+    with pytest.raises((rfmeas.MeasureError, OSError)):
+        model_bench.blocks_small_signal(str(tmp_path))
+    (tmp_path / "block3_ac").mkdir()
+    (tmp_path / "block3_ac" / "block_ac.txt").write_text(" frequency gain_re gain_im\n 2.8e10 x 1\n")
+    with pytest.raises((rfmeas.MeasureError, ValueError)):
+        model_bench.blocks_small_signal(str(tmp_path))

@@ -20,9 +20,9 @@ C {devices/iopin.sym} 0 -10 0 0 {name=p6 lab=vddb}
 C {devices/iopin.sym} 0 20 0 0 {name=p7 lab=gnd}
 C {devices/ipin.sym} 0 50 0 0 {name=p8 lab=vbase}
 C {devices/iopin.sym} 0 80 0 0 {name=p9 lab=det}
-T {bias from the stage-3 base line through RB, about 10 uA at tt: it carries Vt ln(J3/JQR) and the tail and feed drops,} 340 240 0 0 0.2 0.2 {}
+T {bias from the stage-3 base line through RB, about 11.7 uA at tt: it carries Vt ln(J3/JQR) and the tail and feed drops,} 340 240 0 0 0.2 0.2 {}
 T {so the boost rises with temperature and falling beta, and the negative TC of rhigh steepens it} 340 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RB w=1e-6 l=13e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RB w=1e-6 l=11e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l95 sig_type=std_logic lab=vbase}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l96 sig_type=std_logic lab=qr}
 C {sg13g2_pr/npn13G2.sym} 400 1360 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}

@@ -65,6 +65,8 @@ let gain = (v(c2p) - v(c2n)) / (v(c1p) - v(c1n))
 let gain_re = real(gain)
 let gain_im = imag(gain)
 wrdata block_ac.txt gain_re gain_im
+* the bench's first pass reads this small-signal gain alone and ends here
+@AC_ONLY@
 
 * source amplitude that takes the block input to input_peak, from the small-signal ratio
 let input_ratio = mag((v(c1p) - v(c1n))) / mag((v(sourcep) - v(sourcen)))
