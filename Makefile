@@ -92,17 +92,21 @@ TRIM_RUN := build/signoff/pyrstag.sim.trim
 trim: netlist layout
 	signoff sim $(CONFIG) trim --samples 0
 
-# the drive bench 3 and 6 dB beyond the 6 dBm drive at eight corners, and a step to
-# 6 dB beyond at tt and fast_cold; no row judges them
+# the drive bench 3 and 6 dB beyond the 6 dBm drive at eight corners, a step to 6 dB
+# beyond at tt and fast_cold, and the boost loop's gain from a 10% step of MPS at the
+# 6 dBm drive and 6 dB beyond (at the limit) at the five corners; no row judges them.
+# LIMIT_MA is the stage-3 current that the step's time above the limit is counted from.
 OVERDRIVE_JOBS ?= 6
 LIMIT_MA ?= 70
+LOOP_CORNERS = tt slow_cold slow_hot fast_cold fast_xcap
 overdrive: netlist layout
-	$(PYTHON) scripts/overdrive.py --jobs $(OVERDRIVE_JOBS) --limit-ma $(LIMIT_MA) --out build/overdrive
+	$(PYTHON) scripts/overdrive.py --jobs $(OVERDRIVE_JOBS) --limit-ma $(LIMIT_MA) \
+	    --loop-corners $(LOOP_CORNERS) --out build/overdrive
 
-# the boost loop's gain from a 10% step of MPS at the 6 dBm drive and 2 dB beyond, five corners
+# the boost loop's gain alone, as in the overdrive target
 boost-loop: netlist layout
 	$(PYTHON) scripts/overdrive.py --jobs $(OVERDRIVE_JOBS) --corners --step-corners \
-	    --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --out build/boost_loop
+	    --loop-corners $(LOOP_CORNERS) --out build/boost_loop
 
 # datasheet figures and tables from a sign-off run folder and the trim runs
 datasheet: layout

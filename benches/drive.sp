@@ -16,9 +16,11 @@ rload rfout 0 50
 * values while the transient's operating point is found, so that every servo starts
 * out supplying the driven base current and taking the driven boost, and not from
 * rest (it would take hundreds of ns to get there).
-.param drive_tap1=0 drive_tap2=0 drive_tap3=0 drive_detector=0
+* The limiter's output (MO's gate) is held too, at rest below its limit and at its
+* search's value above it (see the presets below).
+.param drive_tap1=0 drive_tap2=0 drive_tap3=0 drive_detector=0 drive_limit=0
 .ic v(xdut.xcore.xmcr1.ct)={drive_tap1} v(xdut.xcore.ct2)={drive_tap2} v(xdut.xcore.ct3)={drive_tap3}
-+ v(xdut.det)={drive_detector}
++ v(xdut.det)={drive_detector} v(xdut.limit)={drive_limit}
 
 .control
 set num_threads=1
@@ -27,7 +29,8 @@ set wr_vecnames
 
 * Drive settings, each of which a run may set with ngspice -D NAME=VALUE: the drive
 * raised beyond the 6 dBm drive (dB), a step of the drive 1 ns into the judged run
-* (dB), and the judged run's step, length and record. The bench uses the defaults.
+* (dB), the judged run's step, length and record, and the number of preset runs after
+* the first. The bench uses the defaults.
 if $?drive_raise_db = 0
   set drive_raise_db = 0
 end
@@ -45,6 +48,9 @@ if $?drive_record = 0
 end
 if $?detector_step = 0
   set detector_step = 0
+end
+if $?drive_passes = 0
+  set drive_passes = 4
 end
 
 * Scale MPS, which feeds the detector's subtraction into its mirror node, by
@@ -69,7 +75,7 @@ let stepped = amplitude * (10 ^ ($drive_step_db / 20) - 1)
 set stepped = "$&stepped"
 
 * base lines and centre taps at rest
-save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
+save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det) v(xdut.limit)
 op
 let rest1 = v(xdut.vb1)
 let rest2 = v(xdut.vb2)
@@ -85,6 +91,9 @@ alterparam drive_tap2 = $&tap2
 alterparam drive_tap3 = $&tap3
 let detector = v(xdut.det)
 alterparam drive_detector = $&detector
+let limit_rest = v(xdut.limit)
+set limit_rest = "$&limit_rest"
+alterparam drive_limit = $&limit_rest
 reset
 
 * Find the centre-tap drops and the detector's mirror node under drive with free
@@ -101,10 +110,28 @@ reset
 * plot so that they outlive every run: the drops of MCR1, MCR2 and MCR3, then the
 * mirror node. A further preset needs its .ic, its measure in the loop and its
 * alterparam in the loop and after it.
+*
+* Above its limit the limiter's loop (0.3 to 1.5 MHz) moves its output only a few mV in
+* a preset run, so its output is not extrapolated but searched: each run measures the
+* comparator's input (the divided main-tail drop less the replica-tail drop, positive
+* above the limit) at the output's preset, and the next preset comes from the bracket
+* of the highest output still above the limit and the lowest one found below it, by
+* false position held within the bracket's middle 80%. Until a run finds the
+* comparator below the limit, the output steps down from rest by 0.35 V, where MO
+* starts to conduct, then by 0.1 V. Below the limit, where MO is off, the output stays
+* at rest and the runs are those of the taps and the mirror node alone.
 set nostepsizelimit
 setplot const
 let pass = 0
-repeat 5
+let limit_now = $limit_rest
+let limit_high = $limit_rest
+let error_high = 0
+let limit_low = 0
+let error_low = 0
+let have_low = 0
+let runs = $drive_passes + 1
+set runs = "$&runs"
+repeat $runs
   if pass > 0
     let older = last
     let last = now
@@ -116,12 +143,13 @@ repeat 5
     alterparam drive_tap2 = $&preset2
     alterparam drive_tap3 = $&preset3
     alterparam drive_detector = $&preset4
+    alterparam drive_limit = $&limit_now
     reset
   end
   alter @vin[sin] = [ 0 $amplitude 28e9 ]
   alter @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[mult] = $subtraction
   alter @vstep[sin] = [ 0 0 28e9 1n ]
-  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det)
+  save v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det) v(xdut.xlimit.tdiv) v(xdut.rtail3)
   if pass = 0
     option reltol=1e-3
     tran 1p 10n 9n
@@ -138,9 +166,35 @@ repeat 5
   meas tran settle2 avg found2 from=$settle_from
   meas tran settle3 avg found3 from=$settle_from
   meas tran settle4 avg found4 from=$settle_from
+  let comparator = v(xdut.xlimit.tdiv) - v(xdut.rtail3)
+  meas tran settle5 avg comparator from=$settle_from
   set found = "( $&settle1 ) ( $&settle2 ) ( $&settle3 ) ( $&settle4 )"
+  set comparator_mean = "$&settle5"
   setplot const
   compose now values $found
+  let error_now = $comparator_mean
+  let active = (error_now gt 0) or (limit_now lt $limit_rest - 1e-3)
+  if active
+    if error_now gt 0
+      let limit_high = limit_now
+      let error_high = error_now
+    else
+      let limit_low = limit_now
+      let error_low = error_now
+      let have_low = 1
+    end
+    if have_low
+      let share = error_high / (error_high - error_low)
+      let share = share + (0.1 - share) * (share lt 0.1)
+      let share = share + (0.9 - share) * (share gt 0.9)
+      let limit_now = limit_high - share * (limit_high - limit_low)
+    else
+      let down = 0.1 + 0.25 * (limit_high gt $limit_rest - 1e-3)
+      let limit_now = limit_high - down
+      let limit_now = limit_now * (limit_now gt 0)
+    end
+  end
+  print pass error_now limit_now
   if pass = 0
     let last = now
   end
@@ -165,8 +219,9 @@ alterparam drive_tap1 = $&preset1
 alterparam drive_tap2 = $&preset2
 alterparam drive_tap3 = $&preset3
 alterparam drive_detector = $&preset4
+alterparam drive_limit = $&limit_now
 print ratio now target
-print preset1 preset2 preset3 preset4
+print preset1 preset2 preset3 preset4 limit_now
 reset
 
 * judged drive at 0.5 ps from the preset operating point, last 2 ns recorded
@@ -175,7 +230,7 @@ alter @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[mult] = $subtraction
 alter @vstep[sin] = [ 0 $stepped 28e9 1n ]
 let record_start = $drive_stop - $drive_record
 set record_start = "$&record_start"
-save @r.xdut.xcore.xmcr4.xtf1.rp1[i] @r.xdut.xcore.xmcr4.xtf1.rp2[i] v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det) v(xdut.xcore.c1p) v(xdut.xcore.c1n) v(xdut.rep1) v(xdut.xcore.xstage1.tail) v(xdut.xcore.xstage1.rtail) v(xdut.xcore.c2p) v(xdut.xcore.c2n) v(xdut.rep2) v(xdut.xcore.xstage2.tail) v(xdut.xcore.xstage2.rtail) v(xdut.xcore.c3p) v(xdut.xcore.c3n) v(xdut.rep3) v(xdut.tail3) v(xdut.rtail3)
+save @r.xdut.xcore.xmcr4.xtf1.rp1[i] @r.xdut.xcore.xmcr4.xtf1.rp2[i] v(source) v(rfout) v(xdut.vb1) v(xdut.vb2) v(xdut.vb3) v(xdut.xcore.xmcr1.ct) v(xdut.xcore.ct2) v(xdut.xcore.ct3) v(xdut.det) v(xdut.xcore.c1p) v(xdut.xcore.c1n) v(xdut.rep1) v(xdut.xcore.xstage1.tail) v(xdut.xcore.xstage1.rtail) v(xdut.xcore.c2p) v(xdut.xcore.c2n) v(xdut.rep2) v(xdut.xcore.xstage2.tail) v(xdut.xcore.xstage2.rtail) v(xdut.xcore.c3p) v(xdut.xcore.c3n) v(xdut.rep3) v(xdut.tail3) v(xdut.rtail3) v(xdut.xlimit.tdiv) v(xdut.limit)
 + @q.xdut.xcore.xboost.xqp1.qnpn13g2[ic] @q.xdut.xcore.xboost.xqp2.qnpn13g2[ic] @q.xdut.xcore.xboost.xqn1.qnpn13g2[ic]
 + @q.xdut.xcore.xboost.xqn2.qnpn13g2[ic] @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[ids]
 tran $drive_tstep $drive_stop $record_start $drive_tstep
@@ -211,6 +266,9 @@ let det = v(xdut.det)
 * detector pair and subtraction currents, for the boost loop's gain
 let ipair = @q.xdut.xcore.xboost.xqp1.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqp2.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqn1.qnpn13g2[ic] + @q.xdut.xcore.xboost.xqn2.qnpn13g2[ic]
 let imps = @n.xdut.xcore.xboost.xmps.nsg13_lv_pmos[ids]
-wrdata drive.txt vsrc vout vc3p vc3n ic3p ic3n vce_s1p vce_s1n vce_s1r vce_s2p vce_s2n vce_s2r vce_s3p vce_s3n vce_s3r vb1 vb2 vb3 rest1 rest2 rest3 tap1 tap2 tap3 det ipair imps
+* the limiter's comparator input (positive above the limit) and its output
+let comparator = v(xdut.xlimit.tdiv) - v(xdut.rtail3)
+let limit = v(xdut.limit)
+wrdata drive.txt vsrc vout vc3p vc3n ic3p ic3n vce_s1p vce_s1n vce_s1r vce_s2p vce_s2n vce_s2r vce_s3p vce_s3n vce_s3r vb1 vb2 vb3 rest1 rest2 rest3 tap1 tap2 tap3 det ipair imps comparator limit
 .endc
 .end

@@ -542,10 +542,17 @@ The boost that the gain change needs follows Vt and beta: the lift that holds a 
      - as 37 with the clamp's level biased from the servo reference (MNC, MPC), kept
      - tt -0.219, slow_cold -0.047, slow_hot -0.400, fast_cold -0.226, fast_xcap -0.149, crossing_ss_bcs_hot -0.847, crossing_ff_hbtslow_hot -0.797, crossing_ss_cold_high +0.082
    * - 39
-     - as 38 with the MCRs sized again (``make mcr``), because the new bias network changed the detector's load on the stage-2 collectors and the committed values no longer matched a fresh sizing within 1% (mcr2_k 0.679 against 0.724, mcr3_k 0.570 against 0.609); kept
-     - tt -0.387, slow_cold -0.306, slow_hot -0.606, fast_cold -0.349, fast_xcap -0.285, crossing_ss_bcs_hot -1.017, crossing_ff_hbtslow_hot -0.971, crossing_ss_cold_high -0.201 (CI run of this revision)
+     - as 38 with the MCRs sized again (``make mcr``), because the new bias network changed the detector's load on the stage-2 collectors and the committed values no longer matched a fresh sizing within 1% (mcr2_k 0.679 against 0.724, mcr3_k 0.570 against 0.609); replaced by 41
+     - tt -0.387, slow_cold -0.306, slow_hot -0.606, fast_cold -0.349, fast_xcap -0.285, crossing_ss_bcs_hot -1.017, crossing_ff_hbtslow_hot -0.971, crossing_ss_cold_high -0.201 (``bash .ci/run`` on a fresh clone of attempt 39's tree)
 
-Attempt 38 met gain_change at the five corners and gain_change_crossing at the three crossings, with at least 0.15 dB to spare. Sizing the MCRs again lowered every corner by 0.11 to 0.28 dB, and crossing_ss_bcs_hot now misses by 0.017 dB, so gain_change_crossing stays open after seven recorded attempts (signoff/pending). The stage-3 average current at the 6 dBm drive is 54.1 to 56.9 mA. Whether a slightly larger detector bias lifts the hot crossings while the cold ones, with their wide margin now (-0.20 dB at crossing_ss_cold_high), stay inside the row was not tried in this revision.
+   * - 40
+     - as 39 with the clamp raised by narrowing MPX, its replica of MPI's Vsg, from 0.91 to 0.8 and 0.7 um (about 1.14 and 1.3 times the 220 uA level), on scratch copies of the run decks; not kept
+     - 0.8 um: crossing_ss_bcs_hot -1.002, crossing_ff_hbtslow_hot -0.953; 0.7 um: -0.992 and -0.941. A wider MPX (1.05 um, a lower clamp) read -1.044 at crossing_ss_bcs_hot. The clamp buys 0.025 dB for 1.3 times its level, and at 0.7 um it would let 429 uA into ct3 against the 450 uA that servo 3's sink takes, so it was dropped.
+   * - 41
+     - as 39 with RB shortened from 13 to 11 um (the detector bias 11.7 uA against 10.1 uA at tt, vcc 0.855 V, operating point) and the MCRs sized again for it (``make mcr``: mcr2_k 0.683, mcr3_k 0.575); kept
+     - crossing_ss_bcs_hot -0.741, crossing_ff_hbtslow_hot -0.689, crossing_ss_cold_high +0.237, slow_cold +0.089 (scratch copies of the CI run's decks with the new cell and MCR values, schematic with the extracted power stage); the five corners and all three crossings of this revision's CI run are in the README
+
+Attempts 38 and 41 meet gain_change at the five corners and gain_change_crossing at the three crossings; attempt 39 missed crossing_ss_bcs_hot by 0.017 dB. The MCR sizing is not smooth in the detector's load: the small change of RB moved mcr2_k from 0.724 back to 0.683 and mcr3_k from 0.609 to 0.575, close to the values before attempt 39, and those lift the gain change at every corner by about 0.15 to 0.2 dB. With attempt 41 the stage-3 average current at the 6 dBm drive is at most 60.4 mA (crossing_ss_cold_high), below the limiter's 68.3 mA.
 
 Drive bench, boost loop and overdrive
 -------------------------------------

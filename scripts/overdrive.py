@@ -24,8 +24,12 @@ STEP_AT = 1e-9
 STEP_STOP = 201e-9
 LIMIT_MA = 70.0
 LOOP_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_xcap"]
-LOOP_RAISES_DB = [0.0, 2.0]
+# at the 6 dBm drive, and 6 dB beyond it, where the limiter holds stage 3 at its limit
+LOOP_RAISES_DB = [0.0, 6.0]
 DETECTOR_STEP = 0.1
+# preset runs after the first above the 6 dBm drive, where the limiter's output is searched
+# as well (the bench itself takes four)
+RAISED_PASSES = 8
 
 lock = threading.Lock()
 
@@ -114,9 +118,33 @@ def bench(root, out, corner, reuse=False):
     return deck
 
 
+running = {}
+
+
 def variant(out, corner, deck, name, settings, reuse=False):
-    """Run the bench's deck again in its own folder with ngspice -D settings."""
+    """Run the bench's deck again in its own folder with ngspice -D settings, once a folder.
+
+    A level that the overdrive table and the boost loop both need runs once: a second
+    caller waits for the first one's run and takes its folder.
+    """
     folder = os.path.join(out, corner, name)
+    with lock:
+        first = folder not in running
+        if first:
+            running[folder] = threading.Lock()
+            running[folder].acquire()
+    if not first:
+        with running[folder]:
+            if not os.path.isfile(os.path.join(folder, "drive.txt")):
+                raise rfmeas.MeasureError(f"{corner} {name}: the shared run gave no record; see {folder}/run.log")
+            return folder
+    try:
+        return run_variant(folder, corner, deck, name, settings, reuse)
+    finally:
+        running[folder].release()
+
+
+def run_variant(folder, corner, deck, name, settings, reuse):
     if reuse and os.path.isfile(os.path.join(folder, "drive.txt")):
         progress(f"{corner}: {name} from {folder}")
         return folder
@@ -218,6 +246,8 @@ def main():
     parser.add_argument("--loop-corners", nargs="*", default=[])
     parser.add_argument("--loop-raise-db", nargs="*", type=float, default=LOOP_RAISES_DB)
     parser.add_argument("--detector-step", type=float, default=DETECTOR_STEP)
+    parser.add_argument("--passes", type=int, default=RAISED_PASSES,
+                        help="preset runs after the first for each level beyond the 6 dBm drive")
     parser.add_argument("--reuse", action="store_true", help="keep every run that has already written its record")
     arguments = parser.parse_args()
     root = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -252,15 +282,21 @@ def main():
                 work.append(pool.submit(looped, corner, deck, raise_db))
         return work
 
+    def raised_settings(raise_db):
+        settings = {"drive_raise_db": raise_db}
+        if raise_db > 0:
+            settings["drive_passes"] = arguments.passes
+        return settings
+
     def looped(corner, deck, raise_db):
         try:
             if raise_db == 0:
                 nominal = deck
             else:
-                nominal = variant(out, corner, deck, f"raise_{raise_db:g}db", {"drive_raise_db": raise_db},
+                nominal = variant(out, corner, deck, f"raise_{raise_db:g}db", raised_settings(raise_db),
                                   arguments.reuse)
             stepped_folder = variant(out, corner, deck, f"loop_{raise_db:g}db",
-                                     {"drive_raise_db": raise_db, "detector_step": arguments.detector_step},
+                                     dict(raised_settings(raise_db), detector_step=arguments.detector_step),
                                      arguments.reuse)
         except rfmeas.MeasureError as error:
             loops.append({"corner": corner, "raise_db": raise_db, "error": str(error)})
@@ -270,7 +306,7 @@ def main():
 
     def raised(corner, deck, raise_db):
         try:
-            folder = variant(out, corner, deck, f"raise_{raise_db:g}db", {"drive_raise_db": raise_db}, arguments.reuse)
+            folder = variant(out, corner, deck, f"raise_{raise_db:g}db", raised_settings(raise_db), arguments.reuse)
         except rfmeas.MeasureError as error:
             levels.append({"corner": corner, "raise_db": raise_db, "error": str(error)})
             return

@@ -14,11 +14,8 @@ vin source 0 dc 0 sin(0 @DRIVE_PEAK@ 28e9)
 rsource source rfin 50
 rload rfout 0 50
 
-* start the operating point at the bias found by the bias block: at slow_hot a singular
-* first try left every later time step several times slower
-.nodeset v(xdut.xcore.b1p)={vbase1} v(xdut.xcore.b1n)={vbase1} v(xdut.xcore.c1p)={vdd} v(xdut.xcore.c1n)={vdd}
-+ v(xdut.xcore.b2p)={vbase2} v(xdut.xcore.b2n)={vbase2} v(xdut.xcore.c2p)={vdd} v(xdut.xcore.c2n)={vdd}
-+ v(xdut.xcore.b3p)={vbase3} v(xdut.xcore.b3n)={vbase3} v(xdut.xcore.c3p)={vdd} v(xdut.xcore.c3n)={vdd}
+* No .nodeset beyond the fixture's: one on the stages' bases and collectors made every
+* preset run after the first factor its matrix about five times as long at slow_hot.
 
 * Hold each MCR centre tap and the drive detector's mirror node at their driven
 * values while the transient's operating point is found, as the drive bench does,
