@@ -582,7 +582,21 @@ Continuous wave of the drive bench
    The same long runs of this revision's cells (attempt 38, the MCR values before the last sizing) were started at slow_cold and slow_hot beside the other runs of this revision and stopped before they finished, to leave the machine to the CI run (signoff/pending, long_runs_final).
 
 Boost loop gain
-   The boost loop's gain L is taken from two settled drive runs, the second with MPS, which feeds the detector's subtraction into the mirror node, scaled by 1.1 (``-D detector_step=0.1``): a step of about 1 uA into det. The rest of the node's current (MPI, the clamp and the limiter) then changes by the pair's change less the step, and the pair answers that change through the boosted stages, so L = d_pair / (d_pair - d_step), from the window means of the detector pair's collector currents and MPS's drain current (scripts/boost_loop.py, tests in tests/test_boost_loop.py). ``make boost-loop`` runs it at the 6 dBm drive and 2 dB beyond at the five corners. The first runs set the scale once before the first analysis, and every reset of the deck restored MPS, so they measured no step (the measurement failed, as it must, on a step of 0.000 uA). The scale is now set after every reset. The runs of the corrected deck were stopped before they finished, to leave the machine to the CI run, so the loop gain has not been measured (signoff/pending, boost_loop_gain).
+   The boost loop's gain L is taken from two settled drive runs, the second with MPS, which feeds the detector's subtraction into the mirror node, scaled by 1.1 (``-D detector_step=0.1``): a step of about 1 uA into det. The rest of the node's current (MPI, the clamp and the limiter) then changes by the pair's change less the step, and the pair answers that change through the boosted stages, so L = d_pair / (d_pair - d_step), from the window means of the detector pair's collector currents and MPS's drain current (scripts/boost_loop.py, tests in tests/test_boost_loop.py). ``make boost-loop`` (and ``make overdrive``) runs it at the 6 dBm drive and 6 dB beyond it, where the limiter holds stage 3 at its limit, at the five corners. The first runs set the scale once before the first analysis, and every reset of the deck restored MPS, so they measured no step (the measurement failed, as it must, on a step of 0.000 uA). The scale is now set after every reset.
+
+   At the 6 dBm drive, with attempt 41's cells (``python3 scripts/overdrive.py --jobs 5 --corners --step-corners --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --loop-raise-db 0``, the drive deck before the limiter's preset search was added, which below the limit leaves the limiter's output at rest; schematic with the extracted power stage):
+
+   =========  ==============  ============  =============  ==========  =============  =========
+   Corner     Gain change     I3 average    Pair current   Step        Pair change    L
+   =========  ==============  ============  =============  ==========  =============  =========
+   tt         -0.091 dB       57.10 mA      54.3 uA        1.144 uA    -0.341 uA      0.230
+   slow_cold  +0.089 dB       59.34 mA      70.7 uA        0.713 uA    -0.284 uA      0.285
+   slow_hot   -0.264 dB       59.64 mA      111.1 uA       1.461 uA    -0.552 uA      0.274
+   fast_cold  -0.144 dB       55.60 mA      34.1 uA        0.939 uA    -0.160 uA      0.146
+   fast_xcap  -0.036 dB       57.52 mA      39.8 uA        0.942 uA    -0.196 uA      0.172
+   =========  ==============  ============  =============  ==========  =============  =========
+
+   Every run passed the drive bench's drift checks. The loop gain is 0.15 to 0.29, below the 0.5 asked for, so the boost loop multiplies the detector's own gain by at most 1.4. The figures at the limit come from the overdrive runs below.
 
 Overdrive
    ``make overdrive`` runs the drive bench's method 3 and 6 dB beyond the 6 dBm drive at the eight corners, and a step from the 6 dBm drive to 6 dB beyond at tt and fast_cold (201 ns at 1 ps). The runs that finished used the cells of attempt 38 with the MCR values before the last sizing (``python3 scripts/overdrive.py --jobs 6 --limit-ma 70 --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --loop-raise-db 0 2``, build folder /work/runs/overdrive outside the repository):
@@ -1208,7 +1222,7 @@ Model fault that cancelled itself
    The first planted slip swapped the base lines of stages 2 and 3 at the top level. Stage 2 gained what stage 3 lost (+2.5 dB against -1.5 dB, .ac at tt), so model.gain_error_db read only 0.73 dB (model bench at tt, with the fault patched in a copy). Swapping the lines of stages 1 and 3 cancelled as well, 0.60 dB small-signal and 0.55 dB at the drive. The fault is now one line to the wrong stage, MCR3's centre tap on vb1, which takes 2.9 dB off the small-signal gain at tt.
 
 Slow operating point at slow_hot
-   The model bench took about 15 minutes at slow_hot against 3.5 at tt. Its block-3 deck, undriven for 1 ns, took 29 s of transient time at slow_hot against 1.7 s at tt with the same 2008 time points and 4014 iterations, after an operating point that had met a singular matrix and needed gmin stepping. With a .nodeset at the bias found by the bias block it took 2.3 s, and with the KLU solver 1.4 s. Every block deck and both whole-chain decks of the model bench now set their base and collector nodes, and the model bench at slow_hot took 4 minutes 20 seconds in a full sign-off run. The bias deck and the block-1 deck still meet one singular first try there, without the slowdown.
+   The model bench took about 15 minutes at slow_hot against 3.5 at tt. Its block-3 deck, undriven for 1 ns, took 29 s of transient time at slow_hot against 1.7 s at tt with the same 2008 time points and 4014 iterations, after an operating point that had met a singular matrix and needed gmin stepping. With a .nodeset at the bias found by the bias block it took 2.3 s, and with the KLU solver 1.4 s. Every block deck and both whole-chain decks of the model bench then set their base and collector nodes (the chain's drive deck no longer does, see "Stage nodeset that slowed the chain's drive"), and the model bench at slow_hot took 4 minutes 20 seconds in a full sign-off run. The bias deck and the block-1 deck still meet one singular first try there, without the slowdown.
 
 Top of the fit
    Fitting only up to 2 dBm available at rfin in place of 6 dBm moved model.gain_error_db at tt from 0.014 to 0.107 dB and saved no time, so the fit covers the whole range that the model's sweep drives.
@@ -1233,6 +1247,14 @@ Ramp checks of the model testbench
 
 Faulted chain that never settled
    The first CI run of the adaptive-bias revision failed at the wrong_base_line fault: with MCR3's centre tap on vb1, the whole-chain drive at four of the five corners still moved by 0.002 dB over its judged window, about 0.07 dB to go, so the bench's steady-state check stopped it and model_gain gave no value there, which is no catch (CI log, faults section). The same run took 3681 s, of which 1922 s for the specification's rows and 1457 s for the faults, because the model bench ran its decks one after another and the fault's five model runs took as long as the drive. Fix: the chain's drive now runs beside the block fits, at the input that the chain's small-signal gain (in place of the model's) sets for 6 dBm out, and where the model's small-signal gain already differs from the chain's by more than the specification's model_gain limit, read from signoff/pyrstag.limits.toml, the bench stops the drive and prints the small-signal difference as gain_error_db, a lower bound that fails the row, and says so in its log. With the fault applied to a copy of the tree the bench reads 2.79 dB at tt (261 s) and 2.74 dB at slow_hot (469 s, with eleven simulations on the machine); without it, 0.081 dB at tt against 0.084 dB before (``signoff sim signoff/pyrstag.toml model --corner C --samples 0``, schematic with the extracted power stage). The idle bench now reads its currents from the operating point in place of a 200 ns transient: a scratch copy of each deck gave the same icq_error_pct, pdc_mw, i1_ma and ivddb_ma within 1e-5 % at four cases (tt, slow_cold, fast_cold and slow_hot, with mismatch samples 2, 4, 6 and 17 of a sign-off run, ``ngspice -b``) in about half the time. Making the preset runs of the drive decks cheaper did not work: run at reltol 1e-3, all three or the first two of them, they left 0.13 to 0.29 dB and 0.07 dB to go at fast_cold, against 0.012 dB at the deck's reltol (scratch copies of the model bench's chain deck, ``ngspice -b``), so they stay as they are. The KLU solver (``.option klu``) did not speed the chain deck: its 10 ns coarse run took 62.6 s against 49.9 s without it, both beside a CI run on the same machine (scratch copies at tt, ``ngspice -b``), and the run was stopped there. In a CI run of the tree with these changes (``bash .ci/run`` on a fresh clone, alone on the 8-core machine) the fault read 2.48 to 3.54 dB at the five corners, and the whole run took 2100 s (spec 1440 s, faults 463 s): the block fits, run beside the five chain drives at the same priority, left the slow_hot drive 15 minutes. With the fits at a lower priority (nice 10) and the tests beside the sign-off, the next CI run took 1770 s (spec 1249 s, faults 482 s), with the same figures in every row.
+
+Fault run as long as the drive
+   The CI run of attempt 39's tree took 4855 s with other runs on the machine (``signoff run``: spec 2790 s, faults 2012 s). The wrong_base_line fault, whose five model benches stopped the chain's drive only after the boost staircase and the three block fits, each run at nice 10 beside the drive, spent as long as the clean bench. The blocks' small-signal gains are what the model's small-signal gain is made of (G1_DB + G2_DB + G3_DB), so the bench now runs the three block decks for their .ac alone first (each deck ends after its block_ac.txt when its AC_ONLY placeholder is ``quit``), beside the chain's drive, and stops there when their sum differs from the chain's small-signal gain by more than the model_gain limit, printing that difference as gain_error_db, a lower bound (scripts/model_bench.py, blocks_small_signal, tests in tests/test_modelfit.py). With the fault applied to a copy of the tree the bench reads 2.81 dB at tt after 52 s (``signoff sim signoff/pyrstag.toml model --corner tt --samples 0``).
+
+Stage nodeset that slowed the chain's drive
+   The model bench's chain drive took about 22 CPU minutes at slow_hot against about 12 at the other corners and against the drive bench's deck at the same corner. With ``rusage all`` after each preset run (scratch copies of both decks at slow_hot, ``ngspice -b``), the first run matched (2732 against 2743 time points, 41 against 52 s), but the second took 199 s against 54 s for the same 4650 time points, of which 114 s went to factoring the matrix against 22 s. Running an .ac first or altering the source before the run did not change it; without the deck's .nodeset on the stages' bases and collectors the second run took 67 s. The .nodeset was added when a singular first operating point at slow_hot slowed every later step; it now picks a pivot order for the preset runs that fills the matrix in. It is removed from the chain's deck, which keeps the fixture's nodeset on the base lines and replica nodes, like the drive bench. The model bench then reads model_gain 0.077 dB at tt and 0.376 dB at slow_hot with attempt 41's cells (``signoff sim ... model --corner C --samples 0``, beside eleven other runs). The KLU solver, tried again on the drive deck at slow_hot, factored its first preset run in 4.1 s against 37.9 s, but every operating point after a reset then failed its gmin and source stepping and the later preset runs computed no time point, so the sparse solver stays.
+
+   Two loosened settings of the drive deck at tt, trtol 20 and reltol 3e-4, each took about 22% less CPU time (537 and 553 s against about 695 s beside the same load) but left about 0.07 dB of gain still to come, which the bench's checks refuse, so they were dropped. Presets at a 2 ps step cost as much as at 1 ps, because the local truncation error, not the step limit, sets the step (``set nostepsizelimit``). A nodeset of the bias reference's emitter and diode nodes cut the idle bench's operating point from 691 to 60 iterations at tt, but not at slow_hot, fast_cold, slow_cold or fast_xcap (885, 864, 605 and 711 iterations), so it was not kept.
 
 Trim bench and datasheet
 ------------------------

@@ -210,8 +210,8 @@ The landed schematic was read again with its waveforms at the five corners, the 
    * - 37
      - serious
      - Stage 2's boost raises the swing that its own detector senses, and nothing checked for a loop gain near 1 or a second state.
-     - The boost loop's gain is measured by a 10% step of MPS, the current fed into the mirror node, at the 6 dBm drive and 2 dB beyond, and kept below 0.5. A stage-1 boost output, tried for the hot crossings, raised this loop's gain until it ran away at slow_hot and was dropped.
-     - make boost-loop at five corners (design notes, Boost loop gain)
+     - The boost loop's gain is measured by a 10% step of MPS, the current fed into the mirror node, at the 6 dBm drive and 6 dB beyond it (at the limit), and kept below 0.5: 0.15 to 0.29 at the 6 dBm drive at the five corners. A stage-1 boost output, tried for the hot crossings, raised this loop's gain until it ran away at slow_hot and was dropped.
+     - make boost-loop or make overdrive at five corners (design notes, Boost loop gain)
    * - 38
      - moderate
      - A stray merge line in the design notes turned the paragraph above it into a heading.

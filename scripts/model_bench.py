@@ -30,8 +30,10 @@ SENSE_SIDE = 150
 LIMIT_SINKS = ("0.0003", "0.0006")
 TAP_FRACTIONS = (0, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 1)
 TAP_MARGIN = 1.1
-# scheduling priority of the fit runs beside the chain drive (see Run)
-FIT_NICE = 10
+# scheduling priority of the fit runs beside the chain drive (see Run): the same as the
+# drive's, because at nice 10 on a full machine the fits starved and the slow_hot bench
+# ended the sign-off's rows some 13 minutes after its drive
+FIT_NICE = 0
 
 
 class BenchError(Exception):
@@ -55,9 +57,8 @@ class Run:
     """One ngspice run of a filled deck in folder, started at once, in a process of its own.
 
     The model bench runs the whole chain's drive beside the block fits, one ngspice
-    thread each, so that its time is that of the longer of the two. The drive is the
-    longer, so the fits run at a lower priority (nice) and take only the time that it
-    leaves on a loaded machine.
+    thread each, so that its time is that of the longer of the two. A run may be given
+    a lower priority (nice); the bench runs every deck at the same one.
     """
 
     def __init__(self, folder, deck, name, values, nice=0):
