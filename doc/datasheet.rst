@@ -49,7 +49,7 @@ Model validity                                    Vce 0.4 to 2.0 V,      header 
 
 The highest peak Vce measured is 1.265 V (drive bench, fast_cold), below the least BVCEO of the process. Breakdown of the supplies, the RF input and the control pins has not been characterized, so you must keep them within the operating conditions below. The drive sweep takes the input up to 2.0 dBm available at tt, deep into saturation, but it does not record the peak Vce there.
 
-Under overdrive a limiter holds the stage-3 average current at 1.44 times its idle current, 68.3 to 69.3 mA at trim code 4 over the five corners and about 81 mA at code 7 with three sigma of mismatch (loop bench with the boost held at the limit, schematic with the extracted power stage). Its loop crosses over at 0.3 to 1.5 MHz, so after a step of the drive the current can stand above the limit for microseconds. The drive bench 3 dB beyond the drive that gives 6 dBm out read a peak Vce of 1.477 V at fast_cold, and 6 dB beyond 1.640 V, above the rating, in runs that had not settled (design notes, section "Drive bench, boost loop and overdrive", schematic with the extracted power stage). You must keep the input drive within 3 dB of the 6 dBm drive.
+Under overdrive a limiter holds the stage-3 average current at 1.44 times its idle current, 68.3 to 69.3 mA at trim code 4 over the five corners and about 81 mA at code 7 with three sigma of mismatch (loop bench with the boost held at the limit, schematic with the extracted power stage). Its loop crosses over at 0.3 to 1.5 MHz, so after a step of the drive the current can stand above the limit for microseconds. 6 dB beyond the drive that gives 6 dBm out, drive runs with the limiter's output searched in their presets read 70.6 mA in stage 3 and a peak Vce of 1.465 V at tt, and 71.8 mA and 1.637 V at fast_cold, above the rating; neither run had settled (design notes, section "Drive bench, boost loop and overdrive", scratch runs of the drive deck, schematic with the extracted power stage). 3 dB beyond, an earlier revision's cells read at most 1.477 V (fast_cold). You must keep the input drive within 3 dB of the 6 dBm drive.
 
 Operating conditions
 --------------------

@@ -477,7 +477,7 @@ Limiter
 
    A first cut with one gain stage (about 40 V/V in this kit) driving a mirror into det had a soft knee. It started to act near 55 mA and held 60.6 to 66.4 mA as the pull rose from 100 to 400 uA, because the 0.3 V that the output mirror needed was 7 mV at the divided tail. With the second stage the knee is less than 0.5 mA wide.
 
-   The limit, with 330 uA pulled out of det (loop bench, held case) and trim code 4, is 68.33 to 69.31 mA over the five corners and both ends of vcc (69.03 mA at tt and vcc 0.855 V). With 30 mismatch samples at tt it reads 69.09 mA mean and 1.26 mA sigma, of which the stage's own current gives 0.61 mA, so the comparator and the divider add about 0.9 mA. The least limit is about 64.6 mA (68.33 mA less three times 1.8%), and at code 7 the limit is 76.8 to 77.2 mA, about 81.3 mA with the same spread (scratch operating points). The 6 dBm drive takes stage 3 to at most 59.1 mA at the eight corners of the drive bench (crossing_ss_cold_high), so the limiter stays off there. The heads, straps and vias of the power stage are still sized for 60 mA (signoff/pending, stage3_overdrive_current).
+   The limit, with 330 uA pulled out of det (loop bench, held case) and trim code 4, is 68.33 to 69.31 mA over the five corners and both ends of vcc (69.03 mA at tt and vcc 0.855 V). With 30 mismatch samples at tt it reads 69.09 mA mean and 1.26 mA sigma, of which the stage's own current gives 0.61 mA, so the comparator and the divider add about 0.9 mA. The least limit is about 64.6 mA (68.33 mA less three times 1.8%), and at code 7 the limit is 76.8 to 77.2 mA, about 81.3 mA with the same spread (scratch operating points). The 6 dBm drive takes stage 3 to at most 59.1 mA at the eight corners of the drive bench with attempt 39's detector, and 60.4 mA with attempt 41's (crossing_ss_cold_high, CI run of this revision), so the limiter stays off there. The heads, straps and vias of the power stage are still sized for 60 mA (signoff/pending, stage3_overdrive_current).
 
    At idle the divided drop sits 12 mV below the replica's, so MO is off. The divider draws 4 uA from the tail. With 30 samples at tt, icq_error reads -4.69 to +3.39% against -4.5 to +3.3% before, almost all of it a -0.14% shift of the mean from the servo change below, and gain_sigma reads 0.1781 dB against 0.178 dB (``signoff sim signoff/pyrstag.toml idle --corner tt --samples 30`` and ``sparam``, schematic with the extracted power stage).
 
@@ -579,7 +579,22 @@ Continuous wave of the drive bench
 
    The taps and base lines still rise for 30 to 50 ns after the presets, because the extrapolation falls short, and the servos then return the base lines to within 0.02 mV of rest with 60 to 100 ns. SETTLE_TAU is 20 ns: at slow_cold, where the drift is largest, 0.0466 dB of excursion still came after a drift of 0.00122 dB between half-windows, which gives 19.1 ns. The slowest time constant left (67 to 78 ns) does not show in a 2 ns record taken at 4 ns: 80 ns applied to slow_cold's drift would read 0.196 dB against the 0.047 dB that came, while 20 ns reads 0.005 dB at slow_hot against 0.015 dB. That 0.015 dB is the bench's uncertainty from the servos' return. The stage-3 base line is worth 0.029 dB per mV at slow_cold and 0.016 dB per mV at slow_hot, not the 0.05 dB assumed before. The sag limit stays at 0.2 mV.
 
-   The same long runs of this revision's cells (attempt 38, the MCR values before the last sizing) were started at slow_cold and slow_hot beside the other runs of this revision and stopped before they finished, to leave the machine to the CI run (signoff/pending, long_runs_final).
+   The same long runs of the final cells (attempt 41), from copies of the drive bench's slow_cold and slow_hot run folders of a CI run with RB and the MCR values of attempt 41 put in (the four-preset deck before the limiter's preset search, which below the limit leaves the limiter's output at rest), took 81 and 88 CPU minutes beside other runs:
+
+   =====================================================  ==========  ==========
+   Figure                                                 slow_cold   slow_hot
+   =====================================================  ==========  ==========
+   Gain change in the judged window (ends at 4 ns), 1 ps  +0.073 dB   -0.278 dB
+   Gain change at 50 ns                                   +0.091 dB   -0.261 dB
+   Gain change at the end (300 ns)                        +0.088 dB   -0.263 dB
+   Largest excursion after the window                     +0.019 dB   +0.017 dB
+   Stage-3 base line against rest, at 50 ns and the end   +0.077 and  +0.106 and
+                                                          +0.008 mV   +0.022 mV
+   Bench figure in the CI run (4 ns at 0.5 ps)            +0.089 dB   -0.264 dB
+   Bench figure against the end                           +0.001 dB   -0.002 dB
+   =====================================================  ==========  ==========
+
+   The taps still rise by about 0.2 mV (stage 2) and 0.5 mV (stage 3) in the first 50 ns and the servos bring the base lines back to within 0.03 mV of rest by 300 ns. The bench's figure agrees with the end of the long runs within 0.002 dB, inside the 0.05 dB asked for and inside the 0.008 to 0.013 dB by which 1 ps reads more compression than 0.5 ps. The largest excursion, 0.019 dB, is of the size that SETTLE_TAU of 20 ns was set for, so it stays.
 
 Boost loop gain
    The boost loop's gain L is taken from two settled drive runs, the second with MPS, which feeds the detector's subtraction into the mirror node, scaled by 1.1 (``-D detector_step=0.1``): a step of about 1 uA into det. The rest of the node's current (MPI, the clamp and the limiter) then changes by the pair's change less the step, and the pair answers that change through the boosted stages, so L = d_pair / (d_pair - d_step), from the window means of the detector pair's collector currents and MPS's drain current (scripts/boost_loop.py, tests in tests/test_boost_loop.py). ``make boost-loop`` (and ``make overdrive``) runs it at the 6 dBm drive and 6 dB beyond it, where the limiter holds stage 3 at its limit, at the five corners. The first runs set the scale once before the first analysis, and every reset of the deck restored MPS, so they measured no step (the measurement failed, as it must, on a step of 0.000 uA). The scale is now set after every reset.
@@ -599,7 +614,7 @@ Boost loop gain
    Every run passed the drive bench's drift checks. The loop gain is 0.15 to 0.29, below the 0.5 asked for, so the boost loop multiplies the detector's own gain by at most 1.4. The figures at the limit come from the overdrive runs below.
 
 Overdrive
-   ``make overdrive`` runs the drive bench's method 3 and 6 dB beyond the 6 dBm drive at the eight corners, and a step from the 6 dBm drive to 6 dB beyond at tt and fast_cold (201 ns at 1 ps). The runs that finished used the cells of attempt 38 with the MCR values before the last sizing (``python3 scripts/overdrive.py --jobs 6 --limit-ma 70 --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --loop-raise-db 0 2``, build folder /work/runs/overdrive outside the repository):
+   ``make overdrive`` runs the drive bench's method 3 and 6 dB beyond the 6 dBm drive at the eight corners, a step from the 6 dBm drive to 6 dB beyond at tt and fast_cold (201 ns at 1 ps), and the boost loop's gain at the 6 dBm drive and 6 dB beyond at the five corners. A first set of runs, with the cells of attempt 38 and the MCR values before the last sizing (``python3 scripts/overdrive.py --jobs 6 --limit-ma 70 --loop-corners tt slow_cold slow_hot fast_cold fast_xcap --loop-raise-db 0 2``, a build folder outside the repository), settled at no level:
 
    =========  ==========  =========  ==============  ============  ==========  ==============  ==================================
    Corner     Beyond      Pout       Gain change     I3 average    vce_peak    vb3 off rest    Settled
@@ -611,7 +626,18 @@ Overdrive
    fast_cold  6 dB        11.70 dBm  -1.29 dB        68.1 mA       1.640 V     -14.0 mV        no, 11.9 dB still to come
    =========  ==========  =========  ==============  ============  ==========  ==============  ==================================
 
-   None of these levels settles. The limiter's loop crosses over at 0.3 to 1.5 MHz, so its integrator moves only a few mV in an 8 ns preset run, and the presets of the taps and the mirror node do not bring it to its steady state. 3 dB beyond the drive the stage-3 current stands 2 to 4 mA above the limit with the limiter still closing in, and 6 dB beyond the base lines of stages 2 and 3 stand 7 and 13 to 14 mV below rest and the peak Vce at fast_cold reaches 1.640 V, above the 1.6 V that the specification allows at the 6 dBm drive. With MO held fully on (scratch decks, section "Stage-3 current limit") stage 3 averages 53.9 mA at tt and 57.4 mA at fast_cold 6 dB beyond, and with MO held off 94 and 147 mA, so the limiter has the reach to hold the limit, but a settled closed-loop figure at 6 dB beyond does not exist yet, and the other corners, the crossings and the drive steps were stopped before they finished (signoff/pending, overdrive_settled).
+   The limiter's loop crosses over at 0.3 to 1.5 MHz, so its output moves only a few mV in an 8 ns preset run, and the presets of the taps and the mirror node alone do not bring it to its steady state. With MO held fully on (scratch decks, section "Stage-3 current limit") stage 3 averages 53.9 mA at tt and 57.4 mA at fast_cold 6 dB beyond, and with MO held off 94 and 147 mA, so the limiter has the reach to hold the limit.
+
+   The drive deck now searches the limiter's output (MO's gate) in its preset runs as well: each run measures the comparator's input, the divided main-tail drop less the replica-tail drop, and the next preset comes from a bracket of outputs above and below the limit by false position, after steps down from rest of 0.35 V and then 0.1 V (benches/drive.sp; below the limit the output stays at rest, so the bench's own runs are unchanged but for holding that node). Levels beyond the drive take eight preset runs (``-D drive_passes=8``). 6 dB beyond the drive with attempt 41's cells (scratch copies of the bench's run folders, ``ngspice -D drive_raise_db=6 -D drive_passes=8 -b run.sp``, 26 and 33 CPU minutes beside other runs):
+
+   =========  ==========  ==============  ============  ==========  ============================  ==========================
+   Corner     Pout        Gain change     I3 average    vce_peak    vb2 and vb3 off rest          Settled
+   =========  ==========  ==============  ============  ==========  ============================  ==========================
+   tt         11.58 dBm   -1.41 dB        70.6 mA       1.465 V     +1.4 and +2.4 mV              no, 0.12 dB over the window
+   fast_cold  12.09 dBm   -0.90 dB        71.8 mA       1.637 V     -4.0 and -6.3 mV              no, 0.17 dB over the window
+   =========  ==========  ==============  ============  ==========  ============================  ==========================
+
+   The search brings the stage-3 current to within about 1.3 to 3.5 mA of the limit (68.3 to 69.3 mA over the corners) and the base lines to within 6.3 mV of rest, against 12.6 and 14 mV without it, but it has not converged: the comparator's input still swung between +1.5 and -3.1 mV over the last three runs at tt, because the taps, preset from the previous run, keep rising while the output moves, so a bracket end found early stops being one. The peak Vce 6 dB beyond the drive at fast_cold, 1.637 V, is above the 1.6 V that the specification allows at the 6 dBm drive. The full ``make overdrive`` at the eight corners, the steps and the boost loop's gain at the limit were not run on this revision: they take about 600 CPU minutes, which did not fit beside the CI run (signoff/pending, overdrive_settled and boost_loop_limit).
 
 Bias and servo
 --------------

@@ -196,11 +196,11 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - serious
      - The clamp did not bound the stage-3 current. Servo 3's output sank a fixed 100 uA, and the boost returns through the centre-tap feed to its base line, so with DC current forced into ct3 servo 3 left regulation between 150 and 200 uA at fast_cold (123 mA in stage 3), and at the clamp's 330 uA stage 3 drew 219 mA at fast_cold.
      - pa_limit compares the main tail's drop, divided by 13/9, with the replica tail's drop and above 1.44 times the idle current takes back the detector's mirror input through MO (69.0 mA at tt). Each servo's sink is 450 uA.
-     - loop bench with 330 uA pulled out of det (stage 3 held at 68.3 to 69.3 mA, five corners, both ends of vcc); make overdrive (design notes, Overdrive)
+     - loop bench with 330 uA pulled out of det (stage 3 held at 68.3 to 69.3 mA, five corners, both ends of vcc); drive runs 6 dB beyond the drive at tt and fast_cold, not settled (design notes, Overdrive; signoff/pending, overdrive_settled)
    * - 35
      - serious
      - gain_change missed inside the specification's ranges: -1.23 dB at crossing_ss_bcs_hot, -1.16 dB at crossing_ff_hbtslow_hot, +1.00 dB at crossing_ss_cold_high, because a class-B detector biased from a fixed current turns on at a swing proportional to Vt while the compression follows beta, the gain ahead and the tail and feed drops.
-     - The detector is biased from the stage-3 base line through rhigh into a diode pair, so its bias carries Vt ln(J3/JQR) and the tail and feed drops, and the clamp's level has its own reference (attempts 32 to 38 in the design notes).
+     - The detector is biased from the stage-3 base line through rhigh into a diode pair, so its bias carries Vt ln(J3/JQR) and the tail and feed drops, and the clamp's level has its own reference; with RB shortened and the MCRs sized again (attempt 41) the drive bench reads -0.741 to +0.237 dB at the crossings and -0.26 to +0.09 dB at the five corners (attempts 32 to 41 in the design notes).
      - drive bench, gain_change_crossing at the three crossings and gain_change at the five corners
    * - 36
      - serious
@@ -225,7 +225,7 @@ The landed schematic was read again with its waveforms at the five corners, the 
    * - 40
      - serious
      - No current fitted the limiter: the 6 dBm drive needs 56 to 60 mA, and a limit referred to the replica carries its own spread, the comparator's offset and the trim.
-     - The limit is 1.44 times the idle current: at least 64.6 mA at minus three sigma at any corner, about 81.3 mA at code 7 plus three sigma. The 6 dBm drive takes at most 59.1 mA. The redrawn stage must size its metal for 81.3 mA.
+     - The limit is 1.44 times the idle current: at least 64.6 mA at minus three sigma at any corner, about 81.3 mA at code 7 plus three sigma. The 6 dBm drive takes at most 60.4 mA (attempt 41, crossing_ss_cold_high). The redrawn stage must size its metal for 81.3 mA.
      - loop bench (held case); idle-bench samples with the pull (design notes, Stage-3 current limit); signoff/pending, stage3_overdrive_current
    * - 41
      - serious

@@ -15,27 +15,27 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-Every row below comes from one `bash .ci/run` of this revision's design on a fresh clone beside the shared folder, with an empty HOME, on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only). That run was of the commit before the last pending row and the model bench's hour, and it was stopped in its faults phase, because its slow_hot model bench had run past 30 minutes beside other runs and gave no value. Every figure of the table is therefore from that run except model_gain at slow_hot, which comes from the CI run of the final commit described under Run time. The design of both commits is the same. The design notes name the runs behind every other figure.
+Every row below comes from one `bash .ci/run` of this revision's design (commit "Run the model bench's fits at the chain drive's priority, ...") on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ended in SIGNOFF PASS. Later commits change documents and signoff/pending only. The design notes name the runs behind every other figure.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | function_tt: S21 at 28 GHz | at least 15 dB | 26.75 dB | (tt only) | met |
-| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.30 dB | 20.12 dB, slow_hot | met |
-| ripple: in-band gain ripple | at most 3 dB | 0.57 dB | 1.21 dB, slow_cold | met |
-| gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.39 dB | -0.61 dB, slow_hot; -0.29 dB, fast_xcap | met |
-| gain_change_crossing: the same at the three crossings | -1 to +1 dB | (crossings only) | -1.017 dB, crossing_ss_bcs_hot; -0.971 dB, crossing_ff_hbtslow_hot; -0.201 dB, crossing_ss_cold_high | missed, pending |
-| vce_peak: peak Vce of any HBT in that transient, eight corners | at most 1.6 V | 1.19 V | 1.27 V, fast_cold | met |
-| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.176 dB | (tt only) | met |
+| s21_band: least S21, 24.25 to 29.5 GHz, power stage extracted | at least 15 dB | 26.27 dB | 20.10 dB, slow_hot | met |
+| ripple: in-band gain ripple | at most 3 dB | 0.60 dB | 1.24 dB, slow_cold | met |
+| gain_change: gain change at the 6 dBm drive, power stage extracted, continuous-wave steady state | -1 to +1 dB | -0.09 dB | -0.26 dB, slow_hot; +0.09 dB, slow_cold | met |
+| gain_change_crossing: the same at the three crossings | -1 to +1 dB | (crossings only) | -0.741 dB, crossing_ss_bcs_hot; -0.689 dB, crossing_ff_hbtslow_hot; +0.237 dB, crossing_ss_cold_high | met |
+| vce_peak: peak Vce of any HBT in that transient, eight corners | at most 1.6 V | 1.20 V | 1.28 V, fast_cold | met |
+| gain_sigma: gain sigma at 28 GHz, 30 samples | at most 0.25 dB | 0.179 dB | (tt only) | met |
 | icq_error: stage-3 current error, mean +- 3 sigma, 30 samples, both ends of vcc | -8 to +8% | -4.7 to +3.5% | -6.1%, slow_cold at vcc 0.945 V; +4.9%, fast_cold and fast_xcap at vcc 0.855 V | met |
 | pdc: DC power, undriven | at most 85 mW | 78.5 mW | (tt only) | met |
 | loop_pm: least phase margin of the servos, and of the limiter and the servos with the boost held at the limit, both ends of vcc | at least 55 deg | 86.0 deg | 81.2 deg, slow_hot at vcc 0.945 V | met |
-| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.027, fast_xcap | met |
+| stage_mu: least mu of each stage, 1 to 60 GHz | at least 1 | 1.039 | 1.028, fast_xcap | met |
 | startup: settling after en rises or falls, both ends of vcc | at most 1000 ns | 400 ns | 743 ns, fast_xcap at vcc 0.945 V | met |
-| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.060 dB | 0.488 dB, fast_xcap; 0.400 dB, slow_hot (CI run of the final commit) | met |
-| pae (stretch): peak PAE of the drive sweep, 10 ns ramp (unsettled, see Open work) | at least 18% | 17.7% | (tt only) | missed, stretch |
-| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 1.89 deg | (tt only) | met, stretch |
+| model_gain: model against the transistors, gain at 28 GHz, small-signal and at the 6 dBm drive | at most 1 dB | 0.077 dB | 0.376 dB, slow_hot | met |
+| pae (stretch): peak PAE of the drive sweep, 10 ns ramp (unsettled, see Open work) | at least 18% | 17.6% | (tt only) | missed, stretch |
+| phase_sigma (stretch): phase sigma at 28 GHz, 30 samples | at most 2 deg | 1.95 deg | (tt only) | met, stretch |
 
-Other figures of the same run: at tt the stage currents are 5.95, 11.90 and 47.71 mA (idle bench, from the operating point) and vddb draws 16.28 mA. At the 6 dBm drive stage 3 averages 54.1 to 56.9 mA at the eight corners, below the limiter's 68.3 to 69.3 mA, and the output transformer with its balun loses 1.31 dB at tt and up to 1.42 dB at the other corners (drive bench, i3_avg_ma and balun_loss_db). The turn-on is monotonic at every corner and supply case (startup bench, dip_pct 0), the start-up overshoot is at most 10.7%, and the off-state stage-3 current is at most 22.4 uA (slow_hot). The model bench measures the stage-3 limit at 68.9 to 69.1 mA and holds the model's boost to 151.6 to 221.9 uA into ct3, where stage 3 reaches it. The planted servo fault (short_nulling_resistor) read 52.8 degrees at tt in a scratch run of the limiter's first cut, 2.2 degrees below the row; the faults of this CI run were not reached (see Run time).
+Other figures of the same run: at tt the stage currents are 5.95, 11.90 and 47.70 mA (idle bench, from the operating point) and vddb draws 16.29 mA. At the 6 dBm drive stage 3 averages 55.6 to 60.4 mA at the eight corners (crossing_ss_cold_high the highest), below the limiter's 68.3 to 69.3 mA, and the output transformer with its balun loses 1.31 dB at tt and 1.23 to 1.42 dB at the other corners (drive bench, i3_avg_ma and balun_loss_db). The model bench holds the model's boost to 151.6 to 221.9 uA into ct3, where stage 3 reaches its limit. Both planted faults were caught (short_nulling_resistor by loop_pm, wrong_base_line by model_gain, the latter in about a minute a corner now that the model bench stops on the blocks' small-signal gain). At the 6 dBm drive the boost loop's gain is 0.15 to 0.29 at the five corners (make boost-loop, design notes), and 300 ns long runs at slow_cold and slow_hot agree with the drive bench within 0.002 dB.
 
 The trim bench, which no row runs, was run at the five corners of the revision before the drive detector (which adds at most 6.5 nA at idle, design notes, section Adaptive bias) with `make trim` (`signoff sim signoff/pyrstag.toml trim --samples 0`): each trim code moves every stage current by 4.0% of its code-4 value, and the stage-3 current at tt runs from 40.13 mA (code 0) to 53.47 mA (code 7). doc/datasheet.rst gives the whole table and the characteristics over the five corners, written by `make datasheet` from that revision's two run folders; it has not been written again for this revision (see Open work).
 
@@ -114,19 +114,16 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 
 signoff/pending lists every row and part that is not met, each with its reason. Every part of the specification is built. What stays open:
 
-- gain_change_crossing at crossing_ss_bcs_hot: -1.017 dB against -1 dB in the CI run below. The detector biased from the stage-3 base line met the row at all three crossings with -0.847 dB at worst before the MCRs were sized again for its load on the stage-2 collectors, which lowered every corner by about 0.17 dB (design notes, "Boost law across the specification's ranges").
-- The boost loop's gain, which make boost-loop measures but which has no figure yet, the overdrive levels, which do not settle because the limiter's loop is slow, and the long runs of this revision's cells (design notes, "Drive bench, boost loop and overdrive").
+- The overdrive levels: the drive deck now searches the limiter's output in its presets, and 6 dB beyond the 6 dBm drive it holds stage 3 at 70.6 mA (tt) and 71.8 mA (fast_cold) against the 68.3 to 69.3 mA limit, but the runs have not settled, and fast_cold reads a peak Vce of 1.637 V there. The full make overdrive and the boost loop's gain at the limit were not run on this revision (design notes, "Drive bench, boost loop and overdrive"). At the 6 dBm drive the boost loop's gain is 0.15 to 0.29 at the five corners.
 - The stage-3 current under overdrive: the limiter bounds it at 1.44 times the idle current (about 69 mA at code 4, about 81 mA at code 7 with three sigma of mismatch), above the 60 mA for which the power stage's heads and straps are sized.
-- The output MCR's loss with its balun (1.23 to 1.42 dB against the plan's 1 dB), and the replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, both for the redrawn power stage.
-- The drive sweep, which still ramps in 10 ns and reads the boost unsettled, and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's.
-- The two stretch rows, PAE and phase sigma.
+- The output MCR's loss with its balun, above the plan's 1 dB, and the replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, both for the redrawn power stage.
+- The drive sweep, which still ramps in 10 ns and reads the boost unsettled, and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's but for its overdrive rating.
+- The stretch row PAE.
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
 ## Run time
 
-A CI run of the final design (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 43.6 minutes and 276 CPU minutes, over the 30 minutes aimed at and the 35 allowed. It passed its 153 tests, the model's testbench and the fresh MCR sizing, and `signoff run signoff/pyrstag.toml` ended in SIGNOFF OPEN: every binding row met but gain_change_crossing, which stands in signoff/pending, and both planted faults caught (878 s). Its pyrstag_stage3 run ended in SIGNOFF ERROR, because a process left over from the stopped first run had written into its folder. Run again in the same clone with that folder removed, it ended in SIGNOFF PASS.
-
-A first CI run of this revision's design, with the overdrive runs, the long runs and model bench runs of this revision beside it on the machine, reached its faults phase only after about 47 minutes, and its slow_hot model bench ran past the 30 minutes that signoff then allowed a run. That run was stopped there and gave the Results table. The model bench now has 60 minutes a run (`minutes = 60` in signoff/pyrstag.toml).
+The CI run of this revision's design (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 2125 s, 35.4 minutes: 25 s over the 35 minutes allowed and 5.4 minutes over the 30 aimed at. Its `signoff run signoff/pyrstag.toml` spent 2007 s on the specification's rows and 93 s on the faults; the pyrstag_stage3 configuration runs beside it. The run before it, with two long runs beside it on the machine, took 43.5 minutes (spec 2415 s), and the previous revision's 43.6 minutes (faults 878 s). What cut it: the model bench stops the wrong_base_line fault on the blocks' small-signal gains within about a minute (faults 2012 s to 93 s in runs with other load), the chain's drive deck lost a .nodeset that slowed its matrix factoring about five times at slow_hot, the model bench's fits no longer run at a lower priority, and both configurations run side by side. The drive decks' preset runs, now at eight corners, and the model bench's chain drives are most of what remains (design notes, "Fault run as long as the drive" and "Stage nodeset that slowed the chain's drive").
 
 Within the specification rows, the sign-off starts the runs in the order of the rows of the locked limits, eight at a time. model_gain comes first, so that its whole-chain drives, the longest runs, start first. The three crossings add three drive runs. The overdrive levels, the drive steps, the boost loop's gain and the long runs are recorded make targets and scratch runs outside CI.
