@@ -1277,6 +1277,9 @@ Faulted chain that never settled
 Fault run as long as the drive
    The CI run of attempt 39's tree took 4855 s with other runs on the machine (``signoff run``: spec 2790 s, faults 2012 s). The wrong_base_line fault, whose five model benches stopped the chain's drive only after the boost staircase and the three block fits, each run at nice 10 beside the drive, spent as long as the clean bench. The blocks' small-signal gains are what the model's small-signal gain is made of (G1_DB + G2_DB + G3_DB), so the bench now runs the three block decks for their .ac alone first (each deck ends after its block_ac.txt when its AC_ONLY placeholder is ``quit``), beside the chain's drive, and stops there when their sum differs from the chain's small-signal gain by more than the model_gain limit, printing that difference as gain_error_db, a lower bound (scripts/model_bench.py, blocks_small_signal, tests in tests/test_modelfit.py). With the fault applied to a copy of the tree the bench reads 2.81 dB at tt after 52 s (``signoff sim signoff/pyrstag.toml model --corner tt --samples 0``).
 
+Fits starved at a lower priority
+   In the CI run of attempt 41's tree, with two long runs beside it, the slow_hot model bench ended the specification's rows at 2367 s, 1221 s after its chain drive, because its block-2 fit, at nice 10 on a full machine, took 807 s of wall time; alone it takes 139 CPU s (85 s without its .nodeset). The fits now run at the chain drive's priority (FIT_NICE 0 in scripts/model_bench.py). The CI run of this revision then took 2125 s (spec 2007 s, faults 93 s), alone on the machine.
+
 Stage nodeset that slowed the chain's drive
    The model bench's chain drive took about 22 CPU minutes at slow_hot against about 12 at the other corners and against the drive bench's deck at the same corner. With ``rusage all`` after each preset run (scratch copies of both decks at slow_hot, ``ngspice -b``), the first run matched (2732 against 2743 time points, 41 against 52 s), but the second took 199 s against 54 s for the same 4650 time points, of which 114 s went to factoring the matrix against 22 s. Running an .ac first or altering the source before the run did not change it; without the deck's .nodeset on the stages' bases and collectors the second run took 67 s. The .nodeset was added when a singular first operating point at slow_hot slowed every later step; it now picks a pivot order for the preset runs that fills the matrix in. It is removed from the chain's deck, which keeps the fixture's nodeset on the base lines and replica nodes, like the drive bench. The model bench then reads model_gain 0.077 dB at tt and 0.376 dB at slow_hot with attempt 41's cells (``signoff sim ... model --corner C --samples 0``, beside eleven other runs). The KLU solver, tried again on the drive deck at slow_hot, factored its first preset run in 4.1 s against 37.9 s, but every operating point after a reset then failed its gmin and source stepping and the later preset runs computed no time point, so the sparse solver stays.
 
