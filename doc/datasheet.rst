@@ -65,6 +65,8 @@ Frequency                              24.25             29.5     GHz
 Source and load impedance                       50                ohm
 =====================================  =======  =======  =======  ====
 
+Bring vddb up no later than vcc, and raise en only after both supplies have settled. If vddb comes up after vcc, even with en held low, or if en is high while vcc rises, the turn-on draws several times the stage-3 idle current.
+
 The benches drive en and the trim pins from vddb CMOS levels through 1 kohm, and feed iref from an ideal 20 uA source with 100 Mohm in parallel. The figures below hold at these five corners:
 
 =========  =======  ==================  =======  ======  =====
@@ -112,7 +114,7 @@ One code moves every stage current by 4.0% of its code-4 value at every corner, 
 Enable timing
 -------------
 
-en high turns every mirror on. The replica currents start before the op-amp outputs are released, which limits the current overshoot. en low turns off every mirror, ties each op-amp's internal nodes to their off rails and lets a high-value rsil hold each base line near 0.5 V, so every HBT keeps a few nA. The start-up time is the longer of two times: from en rising to the stage-3 current staying within 5% of its final value, and from en falling to that current staying below 1% of it.
+en high turns every mirror on. The replica currents start before the op-amp outputs are released, which limits the current overshoot when the supplies come up in that order. en low turns off every mirror, ties each op-amp's internal nodes to their off rails and lets a high-value rsil hold each base line near 0.5 V, so every HBT keeps a few nA. The start-up time is the longer of two times: from en rising to the stage-3 current staying within 5% of its final value, and from en falling to that current staying below 1% of it. The startup bench starts from the operating point with both supplies settled and raises en again after 300 ns low, so the overshoot in the table is that of such a re-enable. The first turn-on after power-up overshoots more, and the table does not cover it.
 
 .. include:: datasheet_tables.rst
    :start-after: begin enable
@@ -122,7 +124,7 @@ en high turns every mirror on. The replica currents start before the op-amp outp
 
    Stage-3 current and en at tt with vddb 1.2 V, at vcc 0.855 V and 0.945 V (startup bench, extracted). en is driven through 1 kohm with 2 ns edges, low from 100 to 400 ns.
 
-The turn-on is monotonic once the current first reaches 90% of its final value at every corner and at both ends of vcc, and at the crossings of the supply and temperature ranges that were run once outside CI (Design notes, section Crossings).
+Once the current first reaches 90% of its final value, it does not fall below 90% again, at every corner and at both ends of vcc, and at the crossings of the supply and temperature ranges that were run once outside CI (Design notes, section Crossings).
 
 Mismatch
 --------

@@ -252,3 +252,8 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - A crossing row beside gain_change must not leave the crossings' transient unjudged for vce_peak, and the crossings must be fully defined.
      - Three fully defined crossing corners in the locked limits; gain_change_crossing judges them and vce_peak runs at all eight corners.
      - the locked limits; drive bench at eight corners
+   * - 46
+     - minor
+     - vddb after vcc, or en high while vcc rises, defeats pa_bias_ref's pre-bias: the turn-on draws several times the stage-3 idle current.
+     - The datasheet states the supply order.
+     - datasheet, Operating conditions

@@ -87,10 +87,10 @@ which calls `signoff sim signoff/pyrstag.toml stability --corner tt --samples 0`
 | rfin | input | RF input, single-ended, 50 ohm, DC-blocked on chip |
 | rfout | output | RF output from the balun secondary, 50 ohm |
 | vcc | supply | collector supply, 0.9 V (0.855 to 0.945 V) |
-| vddb | supply | bias supply, 1.2 V (1.14 to 1.26 V) |
+| vddb | supply | bias supply, 1.2 V (1.14 to 1.26 V), comes up no later than vcc |
 | gnd | ground | |
 | iref | input | reference current, 20 uA into the pin |
-| en | input | enable, vddb CMOS level, high is on |
+| en | input | enable, vddb CMOS level, high is on; raise after both supplies have settled |
 | trim2, trim1, trim0 | input | bias trim, vddb CMOS level, code 4 is nominal, 4% a step |
 
 ## Sources
