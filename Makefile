@@ -117,7 +117,7 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 tests:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 # the real-number model against its self-checking testbench
 model-test:

@@ -60,6 +60,9 @@ Netlists silently without the transformer
 MCR sizing sensitive to its input
    A change of 0.2% in a few stage Y parameters (seen when the stage Y deck briefly carried zero-valued wire-load capacitors) moved the sized inductances and capacitor sides by up to a factor of two, because a global search (differential evolution, then Nelder-Mead on a cost built of hard minima and maxima) landed in another of several near-equal optima. The refinement now starts from the design equations' values and runs a bounded gradient search (L-BFGS-B, at most 300 iterations) on a smooth cost: the band edges, the worst corner case and the goals are taken through soft minima and maxima 0.1 dB wide, and a weak pull holds every value near its start. On the synthetic stage of the tests, 0.2% on the stage 3 Y parameters now moves no value by more than 0.9%, and a test holds that to 1%. Sized again from the present stages, the predicted chain is 26.52 dB at 28 GHz with 0.74 dB of ripple (the global search gave 26.93 dB and 1.02 dB), and the sparam bench reads a worst ripple of 1.73 dB (slow_hot, against 2.16 dB before) and a least S21 of 20.87 dB (slow_hot, against 21.00 dB) on the schematic, with gain_delta_db -1.18 dB at tt from the drive bench.
 
+MCR sizing still jumps between optima (open)
+   With numpy 2.4.6 and SciPy 1.17.1 on a CPU with AVX-512, one thread each, the test that 0.2% on the synthetic stage 3 moves no MCR value by more than 1% failed: MCR1 l2 moved by -1.34%, and MCR3 k by +249%. The second sizing stopped in another optimum, 31.39 dB at 28 GHz against 33.03 dB. With numpy's AVX-512 kernels switched off (NPY_DISABLE_CPU_FEATURES=X86_V4) it stopped in a third, 36.54 dB (+275% on MCR3 k). With OpenBLAS also held to its Haswell kernels (OPENBLAS_CORETYPE=Haswell), the test passed. Sized with OpenBLAS held to Haswell alone, the moved stage read 31.40 dB (+243%). These come from a scratch script that sizes the synthetic stage twice, as the test does. So the 0.9% recorded in "MCR sizing sensitive to its input" was the luck of one machine's rounding: the bounded L-BFGS-B refinement on the smooth cost still reaches more than one near-equal optimum from the design equations' start. The committed values are not moved by this. On the same machine, make mcr-check sized the present stages within 0.08% of design/mcr_values.spice. No fix has been tried. The test stays in as a listed miss (signoff/pending, mcr_sizing_smooth).
+
 Gain change at the 6 dBm drive
 ------------------------------
 
@@ -638,6 +641,9 @@ Overdrive
    =========  ==========  ==============  ============  ==========  ============================  ==========================
 
    The search brings the stage-3 current to within about 1.3 to 3.5 mA of the limit (68.3 to 69.3 mA over the corners) and the base lines to within 6.3 mV of rest, against 12.6 and 14 mV without it, but it has not converged: the comparator's input still swung between +1.5 and -3.1 mV over the last three runs at tt, because the taps, preset from the previous run, keep rising while the output moves, so a bracket end found early stops being one. The peak Vce 6 dB beyond the drive at fast_cold, 1.637 V, is above the 1.6 V that the specification allows at the 6 dBm drive. The full ``make overdrive`` at the eight corners, the steps and the boost loop's gain at the limit were not run on this revision: they take about 600 CPU minutes, which did not fit beside the CI run (signoff/pending, overdrive_settled and boost_loop_limit).
+
+Drive runs past the sign-off's time-out
+   A CI run on an 8-core machine of 2.0 GHz cores stopped the drive bench at tt, slow_cold and slow_hot after the sign-off's default 30 minutes. The tt run was in its last transient, after four preset runs, and fast_cold took 22 minutes in the same run. Beside two single-thread jobs on the same machine, the tt run took 18 minutes (``signoff sim signoff/pyrstag.toml drive --corner tt``, gain_delta_db -0.091 dB). Earlier notes give about 695 s for it beside other load, and a faster machine ran the whole CI in 35 minutes. The drive bench now has a 60-minute time-out, as the model bench has. The deck itself was not changed.
 
 Bias and servo
 --------------

@@ -15,7 +15,7 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-Every row below comes from one `bash .ci/run` of this revision's design (commit "Run the model bench's fits at the chain drive's priority, ...") on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ended in SIGNOFF PASS. Later commits change documents and signoff/pending only. The design notes name the runs behind every other figure.
+Every row below comes from one `bash .ci/run` of this revision's design (commit "Run the model bench's fits at the chain drive's priority, ...") on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ended in SIGNOFF PASS. Later commits change documents and signoff/pending, the drive bench's time-out and the test run's listing of misses, and no circuit, bench deck or limit. The design notes name the runs behind every other figure.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -119,6 +119,7 @@ signoff/pending lists every row and part that is not met, each with its reason. 
 - The output MCR's loss with its balun, above the plan's 1 dB, and the replica collector path of the drawn power stage, which carries its 8 mA above the process specification's current densities, both for the redrawn power stage.
 - The drive sweep, which still ramps in 10 ns and reads the boost unsettled, and with it the datasheet, whose generator stops at its check that the sweep agrees with the drive bench; doc/datasheet.rst is the previous revision's but for its overdrive rating.
 - The stretch row PAE.
+- The MCR sizing's smoothness: with the floating-point kernels of some machines (AVX-512), 0.2% on the synthetic stage 3 moves the sizing into another optimum (MCR3 k by about 250%). Its test is a listed miss, which `make tests` prints and which does not fail CI (design notes, "MCR sizing still jumps between optima").
 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
