@@ -15,7 +15,7 @@ rfin ──┤ input balun ├─ stage 1 ─┤ high-pass Z21 ├─ stage 2 �
 
 ## Results
 
-Every row below comes from one `bash .ci/run` of this revision's design (commit "Run the model bench's fits at the chain drive's priority, ...") on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ended in SIGNOFF PASS. Later commits change documents and signoff/pending, the drive bench's time-out and the test run's listing of misses, and no circuit, bench deck or limit. The design notes name the runs behind every other figure.
+Every row below comes from one `bash .ci/run` of this revision's design (commit "Run the model bench's fits at the chain drive's priority, ...") on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine: its `signoff run signoff/pyrstag.toml` (schematic cells with the extracted power stage pa_stage3, capacitance only), which ended in SIGNOFF PASS. Later commits change documents and signoff/pending, the drive bench's time-out and the test run's listing of misses, and no circuit, bench deck or limit. The CI run of the commit "Give the drive bench a 60-minute time-out, ..." on a slower machine (Run time) ended in SIGNOFF PASS with the same worst figure for every row. The design notes name the runs behind every other figure.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -124,6 +124,8 @@ signoff/pending lists every row and part that is not met, each with its reason. 
 The planted faults are a servo compensation slip, which the loop bench must catch (loop_pm), a base line wired to the wrong stage at the top level (MCR3's centre tap on vb1), which the model bench must catch (model_gain), and replica emitters strapped to the main tail in the layout script, which LVS must catch.
 
 ## Run time
+
+The latest CI run (`bash .ci/run` on a fresh clone of the commit "Give the drive bench a 60-minute time-out, ..." beside the shared folder, with an empty HOME and CI=true, alone on an 8-core machine of 2.0 GHz cores) took 4409 s, 73.5 minutes, far over the 30 aimed at. Its `signoff run signoff/pyrstag.toml` spent 4126 s on the specification's rows and 227 s on the faults. The drive runs took 32 minutes at tt and slow_cold and 42 at slow_hot, so the drive bench now has a 60-minute time-out (design notes, "Drive runs past the sign-off's time-out"). The earlier runs below were on a faster machine.
 
 The CI run of this revision's design (`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, alone on this 8-core machine) took 2125 s, 35.4 minutes: 25 s over the 35 minutes allowed and 5.4 minutes over the 30 aimed at. Its `signoff run signoff/pyrstag.toml` spent 2007 s on the specification's rows and 93 s on the faults; the pyrstag_stage3 configuration runs beside it. The run before it, with two long runs beside it on the machine, took 43.5 minutes (spec 2415 s), and the previous revision's 43.6 minutes (faults 878 s). What cut it: the model bench stops the wrong_base_line fault on the blocks' small-signal gains within about a minute (faults 2012 s to 93 s in runs with other load), the chain's drive deck lost a .nodeset that slowed its matrix factoring about five times at slow_hot, the model bench's fits no longer run at a lower priority, and both configurations run side by side. The drive decks' preset runs, now at eight corners, and the model bench's chain drives are most of what remains (design notes, "Fault run as long as the drive" and "Stage nodeset that slowed the chain's drive").
 
