@@ -643,7 +643,7 @@ Overdrive
    The search brings the stage-3 current to within about 1.3 to 3.5 mA of the limit (68.3 to 69.3 mA over the corners) and the base lines to within 6.3 mV of rest, against 12.6 and 14 mV without it, but it has not converged: the comparator's input still swung between +1.5 and -3.1 mV over the last three runs at tt, because the taps, preset from the previous run, keep rising while the output moves, so a bracket end found early stops being one. The peak Vce 6 dB beyond the drive at fast_cold, 1.637 V, is above the 1.6 V that the specification allows at the 6 dBm drive. The full ``make overdrive`` at the eight corners, the steps and the boost loop's gain at the limit were not run on this revision: they take about 600 CPU minutes, which did not fit beside the CI run (signoff/pending, overdrive_settled and boost_loop_limit).
 
 Drive runs past the sign-off's time-out
-   A CI run on an 8-core machine of 2.0 GHz cores stopped the drive bench at tt, slow_cold and slow_hot after the sign-off's default 30 minutes. The tt run was in its last transient, after four preset runs, and fast_cold took 22 minutes in the same run. Beside two single-thread jobs on the same machine, the tt run took 18 minutes (``signoff sim signoff/pyrstag.toml drive --corner tt``, gain_delta_db -0.091 dB). Earlier notes give about 695 s for it beside other load, and a faster machine ran the whole CI in 35 minutes. The drive bench now has a 60-minute time-out, as the model bench has. The deck itself was not changed.
+   The first CI run of this revision (``bash .ci/run`` on a fresh clone), on an 8-core machine of 2.0 GHz cores, stopped the drive bench at tt, slow_cold and slow_hot after the sign-off's default 30 minutes. The tt run was in its last transient, after four preset runs, and fast_cold took 22 minutes in the same run. Beside two single-thread jobs on the same machine, the tt run took 18 minutes (``signoff sim signoff/pyrstag.toml drive --corner tt``, gain_delta_db -0.091 dB, schematic with the extracted power stage). A faster machine ran the whole CI in 35 minutes. The drive bench now has a 60-minute time-out, as the model bench has. The deck itself was not changed.
 
 Bias and servo
 --------------

@@ -111,7 +111,7 @@ The landed schematic was read again with its waveforms at the five corners, the 
      - moderate
      - A 0.2% change of the stage Y parameters moved the MCR values by up to a factor of two, because the global search landed in another of several near-equal optima.
      - A bounded local refinement from the design equations' start on a smooth cost.
-     - MCR test that 0.2% on a stage moves no value by more than 1%; make mcr-check in CI
+     - MCR test that 0.2% on a stage moves no value by more than 1%, now a listed miss (signoff/pending, mcr_sizing_smooth); make mcr-check in CI
    * - 18
      - minor
      - The loop bench rewired the chain and copied the top level's wire loads, so a change of the top level could leave it behind.
